@@ -1,0 +1,41 @@
+PYTHON3 ?= python3
+VENV := .venv
+HDL_VENV := .venv-hdl21
+PYTHON := $(VENV)/bin/python
+HDL_PYTHON := $(HDL_VENV)/bin/python
+
+CELLS := $(basename $(notdir $(wildcard cells/*.toml)))
+GDS := $(CELLS:%=build/gds/%.gds)
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+SOURCES := $(wildcard puddle/*.py)
+
+.PHONY: all venv test signoff clean
+
+all: $(GDS) $(NETLISTS)
+
+venv: $(VENV)/done $(HDL_VENV)/done
+
+$(VENV)/done: requirements.txt
+	$(PYTHON3) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
+	touch $@
+
+$(HDL_VENV)/done: requirements-hdl21.txt
+	$(PYTHON3) -m venv $(HDL_VENV)
+	$(HDL_PYTHON) -m pip install --quiet --no-cache-dir -r requirements-hdl21.txt
+	touch $@
+
+build/gds/%.gds: cells/%.toml $(SOURCES) $(VENV)/done
+	$(PYTHON) -m puddle.layout $< $@
+
+build/netlist/%.spice: cells/%.toml $(SOURCES) $(HDL_VENV)/done
+	$(HDL_PYTHON) -m puddle.netlist $< $@
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/puddle.toml
+
+clean:
+	rm -rf build

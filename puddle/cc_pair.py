@@ -1,0 +1,46 @@
+from . import kit, params
+
+PORTS = ("da", "db", "ga", "gb", "s", "b")
+LEAST_FINGER_UM = 0.3
+FINGER_GRID_NM = 10
+
+
+class PairError(ValueError):
+    pass
+
+
+def check(table):
+    """The pair's sizes in nm and units per side, or PairError."""
+    where = f"cc_pair {table.get('name', '?')}"
+    try:
+        width = params.length_nm(table, "unit_w_um", where, LEAST_FINGER_UM, FINGER_GRID_NM)
+        length = params.length_nm(table, "unit_l_um", where, kit.rule("nmos_minL"), FINGER_GRID_NM)
+        units = params.count(table, "units_per_side", where)
+    except params.ParameterError as error:
+        raise PairError(str(error)) from None
+    if width > round(kit.rule("nmos_maxW") * 1000) or length > round(kit.rule("nmos_maxL") * 1000):
+        raise PairError(f"{where}: a unit of {width} nm by {length} nm is over the kit's largest device")
+    pattern(units)
+    return width, length, units
+
+
+def pattern(units):
+    """Rows of 'A' and 'B', dummies left out: ABBA for two units a side, two complementary rows for more."""
+    if units == 2:
+        return ["ABBA"]
+    if units < 4 or units % 2:
+        raise PairError(f"{units} units a side can't be centred: use 2, or an even count of 4 or more")
+    first = "ABBA" * (units // 4) + "AB" * (units % 4 // 2)
+    return [first, first.translate(str.maketrans("AB", "BA"))]
+
+
+def netlist_devices(table):
+    """(name, drain, gate, source, width nm, length nm) of every device, dummies included, in drawing order."""
+    width, length, units = check(table)
+    found = []
+    for r, row in enumerate(pattern(units)):
+        found.append((f"dummy{r}l", "b", "b", "b", width, length))
+        for c, side in enumerate(row):
+            found.append((f"{side.lower()}{r}_{c}", f"d{side.lower()}", f"g{side.lower()}", "s", width, length))
+        found.append((f"dummy{r}r", "b", "b", "b", width, length))
+    return found

@@ -1,0 +1,35 @@
+import argparse
+import sys
+from pathlib import Path
+
+from . import cc_pair_layout, params
+
+GENERATORS = {"cc_pair": cc_pair_layout}
+
+
+def generator(table):
+    name = table.get("generator")
+    if name not in GENERATORS:
+        raise params.ParameterError(f"{table.get('name', '?')}: generator {name!r} is none of {', '.join(GENERATORS)}")
+    return GENERATORS[name]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m puddle.layout")
+    parser.add_argument("parameters", type=Path)
+    parser.add_argument("gds", type=Path)
+    arguments = parser.parse_args(argv)
+    try:
+        table = params.read(arguments.parameters)
+        module = generator(table)
+        canvas = module.build(table)
+    except (ValueError, RuntimeError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    arguments.gds.parent.mkdir(parents=True, exist_ok=True)
+    canvas.write(arguments.gds)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,70 @@
+import argparse
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+from . import cc_pair, mismatch, params
+
+VALUE = re.compile(r"(?m)^\s*(pair_offset_mv|pair_gm_id)_(\w+)\s*=\s*(\S+)\s*$")
+
+
+class RatioError(ValueError):
+    pass
+
+
+def figures(text):
+    """{cell suffix: {figure: value}} from a run's log; the last value printed under a name counts."""
+    found = {}
+    for figure, suffix, number in VALUE.findall(text):
+        try:
+            value = float(number)
+        except ValueError:
+            raise RatioError(f"{figure}_{suffix} = {number!r} is not a number") from None
+        if not math.isfinite(value):
+            raise RatioError(f"{figure}_{suffix} = {number} is not a finite number")
+        found.setdefault(suffix, {})[figure] = value
+    if not found:
+        raise RatioError("the log holds no pair_offset_mv or pair_gm_id figure")
+    for suffix, pair in found.items():
+        for figure in ("pair_offset_mv", "pair_gm_id"):
+            if figure not in pair:
+                raise RatioError(f"the log gives no {figure}_{suffix}")
+        if pair["pair_gm_id"] <= 0:
+            raise RatioError(f"pair_gm_id_{suffix} = {pair['pair_gm_id']} is not positive")
+    return found
+
+
+def ratios(text, cells_folder, coefficients):
+    """{suffix: (offset over the kit's sigma, that sigma in mV)} of each pair in the log."""
+    found = {}
+    for suffix, pair in figures(text).items():
+        table = params.read(Path(cells_folder) / f"cc_pair_{suffix}.toml")
+        width, length, units = cc_pair.check(table)
+        sigma = mismatch.pair_sigma_mv(width / 1000, length / 1000, units, pair["pair_gm_id"], coefficients)
+        found[suffix] = (pair["pair_offset_mv"] / sigma, sigma)
+    return found
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m puddle.pair_ratio")
+    parser.add_argument("log", type=Path, nargs="?")
+    parser.add_argument("--cells", type=Path, default=Path("cells"))
+    arguments = parser.parse_args(argv)
+    log = arguments.log or Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log"
+    try:
+        if not log.is_file():
+            raise RatioError(f"the run's log {log} is missing")
+        found = ratios(log.read_text(), arguments.cells, mismatch.kit_parameters())
+    except (ValueError, RuntimeError) as error:
+        print(f"pair_ratio failed: {error}", file=sys.stderr)
+        return 1
+    for suffix, (ratio, sigma) in sorted(found.items()):
+        print(f"pair_offset_ratio_{suffix} = {ratio:.6g}")
+        print(f"pair_sigma_kit_mv_{suffix} = {sigma:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
