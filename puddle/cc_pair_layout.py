@@ -82,7 +82,7 @@ def build(table):
     def box(layer, r, x0, local0, x1, local1):
         canvas.box(layer, x0, global_y(r, local0), x1, global_y(r, local1))
 
-    def gate_rail_span(r, k):
+    def gate_rail_span(k):
         bottom = gate_rails_bottom + k * (GATE_RAIL + RAIL_SPACE)
         return bottom, bottom + GATE_RAIL
 
@@ -91,7 +91,7 @@ def build(table):
     gate_rails = {}
     for r in range(len(rows)):
         for k, net in enumerate(gate_order[r]):
-            low, high = gate_rail_span(r, k)
+            low, high = gate_rail_span(k)
             y0, y1 = sorted((global_y(r, low), global_y(r, high)))
             gate_rails.setdefault(net, []).append((y0, y1))
             canvas.box("Metal2.drawing", left_edge + RING_CLEARANCE // 2, y0, right_edge - RING_CLEARANCE // 2, y1)
@@ -101,29 +101,19 @@ def build(table):
     # UNITS
     contact = rule_nm("Cnt_a")
     contact_pitch = contact + rule_nm("Cnt_b")
-    gate_left = unit.gate.left - unit.origin[0]
-    gate_right = unit.gate.right - unit.origin[0]
-    if gate_right - gate_left < contact + 2 * rule_nm("Cnt_d"):
-        middle = (gate_left + gate_right) // 2
-        gate_left, gate_right = middle - 150, middle + 150
-    gate_middle = snap((gate_left + gate_right) // 2)
+    poly_left = unit.gate.left - unit.origin[0]
+    poly_right = unit.gate.right - unit.origin[0]
+    gate_middle = snap((poly_left + poly_right) // 2)
+    head = contact + 2 * rule_nm("Cnt_d")
+    gate_left, gate_right = min(poly_left, gate_middle - head // 2), max(poly_right, gate_middle + head // 2)
     source_middle = (unit.source.left + unit.source.right) // 2 - unit.origin[0]
     drain_middle = (unit.drain.left + unit.drain.right) // 2 - unit.origin[0]
     stripe_half = (unit.source.right - unit.source.left) // 2
 
-    def rail_of(r, net):
-        for name, y0, y1 in row_rails[r]:
-            if name == net:
-                return y0, y1
-        raise AssertionError(net)
-
     def stripe_to_rail(r, x_middle, net):
-        y0, y1 = rail_of(r, net)
-        near = y1 if r == 0 else y0
-        far = y0 if r == 0 else y1
-        canvas.box("Metal1.drawing", x_middle - stripe_half, global_y(r, 0), x_middle + stripe_half, far)
-        via1(canvas, x_middle - VIA_PAD // 2, min(y0, y1), x_middle + VIA_PAD // 2, max(y0, y1))
-        return near
+        y0, y1 = next((low, high) for name, low, high in row_rails[r] if name == net)
+        canvas.box("Metal1.drawing", x_middle - stripe_half, global_y(r, 0), x_middle + stripe_half, y0 if r == 0 else y1)
+        via1(canvas, x_middle - VIA_PAD // 2, y0, x_middle + VIA_PAD // 2, y1)
 
     for r, row in enumerate(rows):
         for c, side in enumerate(["dummy"] + list(row) + ["dummy"]):
@@ -132,7 +122,9 @@ def build(table):
                 unit.cell.cell_index(),
                 db.Trans(db.Trans.R0 if r == 0 else db.Trans.M0, x - unit.origin[0], global_y(r, 0) - (unit.origin[1] if r == 0 else -unit.origin[1]))))
 
-            box("GatPoly.drawing", r, x + gate_left, top_of, x + gate_right, poly_top)
+            # A short gate gets a wider head for its contact, kept clear of the diffusion by Cnt.d below the contact.
+            box("GatPoly.drawing", r, x + poly_left, top_of, x + poly_right, poly_top)
+            box("GatPoly.drawing", r, x + gate_left, contact_bottom - rule_nm("Cnt_d"), x + gate_right, poly_top)
             count = max(1, (gate_right - gate_left - 2 * rule_nm("Cnt_d") + rule_nm("Cnt_b")) // contact_pitch)
             first = snap(x + gate_middle - (count * contact_pitch - rule_nm("Cnt_b")) // 2)
             for i in range(count):
@@ -153,7 +145,7 @@ def build(table):
             stripe_to_rail(r, x + source_middle, "s")
             stripe_to_rail(r, x + drain_middle, "d" + net)
             k = gate_order[r].index("g" + net)
-            low, high = gate_rail_span(r, k)
+            low, high = gate_rail_span(k)
             box("Metal1.drawing", r, x + gate_middle - VIA_PAD // 2, pad_top - 10, x + gate_middle + VIA_PAD // 2, high)
             y0, y1 = sorted((global_y(r, low), global_y(r, high)))
             via1(canvas, x + gate_middle - VIA_PAD // 2, y0, x + gate_middle + VIA_PAD // 2, y1)

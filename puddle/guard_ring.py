@@ -27,6 +27,9 @@ def draw(canvas, inner, kind="ptap", width=None, label=None):
         raise RingError(f"a {kind} ring {width} nm wide is under the least {ring_width_nm(kind)} nm")
     if inner.width() <= 0 or inner.height() <= 0:
         raise RingError("a guard ring needs an inner box of positive size")
+    farthest = min(inner.width(), inner.height()) // 2
+    if farthest > rule_nm("LU_b"):
+        raise RingError(f"the middle of a {inner.width()} by {inner.height()} nm ring is {farthest} nm from its tap, over LU.b")
     outer = inner.enlarged(width, width)
     ring = db.Region(outer) - db.Region(inner)
 
