@@ -1,0 +1,171 @@
+Design review
+=============
+
+These are the findings of the design review of the filter's architecture, in our words, one row a finding.
+Each row names the run or test that covers it and says where that stands today.
+Nothing of the filter is built beyond the differential pair, so a row whose test or part does not exist yet says "not built yet".
+No requirement or limit was eased to close a finding.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 7 30 28 20 12
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - 1
+     - high
+     - The residual offset misses 1 mV.
+       A master unit of 1.2 um by 1 um has a raw 3-sigma offset of 15 to 22 mV, the auxiliary pair's own offset counted.
+       Uncascoded, a1 + a3 is bounded by gm/gds of about 27 because both pairs load one node.
+       That leaves a3 near 13.7 and a residual of 1.4 to 1.6 mV at 3 sigma at tt_27.
+     - Cascoded Gm cell everywhere, with NMOS cascodes on the main and auxiliary pairs and cascoded PMOS loads, so a3 is above 50.
+       The sizing code computes sigma(Vos) and the residual from the kit's mismatch parameters.
+     - Spec row offset_residual on 40 fixed-seed mismatch samples.
+       A sizing-code test of its predicted sigma against the Monte Carlo at tt.
+     - Not built yet.
+       For the bare pair, the pair_sigma rows already compare the kit-derived sigma with 40 samples at tt_27.
+   * - 2
+     - high
+     - The error amplifier's offset and finite gain go uncancelled.
+       In lock V_C2 = vref + Vos_A, so 3.7 to 5 mV at 3 sigma moves f0 by 7 to 10%, and a DC gain of 30 adds 3.3 mV more.
+       The f0 row runs without mismatch and can't see this.
+     - The error amplifier is the same cascoded Gm cell with its own auxiliary pair, auto-zeroed in the hold phase, with a DC gain of at least 60 dB.
+     - loop_offset_mv from the offset bench, held by a project row of 1 mV at 3 sigma.
+     - Not built yet.
+       Neither the offset bench nor the project row exists.
+   * - 3
+     - high
+     - Outside P2 the master's output is left open with vref applied.
+       It rails by 0.25 to 0.35 V a side on 20 to 40 fF, and that charge is dumped into C1 when S2 closes.
+       This is 1 to 3 mV against vref, so f0 is 2 to 6% off by an amount the layout sets.
+     - Outside P2 the master stays in its offset-storage configuration with the main inputs shorted, and vref reaches them only in P2.
+       C1 is reset to vcm, never to ground.
+     - The tuned bench prints the master's differential output at the moment S2 closes.
+     - Not built yet.
+   * - 4
+     - high
+     - Area.
+       Four grounded slave arrays come to 8.4 pF (5,600 um2 bare) against 3,000 um2 planned, and the master's caps to 12 to 42 pF.
+       A 150 fF unit takes 138 um2 at the DRC pitch, so with dummy rings the caps alone reach 33,000 to 43,000 um2 and the block 43,900 to 49,800 um2, over the area row.
+     - Floating integrating caps drawn as anti-parallel halves, with small grounded CM load caps.
+       C2 and C3 are floating, C2 at the smallest ratio the loop analysis allows.
+       The sizing code counts unit sites at the DRC pitch with their rings, and the plan stays under 30,000 um2 before layout.
+     - A sizing-code test of the area count against a drawn array.
+       Spec row area.
+     - Not built yet.
+   * - 5
+     - high
+     - The f0 budget misses terms.
+       Finite master gain (+3.6% at a = 14), compression that depends on the corner (0.3% at ss_125 to 2.5% at ff_m40 for 50 mV), slave gate loading that the master lacks (-1.4%) and slave loss (+0.85%).
+       With 22/7 and no mismatch, f0 is 10.34 MHz at tt and 10.47 MHz at ff_m40, with no room left for the random terms.
+     - Cascodes take 1/(2a) under 0.5%.
+       Replica gate loads on the master's output nodes.
+       vref of 30 to 40 mV, chosen at ff_m40.
+       The sizing code predicts f0 at every corner from all terms and sets the unit ratio.
+     - Spec row f0_tuned at every corner.
+       The sizing code's f0 against the simulated f0 at tt.
+     - Not built yet.
+   * - 6
+     - high
+     - CI time.
+       Separate benches that each lock again, five corners, 40 offset samples and the reruns of two planted faults take at least 75 minutes on 2 cores, over the 60 allowed.
+     - One deck a corner locks once and measures every tuned figure from that state.
+       The offset bench starts from a preset operating point and runs under 1 us.
+       Every bench sets its minutes from a timed run, and simulation, fault reruns included, stays under 100 CPU-minutes.
+     - .ci/run prints its run time.
+       signoff records the seconds of each check in report.json.
+     - Not built yet for the filter.
+       .ci/run prints its run time today, over the pair cells and the pair bench only.
+   * - 7
+     - medium
+     - Lock time.
+       With a linear V-to-I and gm rising as I^0.6, the loop gain spreads 4 to 1 from ff_m40 to ss_125.
+       With 45 degrees of phase margin at ff_m40, ss_125 needs 43 to 52 us, plus 5 to 10 us to slew vtune through the V-to-I dead zone.
+     - The error amplifier's tail comes from the mirror tree, so the loop gain tracks the tail current.
+       vtune = 0 V gives 0.4 times the nominal tail, so there is no dead zone.
+       The sizing code holds 45 degrees at every corner.
+     - Spec row lock_time at every corner.
+       The sizing code's lock time against the tuned bench at tt.
+     - Not built yet.
+   * - 8
+     - medium
+     - The no_cancel and psrr benches have nothing to measure.
+       A nominal extracted netlist has only tens of uV of offset, so f0 moves about 0.1% and neither a sign error nor a factor of 2 would show.
+       Differential PSRR of a symmetric netlist means nothing for the same reason.
+     - no_cancel puts plus and minus 2.5 mV in series with one main gate and compares the f0 shift with -Vos/vref.
+       psrr runs on fixed mismatch samples.
+     - The no_cancel bench's comparison with the hand value -Vos/vref.
+     - Not built yet.
+       The pair bench finds 0.77 to 9.7 uV of systematic offset in the extracted pairs, the order of offset this case expects.
+   * - 9
+     - medium
+     - HD3 stretch row missed.
+       At 100 mV peak the kit's pair gives -39 dB at tt and -32 dB at ff_m40, where gm/Id is 15.
+       The third harmonic of an f0/3 tone lands at f0, where the lowpass has 5.2 dB more gain, so about -34 dB at tt and -26 dB at ff_m40.
+     - rppd source degeneration on the input Gm only, which sets only the passband gain.
+       The other cells stay replicas of the master.
+     - Stretch row hd3, printed at every corner with its best figure.
+     - Not built yet.
+   * - 10
+     - medium
+     - Headroom.
+       At ss_125 the pair needs a Vgs of 0.57 to 0.60 V, which leaves the tail 0.15 to 0.18 V at a common mode of 0.75 V.
+       A 20/2 um tail then moves 1.6% per 10 mV of Vds, so separate CM references for master and slave would detune them.
+     - One vcm node for every CMFB reference and the master's input.
+       The sizing code picks vcm from 0.75 to 0.8 V by the headroom at ss_125 and at ss, -40 C.
+     - An operating-point test that every device of the Gm cell is in saturation at every corner.
+     - Not built yet.
+       Neither the Gm cell nor the test exists.
+
+The pair bench gives a gm/Id of 7.1 at tt for 6.5 uA a unit, not the 10 that the architecture assumes for the Gm cell.
+The sizing code must start from the measured figure, since the current of every Gm cell, the mismatch of finding 1, the linearity of finding 9 and the headroom of finding 10 depend on it.
+This is pending row unbuilt:sizing:gm_over_id.
+
+Cases from the second review
+----------------------------
+
+A second review found four cases that the architecture does not cover.
+Each gets a rule for the part that will carry it and a row on signoff/pending until that part is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 32 35 30
+
+   * - No.
+     - Case
+     - Rule for the part
+     - Status
+   * - 1
+     - Nothing limits the f0 error that the error amplifier's offset causes over mismatch.
+       f0_tuned runs on the nominal netlist, offset_residual covers only the master, and loop_offset_mv is printed without a limit.
+     - A project gate that fails when, at any corner, the nominal f0 error plus the 3-sigma loop offset over vref and the matching terms exceed 5%.
+       A planted fault in the error amplifier's auto-zero.
+     - Not built yet.
+       Pending row unbuilt:cell:error_amp:f0_mismatch_gate.
+   * - 2
+     - The PMOS load currents come from the fixed reference while the tails are tuned over 0.4 to 2.5 times.
+       At ss_125 the loads of integrator 1 are about 60 uA short, and the CMFB, with about 20 uA, can't make that up.
+     - The load currents come from the same tuned mirror tree as the tails, in matching ratios, and the CMFB corrects only the rest.
+       CMFB stability is checked from 0.4 to 2.5 times.
+     - Not built yet.
+       Pending row unbuilt:cell:bias:load_tracking.
+   * - 3
+     - Clock feedthrough is measured with vtune frozen and on a nominal netlist.
+       That removes its main paths, which are ripple on vtune reaching every tail and mismatch turning common-mode ripple differential.
+     - Measure with the loop closed and running, on the same fixed mismatch samples as psrr, and report the worst.
+     - Not built yet.
+       Pending row unbuilt:bench:tuned:feedthrough_running.
+   * - 4
+     - Nothing generates vcm or vref on chip.
+     - vcm and vref generation in the bias block, with their own current and area budget.
+       The master's switched vcm load is kept apart from the slave's CMFB reference.
+       Every top-level bench runs from these circuits.
+     - Not built yet.
+       Pending row unbuilt:cell:bias:vcm_vref.

@@ -1,0 +1,83 @@
+# puddle-tune
+
+puddle-tune is a Python library of matched layout primitives for the IHP SG13G2 PDK at 1.2 V, and of the blocks built from them. The first block is a 10 MHz fully differential Gm-C filter. A replica (master) integrator, locked to fclk/N, tunes the filter's transconductors, and the block has its own offset cancellation and bias. The tuning only works if master and slave match and the offset is cancelled, so every primitive exists to make matching good and checkable.
+
+The filter and its tuning follow EE247 Lecture 6, Filters: continuous-time filters and frequency tuning, in the sections "Terminated Gm-C Integrator", "Master-Slave Frequency Tuning, 3-Reference Integrator Locked to Reference Frequency" and "Gm-Cell Offset Induced Error Solution".
+
+## Built today
+
+Only the common-centroid differential pair and its testbench exist. Everything else is listed on signoff/pending, and the design review findings with their status are in doc/design_review.rst.
+
+| part | what it is | area (um2) | drc, lvs, pex | rows |
+| --- | --- | --- | --- | --- |
+| cc_pair_master | 2 units of 0.6 um by 1 um a side, one ABBA row | 101.71 | pass | pair_offset_master, pair_sigma_master |
+| cc_pair_slave | 4 units a side, two complementary rows | 197.52 | pass | pair_offset_slave, pair_sigma_slave |
+| cc_pair_x4 | 8 units a side, two complementary rows | 298.58 | pass | pair_offset_x4, pair_sigma_x4 |
+| benches/pair.sp | DC sweep of the three extracted pairs, followed by puddle.pair_ratio | | | all six pair rows |
+
+The pair rows are project rows in signoff/puddle.toml, with their limits there. All six are met.
+
+| row | figure | result |
+| --- | --- | --- |
+| pair_offset_master | systematic input offset, nominal, five locked corners | 0.77 to 0.92 uV |
+| pair_offset_slave | same | 5.7 to 7.2 uV |
+| pair_offset_x4 | same | 6.6 to 9.7 uV |
+| pair_sigma_master | sigma of offset over the kit-derived sigma of 5.21 mV, 40 samples at tt_27 | 1.11 |
+| pair_sigma_slave | same, over 3.68 mV | 0.79 |
+| pair_sigma_x4 | same, over 2.60 mV | 0.95 |
+
+Figures in both tables come from signoff run signoff/puddle.toml, signoff 1.6c. The kit-derived sigma comes from puddle/mismatch.py, which reads the kit's mismatch coefficients.
+
+The pair bench gives a gm/Id of 7.1 at tt for 6.5 uA a unit, not the 10 assumed so far for the Gm cell. The sizing code must start from the measured figure (pending row unbuilt:sizing:gm_over_id).
+
+## Set-up
+
+The kit must be at $PDK_ROOT/ihp-sg13g2.
+
+```
+make signoff
+make test
+```
+
+- `make signoff` builds every layout and netlist from source into build/ and runs `signoff run signoff/puddle.toml`.
+- `make test` builds, then runs pytest.
+- CI runs `.ci/run`, which makes the venvs, builds, runs the tests and sign-off, and prints signoff/pending and its own run time.
+
+Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails is on signoff/pending, which lists the open work.
+
+## Tools
+
+- Python 3.11, with the venvs .venv and .venv-hdl21 made by the Makefile from requirements.txt and requirements-hdl21.txt
+- KLayout's pip module (klayout) in .venv, which draws the layouts from the kit's SG13_dev PCells
+- Hdl21 and ihp-hdl21 in .venv-hdl21
+- ngspice
+- Magic and Netgen, which signoff uses for extraction and LVS
+- the IHP SG13G2 PDK (ihp-sg13g2) under $PDK_ROOT
+- `signoff`
+
+## Netlists
+
+Netlists are written by Hdl21 7.0.0 with ihp-hdl21 7.0.0, in a venv of their own. Both install from PyPI and work on Python 3.11 here, so we use them and have not built a Jinja2 netlister. An Nmos needs `family=CORE` to resolve to sg13_lv_nmos. The layout and netlist generators read the same cells/NAME.toml, so a size is written once.
+
+## Repository layout
+
+| path | holds |
+| --- | --- |
+| puddle/ | the generators and their helpers (kit access, parameters, drawing, guard ring, pair, mismatch, pair ratio) |
+| cells/ | one parameter file a cell |
+| benches/ | ngspice testbenches that signoff runs |
+| signoff/ | puddle.toml, the locked puddle.limits.toml, and pending with the open work |
+| tests/ | pytest, with cases/, fixtures/ and faults/ (the patches of the planted faults) |
+| doc/ | design_review.rst |
+| .ci/run | the CI script |
+
+build/ is generated and not committed.
+
+## How the pair is drawn
+
+- Each unit is one finger of the kit's nmos PCell.
+- Two units a side are placed as one ABBA row.
+- An even count of four or more units a side is placed as two complementary rows (ABBA over BAAB), mirrored about a band of Metal2 rails between them. Metal3 straps at both sides join the rows.
+- A dummy unit is placed at each row end, with gate, source and drain tied to b.
+- A closed ptap guard ring, labelled b, surrounds the pair.
+- The ports da, db, ga, gb, s and b are labelled on metal in the top cell.
