@@ -1,6 +1,6 @@
+import math
 import tomllib
 from pathlib import Path
-
 
 
 class ParameterError(ValueError):
@@ -25,6 +25,8 @@ def number(table, key, where):
     value = table[key]
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         raise ParameterError(f"{where}: {key} = {value!r} is not a number")
+    if not math.isfinite(value):
+        raise ParameterError(f"{where}: {key} = {value} is not a finite number")
     return value
 
 

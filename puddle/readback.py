@@ -1,0 +1,183 @@
+import tempfile
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as db
+
+from . import kit
+
+CONDUCTORS = ("GatPoly.drawing", "Cont.drawing", "Metal1.drawing", "Via1.drawing",
+              "Metal2.drawing", "Via2.drawing", "Metal3.drawing")
+LABELS = {"Metal1.pin": "Metal1.drawing", "Metal2.pin": "Metal2.drawing"}
+REQUIRED = ("Activ.drawing", "GatPoly.drawing", "Cont.drawing", "Metal1.drawing", "pSD.drawing")
+SIDES = ("left", "right", "bottom", "top")
+CONTEXT_CELL = b"$$$CONTEXT_INFO$$$"
+IGNORED_CELL = b"$$$CONTEXT_SKIP$$$"
+
+
+class ReadbackError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Channel:
+    """A gate net with two labels, as on a short, reads as both names joined by a comma."""
+
+    x_nm: float
+    y_nm: float
+    box_nm: tuple
+    net: str | None
+
+
+@dataclass(frozen=True)
+class Ring:
+    polygons: int
+    holes: int
+    closed: bool
+    encloses_channels: bool
+    contacts: dict
+
+
+@dataclass(frozen=True)
+class Readback:
+    cell: str
+    channels: list
+    ring: Ring
+
+
+def read(path, cell):
+    """Channels, their gate nets and the ptap ring of one cell of a GDS file; sizes in nm."""
+    layout, top = _open(path, cell)
+    scale = layout.dbu * 1000
+    regions = {name: _region(layout, top, name) for name in REQUIRED + CONDUCTORS}
+    for name in REQUIRED:
+        if regions[name].is_empty():
+            raise ReadbackError(f"{path}: cell {cell} has nothing on {name} {kit.layer(name)}")
+
+    channels = (regions["GatPoly.drawing"] & regions["Activ.drawing"]) - regions["pSD.drawing"]
+    if channels.is_empty():
+        raise ReadbackError(f"{path}: cell {cell} has no transistor channel (GatPoly over Activ outside pSD)")
+    ring = (regions["Activ.drawing"] & regions["pSD.drawing"]).merged()
+    if ring.is_empty():
+        raise ReadbackError(f"{path}: cell {cell} has no ptap ring (Activ over pSD)")
+
+    nets = _gate_nets(layout, top, path, cell)
+    found = []
+    for polygon in channels.each_merged():
+        box = polygon.bbox()
+        net = nets.probe_net(nets.layer_by_name("GatPoly.drawing"), _inside_point(polygon))
+        found.append(Channel(
+            x_nm=box.center().x * scale, y_nm=box.center().y * scale,
+            box_nm=(box.left * scale, box.bottom * scale, box.right * scale, box.top * scale),
+            net=(net.name or None) if net is not None else None))
+    found.sort(key=lambda channel: (-channel.y_nm, channel.x_nm))
+    return Readback(cell, found, _ring(ring, channels, regions["Cont.drawing"]))
+
+
+def _open(path, cell):
+    path = Path(path)
+    if not path.is_file():
+        raise ReadbackError(f"layout {path} is missing")
+
+    # KLayout rebuilds a PCell from its library on reading when the library is loaded, as it is
+    # wherever the generator has run. Rename the context cell so that the file's own shapes are read.
+    layout = db.Layout()
+    with tempfile.TemporaryDirectory() as folder:
+        copy = Path(folder) / path.name
+        copy.write_bytes(_without_context(path.read_bytes()))
+        try:
+            layout.read(str(copy))
+        except RuntimeError as error:
+            raise ReadbackError(f"layout {path} can't be read: {error}") from None
+    top = layout.cell(cell)
+    if top is None:
+        names = ", ".join(sorted(each.name for each in layout.top_cells() if not each.name.startswith("$$$"))) or "none"
+        raise ReadbackError(f"layout {path} has no cell {cell} (top cells: {names})")
+
+    # Flatten the private copy so that regions and nets see one cell
+    layout.flatten(top.cell_index(), -1, True)
+    return layout, top
+
+
+def _without_context(data):
+    """GDS stream records are a 2-byte length, a record type and a data type; 0x06 names a cell."""
+    data = bytearray(data)
+    position = 0
+    while position + 4 <= len(data):
+        length = int.from_bytes(data[position:position + 2], "big")
+        if length < 4 or position + length > len(data):
+            break
+        if data[position + 2] == 0x06 and data[position + 4:position + length].rstrip(b"\0") == CONTEXT_CELL:
+            data[position + 4:position + 4 + len(CONTEXT_CELL)] = IGNORED_CELL
+        position += length
+    return bytes(data)
+
+
+def _index(layout, name):
+    return layout.layer(*kit.layer(name))
+
+
+def _region(layout, top, name):
+    return db.Region(top.begin_shapes_rec(_index(layout, name)))
+
+
+def _gate_nets(layout, top, path, cell):
+    nets = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    layers = {name: nets.make_polygon_layer(_index(layout, name), name) for name in CONDUCTORS}
+    for name in CONDUCTORS:
+        nets.connect(layers[name])
+    for lower, cut, upper in zip(CONDUCTORS[0::2], CONDUCTORS[1::2], CONDUCTORS[2::2]):
+        nets.connect(layers[lower], layers[cut])
+        nets.connect(layers[cut], layers[upper])
+
+    texts = 0
+    for pin, metal in LABELS.items():
+        index = _index(layout, pin)
+        texts += sum(1 for item in top.begin_shapes_rec(index).each() if item.shape().is_text())
+        nets.connect(layers[metal], nets.make_text_layer(index, pin))
+    if texts == 0:
+        raise ReadbackError(f"{path}: cell {cell} has no port label on {' or '.join(LABELS)}")
+    nets.extract_netlist()
+    return nets
+
+
+def _inside_point(polygon):
+    centre = polygon.bbox().center()
+    if polygon.inside(centre):
+        return centre
+
+    # An L-shaped channel can have its bbox centre outside, so take a convex piece instead
+    piece = polygon.decompose_convex()[0]
+    points = list(piece.each_point())
+    return db.Point(sum(point.x for point in points) // len(points), sum(point.y for point in points) // len(points))
+
+
+def _ring(ring, channels, contacts):
+    polygons = list(ring.each())
+    holes = sum(polygon.holes() for polygon in polygons)
+    closed = len(polygons) == 1 and holes == 1
+    counts = dict.fromkeys(SIDES, 0)
+    if not closed:
+        return Ring(len(polygons), holes, False, False, counts)
+
+    polygon = polygons[0]
+    outer = polygon.bbox()
+    hole = db.Polygon(list(polygon.each_point_hole(0)))
+    inner = hole.bbox()
+    encloses = channels.not_inside(db.Region(hole)).is_empty()
+
+    # Corners belong to no side, so a side counts only the contacts alongside the hole
+    strips = {
+        "left": db.Box(outer.left, inner.bottom, inner.left, inner.top),
+        "right": db.Box(inner.right, inner.bottom, outer.right, inner.top),
+        "bottom": db.Box(inner.left, outer.bottom, inner.right, inner.bottom),
+        "top": db.Box(inner.left, inner.top, inner.right, outer.top),
+    }
+    contacts = contacts.dup()
+    contacts.merged_semantics = False
+    for shape in contacts.inside(ring).each():
+        centre = shape.bbox().center()
+        for side, strip in strips.items():
+            if strip.contains(centre):
+                counts[side] += 1
+    return Ring(len(polygons), holes, closed, encloses, counts)

@@ -13,6 +13,8 @@ Only the common-centroid differential pair and its testbench exist. Everything e
 | cc_pair_master | 2 units of 0.6 um by 1 um a side, one ABBA row | 101.71 | pass | pair_offset_master, pair_sigma_master |
 | cc_pair_slave | 4 units a side, two complementary rows | 197.52 | pass | pair_offset_slave, pair_sigma_slave |
 | cc_pair_x4 | 8 units a side, two complementary rows | 298.58 | pass | pair_offset_x4, pair_sigma_x4 |
+
+A unit is one 0.6 um finger. The plan's 1.2 um by 1 um device is two units, so the master pair has one plan device a side, the slave pair two and cc_pair_x4 four.
 | benches/pair.sp | DC sweep of the three extracted pairs, followed by puddle.pair_ratio | | | all six pair rows |
 
 The pair rows are project rows in signoff/puddle.toml, with their limits there. All six are met.
