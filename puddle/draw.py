@@ -68,20 +68,18 @@ class Canvas:
         self.layout.write(str(path))
 
 
-def via1(canvas, x0, y0, x1, y1):
-    """Via1 cuts in the overlap of a Metal1 and a Metal2 box, with both metals drawn to enclose them."""
-    size, space = rule_nm("V1_a"), rule_nm("V1_b")
-    margin = rule_nm("V1_c1")
-    count = canvas.cut_array("Via1.drawing", x0, y0, x1, y1, size, space, margin, margin)
-    canvas.box("Metal1.drawing", x0, y0, x1, y1)
-    canvas.box("Metal2.drawing", x0, y0, x1, y1)
+def via(canvas, cut, lower, upper, prefix, x0, y0, x1, y1):
+    """Cuts in the overlap of two metal boxes, with both metals drawn to enclose them."""
+    margin = rule_nm(f"{prefix}_c1")
+    count = canvas.cut_array(cut, x0, y0, x1, y1, rule_nm(f"{prefix}_a"), rule_nm(f"{prefix}_b"), margin, margin)
+    canvas.box(lower, x0, y0, x1, y1)
+    canvas.box(upper, x0, y0, x1, y1)
     return count
+
+
+def via1(canvas, x0, y0, x1, y1):
+    return via(canvas, "Via1.drawing", "Metal1.drawing", "Metal2.drawing", "V1", x0, y0, x1, y1)
 
 
 def via2(canvas, x0, y0, x1, y1):
-    size, space = rule_nm("Vn_a"), rule_nm("Vn_b")
-    margin = rule_nm("Vn_c1")
-    count = canvas.cut_array("Via2.drawing", x0, y0, x1, y1, size, space, margin, margin)
-    canvas.box("Metal2.drawing", x0, y0, x1, y1)
-    canvas.box("Metal3.drawing", x0, y0, x1, y1)
-    return count
+    return via(canvas, "Via2.drawing", "Metal2.drawing", "Metal3.drawing", "Vn", x0, y0, x1, y1)
