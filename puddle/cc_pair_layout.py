@@ -124,7 +124,8 @@ def build(table):
 
             # A short gate gets a wider head for its contact, kept clear of the diffusion by Cnt.d below the contact.
             box("GatPoly.drawing", r, x + poly_left, top_of, x + poly_right, poly_top)
-            box("GatPoly.drawing", r, x + gate_left, contact_bottom - rule_nm("Cnt_d"), x + gate_right, poly_top)
+            if (gate_left, gate_right) != (poly_left, poly_right):
+                box("GatPoly.drawing", r, x + gate_left, contact_bottom - rule_nm("Cnt_d"), x + gate_right, poly_top)
             count = max(1, (gate_right - gate_left - 2 * rule_nm("Cnt_d") + rule_nm("Cnt_b")) // contact_pitch)
             first = snap(x + gate_middle - (count * contact_pitch - rule_nm("Cnt_b")) // 2)
             for i in range(count):

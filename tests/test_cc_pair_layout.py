@@ -1,14 +1,13 @@
 import json
 import subprocess
 import sys
-from pathlib import Path
 
 import klayout.db as db
 import pytest
 
 from puddle import cc_pair, kit, layout, params, readback
+from tests.conftest import ROOT
 
-ROOT = Path(__file__).resolve().parents[1]
 CELLS = sorted((ROOT / "cells").glob("*.toml"))
 LEAST_L = kit.rule("nmos_minL")
 GRID = kit.rule("grid") * 1000
