@@ -1,4 +1,5 @@
 from . import kit, params
+from .devices import Mos
 
 PORTS = ("da", "db", "ga", "gb", "s", "b")
 LEAST_FINGER_UM = 0.3
@@ -34,13 +35,18 @@ def pattern(units):
     return [first, first.translate(str.maketrans("AB", "BA"))]
 
 
+def ports(table):
+    return PORTS
+
+
 def netlist_devices(table):
-    """(name, drain, gate, source, width nm, length nm) of every device, dummies included, in drawing order."""
+    """Every device, dummies included, in drawing order."""
     width, length, units = check(table)
     found = []
     for r, row in enumerate(pattern(units)):
-        found.append((f"dummy{r}l", "b", "b", "b", width, length))
+        found.append(Mos(f"dummy{r}l", "b", "b", "b", "b", "nmos", width, length))
         for c, side in enumerate(row):
-            found.append((f"{side.lower()}{r}_{c}", f"d{side.lower()}", f"g{side.lower()}", "s", width, length))
-        found.append((f"dummy{r}r", "b", "b", "b", width, length))
+            net = side.lower()
+            found.append(Mos(f"{net}{r}_{c}", f"d{net}", f"g{net}", "s", "b", "nmos", width, length))
+        found.append(Mos(f"dummy{r}r", "b", "b", "b", "b", "nmos", width, length))
     return found

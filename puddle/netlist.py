@@ -9,23 +9,43 @@ from hdl21.prefix import µ
 from hdl21.primitives import MosFamily
 
 from . import cc_pair, params
+from .devices import Mos, Resistor
 
-NETLISTERS = {"cc_pair": (cc_pair.PORTS, cc_pair.netlist_devices)}
+NETLISTERS = {"cc_pair": cc_pair}
+MOS = {"nmos": h.Nmos, "pmos": h.Pmos}
+RESISTORS = ("rppd",)
+TERMINALS = {Mos: ("d", "g", "s", "b"), Resistor: ("p", "n", "b")}
+
+
+def instance(device):
+    if isinstance(device, Mos):
+        if device.kind not in MOS:
+            raise params.ParameterError(f"device {device.name}: kind {device.kind!r} is none of {', '.join(MOS)}")
+        return MOS[device.kind](w=device.width_nm / 1000 * µ, l=device.length_nm / 1000 * µ, family=MosFamily.CORE)
+    if isinstance(device, Resistor):
+        if device.model not in RESISTORS:
+            raise params.ParameterError(f"device {device.name}: model {device.model!r} is none of {', '.join(RESISTORS)}")
+        return h.ThreeTerminalResistor(model=device.model, w=device.width_nm / 1000 * µ, l=device.length_nm / 1000 * µ)
+    raise params.ParameterError(f"device {device!r} is neither a transistor nor a resistor")
 
 
 def module(table):
     name = table["name"]
     if table.get("generator") not in NETLISTERS:
         raise params.ParameterError(f"{name}: generator {table.get('generator')!r} is none of {', '.join(NETLISTERS)}")
-    ports, devices = NETLISTERS[table["generator"]]
-    found = devices(table)
+    generator = NETLISTERS[table["generator"]]
+    found = generator.netlist_devices(table)
 
     cell = h.Module(name=name)
-    for port in ports:
+    for port in generator.ports(table):
         cell.add(h.Port(name=port))
-    for device, drain, gate, source, width, length in found:
-        nmos = h.Nmos(w=width / 1000 * µ, l=length / 1000 * µ, family=MosFamily.CORE)
-        cell.add(nmos(d=getattr(cell, drain), g=getattr(cell, gate), s=getattr(cell, source), b=cell.b), name=device)
+    for device in found:
+        terminals = TERMINALS[type(device)]
+        nets = device[1:1 + len(terminals)]
+        for net in nets:
+            if not hasattr(cell, net):
+                cell.add(h.Signal(name=net))
+        cell.add(instance(device)(**{terminal: getattr(cell, net) for terminal, net in zip(terminals, nets)}), name=device.name)
     return cell
 
 

@@ -1,0 +1,22 @@
+from typing import NamedTuple
+
+
+class Mos(NamedTuple):
+    name: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    kind: str
+    width_nm: int
+    length_nm: int
+
+
+class Resistor(NamedTuple):
+    name: str
+    plus: str
+    minus: str
+    bulk: str
+    model: str
+    width_nm: int
+    length_nm: int
