@@ -1,8 +1,9 @@
 import klayout.db as db
 
-from . import guard_ring, kit
+from . import guard_ring
 from .cc_pair import check, pattern
-from .draw import Canvas, rule_nm, snap, via1, via2
+from .draw import Canvas, snap, via1, via2
+from .unit import VIA_PAD, Unit
 
 # SPACING OF THE DRAWING, nm
 UNIT_GAP = 300
@@ -14,53 +15,20 @@ DRAIN_RAIL = 600
 GATE_RAIL = 400
 STRAP = 290
 STRAP_SPACE = 230
-VIA_PAD = 290
-
-
-class Unit:
-    """Where the kit's nmos PCell puts its diffusion, gate and source and drain stripes."""
-
-    def __init__(self, canvas, width, length):
-        self.cell = canvas.layout.create_cell("nmos", kit.LIBRARY, {"w": f"{width / 1000}u", "l": f"{length / 1000}u", "ng": 1})
-        if self.cell is None:
-            raise kit.KitError("the kit's nmos PCell could not be made")
-        layout = canvas.layout
-
-        def boxes(name):
-            index = layout.find_layer(*kit.layer(name))
-            return sorted((shape.bbox() for shape in self.cell.shapes(index).each()), key=lambda box: box.left) if index is not None else []
-
-        active = db.Box()
-        for box in boxes("Activ.drawing"):
-            active += box
-        gates = boxes("GatPoly.drawing")
-        stripes = boxes("Metal1.drawing")
-        if active.empty() or len(gates) != 1 or len(stripes) != 2:
-            raise kit.KitError("the kit's nmos PCell is not drawn as one gate between two contacted stripes")
-        self.width = active.width()
-        self.height = active.height()
-        self.origin = (active.left, active.bottom)
-        self.gate = gates[0]
-        self.source, self.drain = stripes
 
 
 def build(table):
     width, length, units = check(table)
     rows = pattern(units)
     canvas = Canvas(table["name"])
-    unit = Unit(canvas, width, length)
+    unit = Unit(canvas, "nmos", width, length)
     two_rows = len(rows) == 2
     pitch = unit.width + UNIT_GAP
     columns = len(rows[0]) + 2
-    top_of = unit.height
 
     # VERTICAL PLAN, in the local frame of a row (0 at the diffusion's bottom edge, band below)
-    contact_bottom = top_of + 240
-    contact_top = contact_bottom + rule_nm("Cnt_a")
-    pad_bottom = contact_bottom - rule_nm("M1_c1")
-    pad_top = contact_top + rule_nm("M1_c1")
-    poly_top = contact_top + rule_nm("Cnt_d")
-    gate_rails_bottom = poly_top + BAND_GAP
+    pad_bottom, pad_top = unit.pad_bottom, unit.pad_top
+    gate_rails_bottom = unit.poly_top + BAND_GAP
 
     # RAILS OF THE BAND, global y, top down
     band = [("da", DRAIN_RAIL), ("s", SOURCE_RAIL), ("db", DRAIN_RAIL)]
@@ -99,16 +67,8 @@ def build(table):
         canvas.box("Metal2.drawing", left_edge + RING_CLEARANCE // 2, y0, right_edge - RING_CLEARANCE // 2, y1)
 
     # UNITS
-    contact = rule_nm("Cnt_a")
-    contact_pitch = contact + rule_nm("Cnt_b")
-    poly_left = unit.gate.left - unit.origin[0]
-    poly_right = unit.gate.right - unit.origin[0]
-    gate_middle = snap((poly_left + poly_right) // 2)
-    head = contact + 2 * rule_nm("Cnt_d")
-    gate_left, gate_right = min(poly_left, gate_middle - head // 2), max(poly_right, gate_middle + head // 2)
-    source_middle = (unit.source.left + unit.source.right) // 2 - unit.origin[0]
-    drain_middle = (unit.drain.left + unit.drain.right) // 2 - unit.origin[0]
-    stripe_half = (unit.source.right - unit.source.left) // 2
+    gate_middle = unit.gate_middle
+    source_middle, drain_middle, stripe_half = unit.source_middle, unit.drain_middle, unit.stripe_half
 
     def stripe_to_rail(r, x_middle, net):
         y0, y1 = next((low, high) for name, low, high in row_rails[r] if name == net)
@@ -118,21 +78,8 @@ def build(table):
     for r, row in enumerate(rows):
         for c, side in enumerate(["dummy"] + list(row) + ["dummy"]):
             x = c * pitch
-            canvas.top.insert(db.CellInstArray(
-                unit.cell.cell_index(),
-                db.Trans(db.Trans.R0 if r == 0 else db.Trans.M0, x - unit.origin[0], global_y(r, 0) - (unit.origin[1] if r == 0 else -unit.origin[1]))))
-
-            # A short gate gets a wider head for its contact, kept clear of the diffusion by Cnt.d below the contact.
-            box("GatPoly.drawing", r, x + poly_left, top_of, x + poly_right, poly_top)
-            if (gate_left, gate_right) != (poly_left, poly_right):
-                box("GatPoly.drawing", r, x + gate_left, contact_bottom - rule_nm("Cnt_d"), x + gate_right, poly_top)
-            count = max(1, (gate_right - gate_left - 2 * rule_nm("Cnt_d") + rule_nm("Cnt_b")) // contact_pitch)
-            first = snap(x + gate_middle - (count * contact_pitch - rule_nm("Cnt_b")) // 2)
-            for i in range(count):
-                box("Cont.drawing", r, first + i * contact_pitch, contact_bottom, first + i * contact_pitch + contact, contact_top)
-            pad_left = min(first, x + gate_middle - VIA_PAD // 2)
-            pad_right = max(first + count * contact_pitch - rule_nm("Cnt_b"), x + gate_middle + VIA_PAD // 2)
-            box("Metal1.drawing", r, pad_left, pad_bottom, pad_right, pad_top)
+            unit.place(canvas, x, global_y(r, 0), mirror=r == 1)
+            unit.gate_head(lambda layer, *corners: box(layer, r, *corners), x)
 
             if side == "dummy":
                 box("Metal1.drawing", r, x + source_middle - stripe_half, 0, x + drain_middle + stripe_half, pad_top)
