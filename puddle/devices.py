@@ -1,5 +1,7 @@
 from typing import NamedTuple
 
+MOS_KINDS = ("nmos", "pmos")
+
 
 class Mos(NamedTuple):
     name: str

@@ -2,9 +2,9 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import cc_pair_layout, params
+from . import cc_pair_layout, mirror_layout, params
 
-GENERATORS = {"cc_pair": cc_pair_layout}
+GENERATORS = {"cc_pair": cc_pair_layout, "mirror": mirror_layout}
 
 
 def generator(table):

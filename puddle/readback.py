@@ -9,7 +9,8 @@ from . import kit
 CONDUCTORS = ("GatPoly.drawing", "Cont.drawing", "Metal1.drawing", "Via1.drawing",
               "Metal2.drawing", "Via2.drawing", "Metal3.drawing")
 LABELS = {"Metal1.pin": "Metal1.drawing", "Metal2.pin": "Metal2.drawing"}
-REQUIRED = ("Activ.drawing", "GatPoly.drawing", "Cont.drawing", "Metal1.drawing", "pSD.drawing")
+REQUIRED = ("Activ.drawing", "GatPoly.drawing", "Cont.drawing", "Metal1.drawing")
+IMPLANTS = {"ptap": "pSD.drawing", "ntap": "nSD.drawing"}
 SIDES = ("left", "right", "bottom", "top")
 CONTEXT_CELL = b"$$$CONTEXT_INFO$$$"
 IGNORED_CELL = b"$$$CONTEXT_SKIP$$$"
@@ -21,16 +22,19 @@ class ReadbackError(RuntimeError):
 
 @dataclass(frozen=True)
 class Channel:
-    """A gate net with two labels, as on a short, reads as both names joined by a comma."""
+    """A net with two labels, as on a short, reads as both names joined by a comma."""
 
     x_nm: float
     y_nm: float
     box_nm: tuple
     net: str | None
+    left_net: str | None = None
+    right_net: str | None = None
 
 
 @dataclass(frozen=True)
 class Ring:
+    kind: str
     polygons: int
     holes: int
     closed: bool
@@ -46,32 +50,36 @@ class Readback:
 
 
 def read(path, cell):
-    """Channels, their gate nets and the ptap ring of one cell of a GDS file; sizes in nm."""
+    """Channels with their gate and diffusion nets, and the tap ring, of one cell of a GDS file; sizes in nm."""
     layout, top = _open(path, cell)
     scale = layout.dbu * 1000
-    regions = {name: _region(layout, top, name) for name in REQUIRED + CONDUCTORS}
+    regions = {name: _region(layout, top, name) for name in REQUIRED + CONDUCTORS + tuple(IMPLANTS.values())}
     for name in REQUIRED:
         if regions[name].is_empty():
             raise ReadbackError(f"{path}: cell {cell} has nothing on {name} {kit.layer(name)}")
 
-    channels = (regions["GatPoly.drawing"] & regions["Activ.drawing"]) - regions["pSD.drawing"]
+    channels = regions["GatPoly.drawing"] & regions["Activ.drawing"]
     if channels.is_empty():
-        raise ReadbackError(f"{path}: cell {cell} has no transistor channel (GatPoly over Activ outside pSD)")
-    ring = (regions["Activ.drawing"] & regions["pSD.drawing"]).merged()
-    if ring.is_empty():
-        raise ReadbackError(f"{path}: cell {cell} has no ptap ring (Activ over pSD)")
+        raise ReadbackError(f"{path}: cell {cell} has no transistor channel (GatPoly over Activ)")
+    ring = regions["Activ.drawing"].merged().not_interacting(regions["GatPoly.drawing"])
+    kinds = [kind for kind, implant in IMPLANTS.items() if not (ring & regions[implant]).is_empty()]
+    if ring.is_empty() or len(kinds) != 1:
+        raise ReadbackError(f"{path}: cell {cell} has no tap ring (Activ clear of every gate under one of "
+                            f"{' or '.join(IMPLANTS.values())})")
 
-    nets = _gate_nets(layout, top, path, cell)
+    nets = _nets(layout, top, path, cell)
     found = []
     for polygon in channels.each_merged():
         box = polygon.bbox()
-        net = nets.probe_net(nets.layer_by_name("GatPoly.drawing"), _inside_point(polygon))
+        middle = box.center().y
         found.append(Channel(
-            x_nm=box.center().x * scale, y_nm=box.center().y * scale,
+            x_nm=box.center().x * scale, y_nm=middle * scale,
             box_nm=(box.left * scale, box.bottom * scale, box.right * scale, box.top * scale),
-            net=(net.name or None) if net is not None else None))
+            net=_net_name(nets, "GatPoly.drawing", _inside_point(polygon)),
+            left_net=_net_name(nets, "Diffusion", db.Point(box.left - 1, middle)),
+            right_net=_net_name(nets, "Diffusion", db.Point(box.right + 1, middle))))
     found.sort(key=lambda channel: (-channel.y_nm, channel.x_nm))
-    return Readback(cell, found, _ring(ring, channels, regions["Cont.drawing"]))
+    return Readback(cell, found, _ring(kinds[0], ring, channels, regions["Cont.drawing"]))
 
 
 def _open(path, cell):
@@ -121,7 +129,7 @@ def _region(layout, top, name):
     return db.Region(top.begin_shapes_rec(_index(layout, name)))
 
 
-def _gate_nets(layout, top, path, cell):
+def _nets(layout, top, path, cell):
     nets = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
     layers = {name: nets.make_polygon_layer(_index(layout, name), name) for name in CONDUCTORS}
     for name in CONDUCTORS:
@@ -129,6 +137,12 @@ def _gate_nets(layout, top, path, cell):
     for lower, cut, upper in zip(CONDUCTORS[0::2], CONDUCTORS[1::2], CONDUCTORS[2::2]):
         nets.connect(layers[lower], layers[cut])
         nets.connect(layers[cut], layers[upper])
+
+    # Source and drain pieces, and the taps, are the diffusion outside every gate
+    diffusion = nets.make_polygon_layer(_index(layout, "Activ.drawing"), "Active") - layers["GatPoly.drawing"]
+    nets.register(diffusion, "Diffusion")
+    nets.connect(diffusion)
+    nets.connect(diffusion, layers["Cont.drawing"])
 
     texts = 0
     for pin, metal in LABELS.items():
@@ -139,6 +153,11 @@ def _gate_nets(layout, top, path, cell):
         raise ReadbackError(f"{path}: cell {cell} has no port label on {' or '.join(LABELS)}")
     nets.extract_netlist()
     return nets
+
+
+def _net_name(nets, layer, point):
+    net = nets.probe_net(nets.layer_by_name(layer), point)
+    return (net.name or None) if net is not None else None
 
 
 def _inside_point(polygon):
@@ -152,13 +171,13 @@ def _inside_point(polygon):
     return db.Point(sum(point.x for point in points) // len(points), sum(point.y for point in points) // len(points))
 
 
-def _ring(ring, channels, contacts):
+def _ring(kind, ring, channels, contacts):
     polygons = list(ring.each())
     holes = sum(polygon.holes() for polygon in polygons)
     closed = len(polygons) == 1 and holes == 1
     counts = dict.fromkeys(SIDES, 0)
     if not closed:
-        return Ring(len(polygons), holes, False, False, counts)
+        return Ring(kind, len(polygons), holes, False, False, counts)
 
     polygon = polygons[0]
     outer = polygon.bbox()
@@ -180,4 +199,4 @@ def _ring(ring, channels, contacts):
         for side, strip in strips.items():
             if strip.contains(centre):
                 counts[side] += 1
-    return Ring(len(polygons), holes, closed, encloses, counts)
+    return Ring(kind, len(polygons), holes, closed, encloses, counts)

@@ -1,9 +1,9 @@
 import klayout.db as db
 
 from . import kit
+from .devices import MOS_KINDS as KINDS
 from .draw import rule_nm, snap
 
-KINDS = ("nmos", "pmos")
 VIA_PAD = 290
 
 

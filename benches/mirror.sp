@@ -1,0 +1,57 @@
+Current mirrors, output current against the reference with every drain at its planned Vds
+
+* The reference drain sits at the outputs' Vds, as under the low-voltage cascode of the bias block,
+* so the ratio error is the layout's and not the devices' output conductance.
+.param vds_tail=0.2 iref_tail=5u
+.param vsd_load=0.25 iref_load=2.5u
+.csparam iref_tail={iref_tail}
+.csparam iref_load={iref_load}
+
+* NMOS TAIL MIRROR
+Vg_t g_t 0 0.4
+Vdr_t dr_t 0 {vds_tail}
+Vd1_t d1_t 0 {vds_tail}
+Vd2_t d2_t 0 {vds_tail}
+Xtail dr_t d1_t d2_t g_t 0 0 mirror_tail
+
+* PMOS LOAD MIRROR
+Vdd vdd 0 {vdd}
+Vsg_l vdd g_l 0.5
+Vdr_l vdd dr_l {vsd_load}
+Vd1_l vdd d1_l {vsd_load}
+Vd2_l vdd d2_l {vsd_load}
+Xload dr_l d1_l d2_l g_l vdd vdd mirror_load
+
+.control
+* gate found where the reference carries its current, gm/Id from the same sweep
+dc Vg_t 0.15 0.9 0.5m
+let iref = -i(Vdr_t)
+let gmid = deriv(iref) / iref
+let share = iref / iref_tail
+let i_d1 = -i(Vd1_t)
+let i_d2 = -i(Vd2_t)
+meas dc vgs_tail when share=1
+meas dc mirror_gm_id_tail find gmid when share=1
+meas dc i_d1_tail find i_d1 when share=1
+meas dc i_d2_tail find i_d2 when share=1
+let mirror_i_ua_tail_dr = iref_tail * 1e6
+let mirror_i_ua_tail_d1 = i_d1_tail * 1e6
+let mirror_i_ua_tail_d2 = i_d2_tail * 1e6
+print vgs_tail mirror_gm_id_tail mirror_i_ua_tail_dr mirror_i_ua_tail_d1 mirror_i_ua_tail_d2
+
+dc Vsg_l 0.15 0.9 0.5m
+let iref = -i(Vdr_l)
+let gmid = deriv(iref) / iref
+let share = iref / iref_load
+let i_d1 = -i(Vd1_l)
+let i_d2 = -i(Vd2_l)
+meas dc vsg_load when share=1
+meas dc mirror_gm_id_load find gmid when share=1
+meas dc i_d1_load find i_d1 when share=1
+meas dc i_d2_load find i_d2 when share=1
+let mirror_i_ua_load_dr = iref_load * 1e6
+let mirror_i_ua_load_d1 = i_d1_load * 1e6
+let mirror_i_ua_load_d2 = i_d2_load * 1e6
+print vsg_load mirror_gm_id_load mirror_i_ua_load_dr mirror_i_ua_load_d1 mirror_i_ua_load_d2
+.endc
+.end

@@ -1,0 +1,116 @@
+import argparse
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+from . import mirror, mismatch, params
+
+CURRENT = re.compile(r"(?m)^\s*mirror_i_ua_(\w+)_(dr|d\d+)\s*=\s*(\S+)\s*$")
+GM_ID = re.compile(r"(?m)^\s*mirror_gm_id_(\w+)\s*=\s*(\S+)\s*$")
+DEVICES = {"nmos": "sg13g2_lv_nmos", "pmos": "sg13g2_lv_pmos"}
+
+
+class RatioError(ValueError):
+    pass
+
+
+def _number(name, text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise RatioError(f"{name} = {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise RatioError(f"{name} = {text} is not a finite number")
+    return value
+
+
+def figures(text):
+    """{cell suffix: {"currents": {drain port: uA}, "gm_id": value}}; the last value printed under a name counts."""
+    found = {}
+    for suffix, port, number in CURRENT.findall(text):
+        value = _number(f"mirror_i_ua_{suffix}_{port}", number)
+        if value <= 0:
+            raise RatioError(f"mirror_i_ua_{suffix}_{port} = {number} is not positive")
+        found.setdefault(suffix, {"currents": {}})["currents"][port] = value
+    for suffix, number in GM_ID.findall(text):
+        if suffix not in found:
+            raise RatioError(f"the log gives mirror_gm_id_{suffix} but no current of mirror {suffix}")
+        found[suffix]["gm_id"] = _number(f"mirror_gm_id_{suffix}", number)
+    if not found:
+        raise RatioError("the log holds no mirror_i_ua figure")
+    for suffix, mirror_found in found.items():
+        if "gm_id" not in mirror_found:
+            raise RatioError(f"the log gives no mirror_gm_id_{suffix}")
+        if mirror_found["gm_id"] <= 0:
+            raise RatioError(f"mirror_gm_id_{suffix} = {mirror_found['gm_id']} is not positive")
+    return found
+
+
+def errors(currents, units):
+    """{output number: percent} of each output's current over the reference's, against the unit-count ratio."""
+    ports = [mirror.drain(g) for g in range(len(units))]
+    missing = [port for port in ports if port not in currents]
+    if missing:
+        raise RatioError(f"the log gives no current for {', '.join(missing)}")
+    extra = sorted(set(currents) - set(ports))
+    if extra:
+        raise RatioError(f"the log gives currents for {', '.join(extra)}, which the mirror does not have")
+    reference = currents["dr"] / units[0]
+    return {g: 100 * (currents[mirror.drain(g)] / units[g] / reference - 1) for g in range(1, len(units))}
+
+
+def worst(found):
+    """(output, percent) of the largest error by size; the lower output number on a tie."""
+    if not found:
+        raise RatioError("a mirror with no output has no worst output")
+    output = max(sorted(found), key=lambda g: abs(found[g]))
+    return output, found[output]
+
+
+def kit_sigma_pct(kind, width_nm, length_nm, units, output, gm_id, coefficients):
+    """Sigma of one output's ratio error from the kit's mismatch terms, every unit drawn on its own."""
+    unit = gm_id * mismatch.device_sigma_mv(width_nm / 1000, length_nm / 1000, gm_id, coefficients) / 10
+    return unit * math.sqrt(1 / units[0] + 1 / units[output])
+
+
+def report(text, cells_folder, coefficients_of):
+    """Printed figures of every mirror in the log, as (name, value) in order."""
+    lines = []
+    for suffix, found in sorted(figures(text).items()):
+        table = params.read(Path(cells_folder) / f"mirror_{suffix}.toml")
+        kind, width, length, units = mirror.check(table)
+        found_errors = errors(found["currents"], units)
+        output, value = worst(found_errors)
+        lines.append((f"mirror_worst_pct_{suffix}", value))
+        lines.append((f"mirror_worst_output_{suffix}", output))
+        coefficients = coefficients_of(DEVICES[kind])
+        for g, error in sorted(found_errors.items()):
+            sigma = kit_sigma_pct(kind, width, length, units, g, found["gm_id"], coefficients)
+            lines.append((f"mirror_error_pct_{suffix}_{g}", error))
+            lines.append((f"mirror_sigma_kit_pct_{suffix}_{g}", sigma))
+            lines.append((f"mirror_error_ratio_{suffix}_{g}", error / sigma))
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m puddle.mirror_ratio")
+    parser.add_argument("log", type=Path, nargs="?")
+    parser.add_argument("--cells", type=Path, default=Path("cells"))
+    arguments = parser.parse_args(argv)
+    log = arguments.log or Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log"
+    try:
+        if not log.is_file():
+            raise RatioError(f"the run's log {log} is missing")
+        lines = report(log.read_text(), arguments.cells, mismatch.kit_parameters)
+    except (ValueError, RuntimeError) as error:
+        print(f"mirror_ratio failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in lines:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
