@@ -9,7 +9,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SOURCES := $(wildcard puddle/*.py)
 
-.PHONY: all venv test signoff clean
+.PHONY: all venv test signoff plots clean
 
 all: $(GDS) $(NETLISTS)
 
@@ -36,6 +36,10 @@ test: all
 
 signoff: all
 	signoff run signoff/puddle.toml
+
+# Plots read the runs of the last sign-off in build/signoff
+plots: $(VENV)/done
+	$(PYTHON) benches/plot_mirror.py
 
 clean:
 	rm -rf build

@@ -6,6 +6,8 @@ Current mirrors, output current against the reference with every drain at its pl
 .param vsd_load=0.25 iref_load=2.5u
 .csparam iref_tail={iref_tail}
 .csparam iref_load={iref_load}
+.csparam vds_tail={vds_tail}
+.csparam vsd_load={vsd_load}
 
 * NMOS TAIL MIRROR
 Vg_t g_t 0 0.4
@@ -39,6 +41,15 @@ let mirror_i_ua_tail_d1 = i_d1_tail * 1e6
 let mirror_i_ua_tail_d2 = i_d2_tail * 1e6
 print vgs_tail mirror_gm_id_tail mirror_i_ua_tail_dr mirror_i_ua_tail_d1 mirror_i_ua_tail_d2
 
+* output 1 against its own Vds, gate held
+alter Vg_t dc = $&vgs_tail
+let low = vds_tail - 0.01
+let high = vds_tail + 0.01
+dc Vd1_t $&low $&high 1m
+let i_d1 = -i(Vd1_t)
+let mirror_vds_pct_per_10mv_tail = 100 * (i_d1[20] - i_d1[0]) / 2 / i_d1[10]
+print mirror_vds_pct_per_10mv_tail
+
 dc Vsg_l 0.15 0.9 0.5m
 let iref = -i(Vdr_l)
 let gmid = deriv(iref) / iref
@@ -53,5 +64,13 @@ let mirror_i_ua_load_dr = iref_load * 1e6
 let mirror_i_ua_load_d1 = i_d1_load * 1e6
 let mirror_i_ua_load_d2 = i_d2_load * 1e6
 print vsg_load mirror_gm_id_load mirror_i_ua_load_dr mirror_i_ua_load_d1 mirror_i_ua_load_d2
+
+alter Vsg_l dc = $&vsg_load
+let low = vsd_load - 0.01
+let high = vsd_load + 0.01
+dc Vd1_l $&low $&high 1m
+let i_d1 = -i(Vd1_l)
+let mirror_vds_pct_per_10mv_load = 100 * (i_d1[20] - i_d1[0]) / 2 / i_d1[10]
+print mirror_vds_pct_per_10mv_load
 .endc
 .end

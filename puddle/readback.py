@@ -61,7 +61,10 @@ def read(path, cell):
     channels = regions["GatPoly.drawing"] & regions["Activ.drawing"]
     if channels.is_empty():
         raise ReadbackError(f"{path}: cell {cell} has no transistor channel (GatPoly over Activ)")
-    ring = regions["Activ.drawing"].merged().not_interacting(regions["GatPoly.drawing"])
+    # A diffusion that lost its gate is no tap, so the ring is what reaches the outer frame of the gate-less pieces
+    gateless = regions["Activ.drawing"].merged().not_interacting(regions["GatPoly.drawing"])
+    outer = gateless.bbox()
+    ring = gateless.interacting(db.Region(outer) - db.Region(outer.enlarged(-1, -1)))
     kinds = [kind for kind, implant in IMPLANTS.items() if not (ring & regions[implant]).is_empty()]
     if ring.is_empty() or len(kinds) != 1:
         raise ReadbackError(f"{path}: cell {cell} has no tap ring (Activ clear of every gate under one of "

@@ -1,0 +1,134 @@
+import math
+
+import pytest
+
+from puddle import mirror_ratio, mismatch
+from tests.conftest import ROOT
+
+CELLS = ROOT / "cells"
+KIT = {"delvto": 0.0039, "factuo": 0.005, "dw": 4e-9, "dl": 2e-9}
+LOG = """
+mirror_gm_id_tail = 1.341e+01
+mirror_i_ua_tail_dr = 5.0
+mirror_i_ua_tail_d1 = 10.05
+mirror_i_ua_tail_d2 = 9.95
+"""
+
+
+def printed(text):
+    return dict(mirror_ratio.report(text, CELLS, mismatch.kit_parameters))
+
+
+# ERRORS FROM UNIT COUNTS
+def test_error_against_unit_counts():
+    found = mirror_ratio.errors({"dr": 5.0, "d1": 10.05, "d2": 9.95}, [1, 2, 2])
+    assert found == pytest.approx({1: 0.5, 2: -0.5})
+
+
+def test_error_of_an_unequal_reference():
+    found = mirror_ratio.errors({"dr": 4.0, "d1": 18.0}, [2, 9])
+    assert found == pytest.approx({1: 0.0})
+
+
+def test_simulated_outputs_carry_the_unit_ratio():
+    # tail 1:2:2 at 5 uA a unit and load 1:4:4 at 2.5 uA, from a committed tt run of the mirror bench
+    text = (ROOT / "tests" / "cases" / "mirror_run_tt_27.txt").read_text()
+    found, currents = printed(text), mirror_ratio.figures(text)
+    assert currents["tail"]["currents"]["d1"] == pytest.approx(10.0, rel=0.01)
+    assert currents["load"]["currents"]["d2"] == pytest.approx(10.0, rel=0.01)
+    assert abs(found["mirror_worst_pct_tail"]) < 0.05
+    assert abs(found["mirror_worst_pct_load"]) < 0.05
+
+
+# WORST OUTPUT
+def test_worst_output_in_both_orders():
+    assert mirror_ratio.worst({1: 0.3, 2: -0.5}) == (2, -0.5)
+    assert mirror_ratio.worst({1: -0.5, 2: 0.3}) == (1, -0.5)
+    assert mirror_ratio.worst({2: 0.5, 1: 0.3}) == (2, 0.5)
+
+
+def test_worst_output_on_a_tie_is_the_lower():
+    assert mirror_ratio.worst({2: -0.4, 1: 0.4}) == (1, 0.4)
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(mirror_ratio.RatioError):
+        mirror_ratio.worst({})
+
+
+def test_report_names_the_worst_output():
+    found = printed(LOG.replace("10.05", "10.01"))
+    assert found["mirror_worst_output_tail"] == 2
+    assert found["mirror_worst_pct_tail"] == pytest.approx(-0.5)
+
+
+# SIGMA FROM THE KIT
+def test_kit_sigma_against_hand_value():
+    # a 4 um by 2 um unit: 1.3789 mV of threshold, 0.0022638 of current over gm/Id 13.41, so 1.8629% a unit,
+    # times sqrt(1 + 1/2) for one output of 2 units against a reference of 1
+    sigma = mirror_ratio.kit_sigma_pct("nmos", 4000, 2000, [1, 2, 2], 1, 13.41, KIT)
+    assert sigma == pytest.approx(1.8629 * math.sqrt(1.5), rel=1e-3)
+    assert mirror_ratio.kit_sigma_pct("nmos", 4000, 2000, [2, 4, 4], 1, 13.41, KIT) == pytest.approx(sigma / math.sqrt(2), rel=1e-9)
+
+
+def test_error_ratio_is_error_over_kit_sigma():
+    found = printed(LOG)
+    assert found["mirror_sigma_kit_pct_tail_1"] == pytest.approx(2.2815, rel=1e-3)
+    assert found["mirror_error_ratio_tail_1"] == pytest.approx(0.5 / 2.2815, rel=1e-3)
+    assert found["mirror_error_ratio_tail_2"] == pytest.approx(-0.5 / 2.2815, rel=1e-3)
+
+
+def test_pmos_mirror_reads_the_pmos_coefficients():
+    seen = []
+
+    def coefficients(device):
+        seen.append(device)
+        return mismatch.kit_parameters(device)
+
+    mirror_ratio.report(LOG.replace("tail", "load") + "mirror_i_ua_load_d1 = 10.0\nmirror_i_ua_load_d2 = 10.0\nmirror_i_ua_load_dr = 2.5\n",
+                        CELLS, coefficients)
+    assert seen == ["sg13g2_lv_pmos"]
+
+
+# BAD LOGS
+@pytest.mark.parametrize("text, complaint", [
+    ("", "no mirror_i_ua"),
+    ("mirror_gm_id_tail = 13.4\n", "no current"),
+    ("mirror_i_ua_tail_dr = 5.0\n", "mirror_gm_id_tail"),
+    (LOG.replace("mirror_gm_id_tail = 1.341e+01", "mirror_gm_id_tail = abc"), "not a number"),
+    (LOG.replace("10.05", "nan"), "finite"),
+    (LOG.replace("9.95", "0"), "not positive"),
+    (LOG.replace("9.95", "-9.95"), "not positive"),
+    (LOG.replace("1.341e+01", "0"), "not positive"),
+])
+def test_bad_logs_fail(text, complaint):
+    with pytest.raises(mirror_ratio.RatioError, match=complaint):
+        mirror_ratio.figures(text)
+
+
+def test_short_log_fails():
+    short = LOG[:LOG.index("mirror_i_ua_tail_d2")]
+    with pytest.raises(mirror_ratio.RatioError, match="no current for d2"):
+        printed(short)
+
+
+def test_extra_output_fails():
+    with pytest.raises(mirror_ratio.RatioError, match="d3"):
+        printed(LOG + "mirror_i_ua_tail_d3 = 10.0\n")
+
+
+def test_unknown_cell_fails():
+    with pytest.raises(ValueError, match="missing"):
+        printed(LOG.replace("tail", "nothing"))
+
+
+def test_command_line(tmp_path, capsys):
+    log = tmp_path / "run.log"
+    assert mirror_ratio.main([str(log), "--cells", str(CELLS)]) == 1
+    assert "missing" in capsys.readouterr().err
+    log.write_text("mirror_i_ua_tail_dr = 5.0\n")
+    assert mirror_ratio.main([str(log), "--cells", str(CELLS)]) == 1
+    assert "mirror_ratio failed" in capsys.readouterr().err
+    log.write_text(LOG)
+    assert mirror_ratio.main([str(log), "--cells", str(CELLS)]) == 0
+    assert "mirror_worst_pct_tail = 0.5" in capsys.readouterr().out
