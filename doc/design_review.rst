@@ -3,7 +3,7 @@ Design review
 
 These are the findings of the design review of the filter's architecture, in our words, one row a finding.
 Each row names the run or test that covers it and says where that stands today.
-Nothing of the filter is built beyond the differential pair, so a row whose test or part does not exist yet says "not built yet".
+Of the filter only the primitives are built (the differential pair, the current mirrors and the resistor string), so a row whose test or part does not exist yet says "not built yet".
 No requirement or limit was eased to close a finding.
 
 Findings
@@ -123,6 +123,7 @@ Findings
      - An operating-point test that every device of the Gm cell is in saturation at every corner.
      - Not built yet.
        Neither the Gm cell nor the test exists.
+       The mirror bench prints how far a tail mirror output moves per 10 mV of its Vds, the figure this case turns on.
 
 The pair bench gives a gm/Id of 7.1 at tt for 6.5 uA a unit, not the 10 that the architecture assumes for the Gm cell.
 The sizing code must start from the measured figure, since the current of every Gm cell, the mismatch of finding 1, the linearity of finding 9 and the headroom of finding 10 depend on it.
@@ -156,6 +157,7 @@ Each gets a rule for the part that will carry it and a row on signoff/pending un
        CMFB stability is checked from 0.4 to 2.5 times.
      - Not built yet.
        Pending row unbuilt:cell:bias:load_tracking.
+       The PMOS load mirror primitive (mirror_load) and the NMOS tail mirror primitive (mirror_tail) are signed off, the tree is not.
    * - 3
      - Clock feedthrough is measured with vtune frozen and on a nominal netlist.
        That removes its main paths, which are ripple on vtune reaching every tail and mismatch turning common-mode ripple differential.
@@ -169,3 +171,4 @@ Each gets a rule for the part that will carry it and a row on signoff/pending un
        Every top-level bench runs from these circuits.
      - Not built yet.
        Pending row unbuilt:cell:bias:vcm_vref.
+       The rppd string primitive (rstring16) that the taps will come from is signed off, with its tap-ratio row.
