@@ -2,9 +2,9 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import cc_pair_layout, params
+from . import cc_pair_layout, params, rstring_layout
 
-GENERATORS = {"cc_pair": cc_pair_layout}
+GENERATORS = {"cc_pair": cc_pair_layout, "rstring": rstring_layout}
 
 
 def generator(table):

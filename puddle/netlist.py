@@ -8,10 +8,10 @@ import ihp_hdl21
 from hdl21.prefix import µ
 from hdl21.primitives import MosFamily
 
-from . import cc_pair, params
+from . import cc_pair, params, rstring
 from .devices import Mos, Resistor
 
-NETLISTERS = {"cc_pair": cc_pair}
+NETLISTERS = {"cc_pair": cc_pair, "rstring": rstring}
 MOS = {"nmos": h.Nmos, "pmos": h.Pmos}
 RESISTORS = ("rppd",)
 TERMINALS = {Mos: ("d", "g", "s", "b"), Resistor: ("p", "n", "b")}

@@ -8,7 +8,7 @@ import pytest
 from puddle import cc_pair, kit, layout, params, readback
 from tests.conftest import ROOT
 
-CELLS = sorted((ROOT / "cells").glob("*.toml"))
+CELLS = sorted((ROOT / "cells").glob("cc_pair_*.toml"))
 LEAST_L = kit.rule("nmos_minL")
 GRID = kit.rule("grid") * 1000
 GOOD = {"generator": "cc_pair", "unit_w_um": 0.6, "unit_l_um": 1.0, "units_per_side": 2}
