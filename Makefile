@@ -40,6 +40,7 @@ signoff: all
 # Plots read the runs of the last sign-off in build/signoff
 plots: $(VENV)/done
 	$(PYTHON) benches/plot_mirror.py
+	$(PYTHON) benches/plot_string.py
 
 clean:
 	rm -rf build
