@@ -6,20 +6,28 @@ The filter and its tuning follow EE247 Lecture 6, Filters: continuous-time filte
 
 ## Built today
 
-The common-centroid differential pair and the rppd resistor string exist, each with its testbench. Everything else is listed on signoff/pending, and the design review findings with their status are in doc/design_review.rst.
+The primitives exist, each signed off with its testbench: the common-centroid differential pair, the ratioed current mirror with its ptap or ntap guard ring, and the rppd resistor string. Everything else is listed on signoff/pending, and the design review findings with their status are in doc/design_review.rst.
 
 | part | what it is | area (um2) | drc, lvs, pex | rows |
 | --- | --- | --- | --- | --- |
 | cc_pair_master | 2 units of 0.6 um by 1 um a side, one ABBA row | 101.71 | pass | pair_offset_master, pair_sigma_master |
 | cc_pair_slave | 4 units a side, two complementary rows | 197.52 | pass | pair_offset_slave, pair_sigma_slave |
 | cc_pair_x4 | 8 units a side, two complementary rows | 298.58 | pass | pair_offset_x4, pair_sigma_x4 |
+| mirror_tail | NMOS mirror 1:2:2, units of 4 um by 2 um, ptap ring | 252.22 | pass | mirror_error_tail, mirror_sigma_tail_1, mirror_sigma_tail_2 |
+| mirror_load | PMOS mirror 1:4:4, units of 4 um by 2 um, ntap ring | 471.83 | pass | mirror_error_load, mirror_sigma_load_1, mirror_sigma_load_2 |
 | rstring16 | 16 rppd units of 1 um by 4 um in one row, every tap brought out | 240.49 | pass | string_worst_tap, string_sigma_middle, string_sigma_vref |
 
-A unit is one 0.6 um finger. The plan's 1.2 um by 1 um device is two units, so the master pair has one plan device a side, the slave pair two and cc_pair_x4 four.
-| benches/pair.sp | DC sweep of the three extracted pairs, followed by puddle.pair_ratio | | | all six pair rows |
-| benches/string.sp | operating point of the extracted string at 10 uA, followed by puddle.string_ratio | | | all three string rows |
+A pair unit is one 0.6 um finger. The plan's 1.2 um by 1 um device is two units, so the master pair has one plan device a side, the slave pair two and cc_pair_x4 four. The mirror units and counts are first choices for the tail tree and the loads. The sizing code will set them.
 
-The pair rows are project rows in signoff/puddle.toml, with their limits there. All six are met.
+| bench | what it runs | rows |
+| --- | --- | --- |
+| benches/pair.sp | DC sweep of the three extracted pairs, then puddle.pair_ratio | the six pair rows |
+| benches/mirror.sp | gate sweep of both extracted mirrors with every drain at its planned Vds, then puddle.mirror_ratio | the six mirror rows |
+| benches/string.sp | operating point of the extracted string at 10 uA, then puddle.string_ratio | the three string rows |
+
+The mirror bench holds the reference drain at the outputs' Vds (0.2 V for the tail mirror, 0.25 V source to drain for the load mirror), as the low-voltage cascode of the bias block will. A diode-connected reference would sit at its Vgs and read the devices' output conductance instead of the layout. The bench prints that conductance as the output current's change per 10 mV of its Vds.
+
+All rows are project rows in signoff/puddle.toml, with their limits there. All fifteen are met.
 
 | row | figure | result |
 | --- | --- | --- |
@@ -29,11 +37,22 @@ The pair rows are project rows in signoff/puddle.toml, with their limits there. 
 | pair_sigma_master | sigma of offset over the kit-derived sigma of 5.21 mV, 40 samples at tt_27 | 1.11 |
 | pair_sigma_slave | same, over 3.68 mV | 0.79 |
 | pair_sigma_x4 | same, over 2.60 mV | 0.95 |
-| string_worst_tap | largest tap ratio error e_k, nominal, five locked corners | -2.2e-5 to -2.7e-5 % |
+| mirror_error_tail | worst output's ratio error against the unit counts, nominal, five locked corners | -0.0037 to -0.0055% |
+| mirror_error_load | same | -0.0048 to -0.0064% |
+| mirror_sigma_tail_1, _2 | sigma of each output's ratio error over the kit-derived sigma of 2.28%, 40 samples at tt_27 | 0.95, 1.10 |
+| mirror_sigma_load_1, _2 | same, over 0.92% | 0.88, 0.93 |
+| string_worst_tap | largest tap ratio error e_k, nominal, five locked corners | -2.2e-5 to -2.7e-5% |
 | string_sigma_middle | sigma of e_8 over the kit-derived sigma of 0.218%, 40 samples at tt_27 | 0.94 |
 | string_sigma_vref | sigma of the error of V9 - V7 over the kit-derived sigma of 0.576%, same samples | 0.87 |
 
-Figures in both tables come from signoff run signoff/puddle.toml, signoff 1.6c. The kit-derived sigma of a pair comes from puddle/mismatch.py, and that of the string from puddle/rppd_model.py. Both read the kit's mismatch coefficients.
+| mirror figure, printed | tt_27 | ss_125 | ff_m40 |
+| --- | --- | --- | --- |
+| gm/Id of a tail unit at 5 uA | 13.4 | 9.8 | 16.8 |
+| tail output change per 10 mV of Vds | 0.56% | 0.77% | 0.60% |
+| gm/Id of a load unit at 2.5 uA | 10.3 | 8.4 | 12.0 |
+| load output change per 10 mV of Vsd | 0.19% | 0.28% | 0.18% |
+
+Figures in these tables come from signoff run signoff/puddle.toml, signoff 1.6c, on the commit that adds the mirror and the string. The kit-derived sigma of a pair and of a mirror output comes from puddle/mismatch.py, and that of the string from puddle/rppd_model.py. Both read the kit's mismatch coefficients. `make plots` draws doc/mirror.png and doc/string.png from the last sign-off's runs.
 
 The pair bench gives a gm/Id of 7.1 at tt for 6.5 uA a unit, not the 10 assumed so far for the Gm cell. The sizing code must start from the measured figure (pending row unbuilt:sizing:gm_over_id).
 
@@ -48,6 +67,7 @@ make test
 
 - `make signoff` builds every layout and netlist from source into build/ and runs `signoff run signoff/puddle.toml`.
 - `make test` builds, then runs pytest.
+- `make plots` draws the bench plots in doc/ from the runs of the last sign-off.
 - CI runs `.ci/run`, which makes the venvs, builds, runs the tests and sign-off, and prints signoff/pending and its own run time.
 
 Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails is on signoff/pending, which lists the open work.
@@ -64,18 +84,18 @@ Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everythi
 
 ## Netlists
 
-Netlists are written by Hdl21 7.0.0 with ihp-hdl21 7.0.0, in a venv of their own. Both install from PyPI and work on Python 3.11 here, so we use them and have not built a Jinja2 netlister. An Nmos needs `family=CORE` to resolve to sg13_lv_nmos. The layout and netlist generators read the same cells/NAME.toml, so a size is written once.
+Netlists are written by Hdl21 7.0.0 with ihp-hdl21 7.0.0, in a venv of their own. Both install from PyPI and work on Python 3.11 here, so we use them and have not built a Jinja2 netlister. An Nmos or Pmos needs `family=CORE` to resolve to sg13_lv_nmos or sg13_lv_pmos, and an rppd is an Hdl21 ThreeTerminalResistor with model rppd. The layout and netlist generators read the same cells/NAME.toml, so a size is written once.
 
 ## Repository layout
 
 | path | holds |
 | --- | --- |
-| puddle/ | the generators and their helpers (kit access, parameters, drawing, guard ring, pair, string, mismatch, rppd model, pair and string ratios, string read-back) |
+| puddle/ | the generators and their helpers (kit access, parameters, device records, drawing, transistor unit, guard ring, pair, mirror, string, mismatch, rppd model, post steps of the pair, mirror and string benches, read-back) |
 | cells/ | one parameter file a cell |
-| benches/ | ngspice testbenches that signoff runs, and plot_string.py, which plots a run's tap errors into doc/string.png |
+| benches/ | ngspice testbenches that signoff runs, and the plot scripts of the mirror and string benches |
 | signoff/ | puddle.toml, the locked puddle.limits.toml, and pending with the open work |
 | tests/ | pytest, with cases/, fixtures/ and faults/ (the patches of the planted faults) |
-| doc/ | design_review.rst, string.png |
+| doc/ | design_review.rst, mirror.png, string.png |
 | .ci/run | the CI script |
 
 build/ is generated and not committed.
@@ -88,6 +108,24 @@ build/ is generated and not committed.
 - A dummy unit is placed at each row end, with gate, source and drain tied to b.
 - A closed ptap guard ring, labelled b, surrounds the pair.
 - The ports da, db, ga, gb, s and b are labelled on metal in the top cell.
+
+## How the mirror is drawn
+
+- Each unit is one finger of the kit's nmos or pmos PCell, all of one width and length.
+- cells/NAME.toml gives the device, the unit size and the unit counts, the reference's first, as in units = [1, 2, 2].
+- The units stand in one row. The left half spreads every group evenly, the right half is its mirror image, and a group with an odd count takes the middle. Every group's centroid is then the row's middle.
+- At most one count may be odd, so 1:1 can't be centred and is refused. Draw it as 2:2.
+- A dummy unit is placed at each row end, with gate, source and drain tied to b.
+- Source and drains run down in Metal1 to a band of Metal2 rails below the row. A Metal2 bar above the row joins the gates.
+- A closed ptap ring surrounds an NMOS mirror, and a closed ntap ring in one NWell surrounds a PMOS mirror. The ring is labelled b.
+
+| port | net |
+| --- | --- |
+| dr | the reference's drain, not tied to g in the cell |
+| d1 to dK | the outputs' drains, in the order of units |
+| g | every gate but the dummies' |
+| s | every source but the dummies' |
+| b | the guard ring and the dummies, the substrate or the NWell |
 
 ## How the string is drawn
 
