@@ -82,7 +82,7 @@ def read(path, cell):
             left_net=_net_name(nets, "Diffusion", db.Point(box.left - 1, middle)),
             right_net=_net_name(nets, "Diffusion", db.Point(box.right + 1, middle))))
     found.sort(key=lambda channel: (-channel.y_nm, channel.x_nm))
-    return Readback(cell, found, _ring(kinds[0], ring, channels, regions["Cont.drawing"]))
+    return Readback(cell, found, tap_ring(kinds[0], ring, channels, regions["Cont.drawing"]))
 
 
 def _open(path, cell):
@@ -174,7 +174,7 @@ def _inside_point(polygon):
     return db.Point(sum(point.x for point in points) // len(points), sum(point.y for point in points) // len(points))
 
 
-def _ring(kind, ring, channels, contacts):
+def tap_ring(kind, ring, enclosed, contacts):
     polygons = list(ring.each())
     holes = sum(polygon.holes() for polygon in polygons)
     closed = len(polygons) == 1 and holes == 1
@@ -186,7 +186,7 @@ def _ring(kind, ring, channels, contacts):
     outer = polygon.bbox()
     hole = db.Polygon(list(polygon.each_point_hole(0)))
     inner = hole.bbox()
-    encloses = channels.not_inside(db.Region(hole)).is_empty()
+    encloses = enclosed.not_inside(db.Region(hole)).is_empty()
 
     # Corners belong to no side, so a side counts only the contacts alongside the hole
     strips = {

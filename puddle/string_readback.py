@@ -1,15 +1,15 @@
 import argparse
+import dataclasses
 import json
 import sys
 from pathlib import Path
 
 import klayout.db as db
 
-from . import kit
+from . import kit, readback
 
 CONDUCTORS = ("GatPoly.drawing", "Cont.drawing", "Metal1.drawing", "Via1.drawing", "Metal2.drawing")
 PINS = {"Metal1.pin": "Metal1.drawing", "Metal2.pin": "Metal2.drawing"}
-SIDES = ("left", "right", "bottom", "top")
 PROBE = 50
 
 
@@ -64,7 +64,8 @@ def read(path, cell):
         for shape in top.shapes(index(pin)).each():
             if shape.is_text():
                 labels.append({"text": shape.text_string, "layer": pin, "x": shape.text_pos.x * scale, "y": shape.text_pos.y * scale})
-    ring = _ring((region("Activ.drawing") & region("pSD.drawing")).merged(), region("PolyRes.drawing"), region("Cont.drawing"))
+    ring = dataclasses.asdict(readback.tap_ring("ptap", (region("Activ.drawing") & region("pSD.drawing")).merged(),
+                                                region("PolyRes.drawing"), region("Cont.drawing")))
     return {"cell": cell, "bodies": bodies, "labels": labels, "ring": ring}
 
 
@@ -80,34 +81,6 @@ def _nets(layout, top, index):
         nets.connect(layers[metal], nets.make_text_layer(index(pin), pin))
     nets.extract_netlist()
     return nets
-
-
-def _ring(ring, bodies, contacts):
-    polygons = list(ring.each())
-    holes = sum(polygon.holes() for polygon in polygons)
-    found = {"polygons": len(polygons), "holes": holes, "closed": len(polygons) == 1 and holes == 1,
-             "encloses": False, "contacts": dict.fromkeys(SIDES, 0)}
-    if not found["closed"]:
-        return found
-    outer = polygons[0].bbox()
-    inner = db.Polygon(list(polygons[0].each_point_hole(0))).bbox()
-    found["encloses"] = bodies.not_inside(db.Region(inner)).is_empty()
-
-    # Corners belong to no side
-    strips = {
-        "left": db.Box(outer.left, inner.bottom, inner.left, inner.top),
-        "right": db.Box(inner.right, inner.bottom, outer.right, inner.top),
-        "bottom": db.Box(inner.left, outer.bottom, inner.right, inner.bottom),
-        "top": db.Box(inner.left, inner.top, inner.right, outer.top),
-    }
-    contacts = contacts.dup()
-    contacts.merged_semantics = False
-    for shape in contacts.inside(ring).each():
-        centre = shape.bbox().center()
-        for side, strip in strips.items():
-            if strip.contains(centre):
-                found["contacts"][side] += 1
-    return found
 
 
 def main(argv=None):

@@ -114,7 +114,7 @@ def ring_faults(found):
     faults = []
     if not ring["closed"]:
         faults.append(f"ring is {ring['polygons']} polygons with {ring['holes']} holes")
-    if not ring["encloses"]:
+    if not ring["encloses_channels"]:
         faults.append("a body lies outside the ring's hole")
     faults += [f"no contacts on the {side} side" for side, count in ring["contacts"].items() if count == 0]
     return faults
