@@ -1,4 +1,3 @@
-import json
 import subprocess
 import sys
 
@@ -6,37 +5,19 @@ import klayout.db as db
 import pytest
 
 from puddle import cc_pair, kit, layout, params, readback
+from tests import helpers
 from tests.conftest import ROOT
+from tests.helpers import REMOVE, toml_text
 
 CELLS = sorted((ROOT / "cells").glob("cc_pair_*.toml"))
 LEAST_L = kit.rule("nmos_minL")
 GRID = kit.rule("grid") * 1000
 GOOD = {"generator": "cc_pair", "unit_w_um": 0.6, "unit_l_um": 1.0, "units_per_side": 2}
-REMOVE = object()
 
 
 # HELPERS
-def toml_text(table):
-    lines = []
-    for key, value in table.items():
-        if isinstance(value, bool):
-            text = "true" if value else "false"
-        elif isinstance(value, str):
-            text = json.dumps(value)
-        else:
-            text = repr(value)
-        lines.append(f"{key} = {text}")
-    return "\n".join(lines) + "\n"
-
-
 def changed(**changes):
-    table = dict(GOOD)
-    for key, value in changes.items():
-        if value is REMOVE:
-            del table[key]
-        else:
-            table[key] = value
-    return table
+    return helpers.changed(GOOD, **changes)
 
 
 def generate(folder, parameters, capsys):

@@ -1,5 +1,4 @@
 import dataclasses
-import json
 import re
 from collections import Counter
 
@@ -7,37 +6,18 @@ import klayout.db as db
 import pytest
 
 from puddle import kit, layout, mirror, params, readback
+from tests import helpers
 from tests.conftest import ROOT
+from tests.helpers import REMOVE, toml_text
 from tests.test_cc_pair_layout import copy_of, erase_gate_poly, generate, to_dbu
 
 CELLS = sorted((ROOT / "cells").glob("mirror_*.toml"))
 GRID = kit.rule("grid") * 1000
 GOOD = {"generator": "mirror", "device": "nmos", "unit_w_um": 1.0, "unit_l_um": 0.5, "units": [1, 2, 2]}
-REMOVE = object()
 
 
 def changed(**changes):
-    table = dict(GOOD)
-    for key, value in changes.items():
-        if value is REMOVE:
-            del table[key]
-        else:
-            table[key] = value
-    return table
-
-
-def toml_value(value):
-    if isinstance(value, bool):
-        return "true" if value else "false"
-    if isinstance(value, str):
-        return json.dumps(value)
-    if isinstance(value, list):
-        return "[" + ", ".join(toml_value(item) for item in value) + "]"
-    return repr(value)
-
-
-def toml_text(table):
-    return "".join(f"{key} = {toml_value(value)}\n" for key, value in table.items())
+    return helpers.changed(GOOD, **changes)
 
 
 def build(folder, table, capsys):
@@ -225,17 +205,6 @@ def test_output_on_the_wrong_rail_fails(committed):
 
 
 # NETLISTS
-def devices(path):
-    text = re.sub(r"\n\+", " ", path.read_text())
-    found = []
-    for line in text.split("\n"):
-        words = line.split()
-        if words and words[0].lower().startswith("x"):
-            sizes = dict(re.findall(r"(\w+)='?([^' ]+)'?", " ".join(words[6:])))
-            found.append((*words[1:6], sizes["w"], sizes["l"], sizes.get("m", "1")))
-    return found
-
-
 @pytest.mark.parametrize("cell", CELLS, ids=lambda path: path.stem)
 def test_netlist_holds_the_expected_devices(cell):
     kind, width, length, units = mirror.check(params.read(cell))
@@ -244,7 +213,7 @@ def test_netlist_holds_the_expected_devices(cell):
     size = (f"{width / 1000:g}u", f"{length / 1000:g}u", "1")
     expected = Counter({(mirror.drain(g), "g", "s", "b", f"sg13_lv_{kind}", *size): count for g, count in enumerate(units)})
     expected[("b", "b", "b", "b", f"sg13_lv_{kind}", *size)] = 2
-    assert Counter(devices(path)) == expected
+    assert Counter(helpers.instances(path, 4)) == expected
 
 
 @pytest.mark.parametrize("cell", CELLS, ids=lambda path: path.stem)

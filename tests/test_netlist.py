@@ -4,21 +4,10 @@ from collections import Counter
 import pytest
 
 from puddle import params
+from tests import helpers
 from tests.conftest import ROOT
 
 CELLS = sorted((ROOT / "cells").glob("cc_pair_*.toml"))
-
-
-def devices(path):
-    """(drain, gate, source, bulk, model, w, l) of each instance of the written netlist."""
-    text = re.sub(r"\n\+", " ", path.read_text())
-    found = []
-    for line in text.split("\n"):
-        words = line.split()
-        if words and words[0].lower().startswith("x"):
-            sizes = dict(re.findall(r"(\w+)='?([^' ]+)'?", " ".join(words[6:])))
-            found.append((*words[1:6], sizes["w"], sizes["l"], sizes.get("m", "1")))
-    return found
 
 
 @pytest.mark.parametrize("cell", CELLS, ids=lambda path: path.stem)
@@ -35,7 +24,7 @@ def test_netlist_holds_the_expected_devices(cell):
         ("db", "gb", "s", "b", "sg13_lv_nmos", width, length, "1"): units,
         ("b", "b", "b", "b", "sg13_lv_nmos", width, length, "1"): 2 * rows,
     })
-    assert Counter(devices(path)) == expected
+    assert Counter(helpers.instances(path, 4)) == expected
 
 
 @pytest.mark.parametrize("cell", CELLS, ids=lambda path: path.stem)

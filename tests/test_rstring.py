@@ -9,39 +9,20 @@ import pytest
 
 from puddle import kit, layout, params, rstring, rstring_layout
 from puddle.draw import Canvas, rule_nm
+from tests import helpers
 from tests.conftest import ROOT
+from tests.helpers import REMOVE, toml_text
 
 CELL = ROOT / "cells" / "rstring16.toml"
 GOOD = {"generator": "rstring", "unit_w_um": 1.0, "unit_l_um": 4.0, "units": 4}
-REMOVE = object()
 LEAST_W = kit.rule("rppd_minW")
 LEAST_L = kit.rule("rppd_minL")
 GRID_UM = kit.rule("grid")
 
 
 # HELPERS
-def toml_value(value):
-    if isinstance(value, bool):
-        return "true" if value else "false"
-    if isinstance(value, str):
-        return json.dumps(value)
-    if isinstance(value, list):
-        return "[" + ", ".join(map(toml_value, value)) + "]"
-    return repr(value)
-
-
-def toml_text(table):
-    return "".join(f"{key} = {toml_value(value)}\n" for key, value in table.items())
-
-
 def changed(**changes):
-    table = dict(GOOD)
-    for key, value in changes.items():
-        if value is REMOVE:
-            del table[key]
-        else:
-            table[key] = value
-    return table
+    return helpers.changed(GOOD, **changes)
 
 
 def generate(folder, parameters, capsys):
@@ -368,15 +349,7 @@ def test_readback_of_a_wrong_cell_fails(committed):
 
 # NETLIST
 def devices(path):
-    """(plus, minus, bulk, model, w, l, m) of each instance of the written netlist."""
-    text = re.sub(r"\n\+", " ", path.read_text())
-    found = []
-    for line in text.split("\n"):
-        words = line.split()
-        if words and words[0].lower().startswith("x"):
-            sizes = dict(re.findall(r"(\w+)='?([^' ]+)'?", " ".join(words[5:])))
-            found.append((*words[1:5], sizes["w"], sizes["l"], sizes.get("m", "1")))
-    return found
+    return helpers.instances(path, 3)
 
 
 @pytest.fixture(scope="module")

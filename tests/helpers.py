@@ -1,0 +1,41 @@
+import json
+import re
+
+REMOVE = object()
+
+
+def toml_value(value):
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, str):
+        return json.dumps(value)
+    if isinstance(value, list):
+        return "[" + ", ".join(map(toml_value, value)) + "]"
+    return repr(value)
+
+
+def toml_text(table):
+    return "".join(f"{key} = {toml_value(value)}\n" for key, value in table.items())
+
+
+def changed(good, **changes):
+    """A copy of the good table, with REMOVE deleting a key."""
+    table = dict(good)
+    for key, value in changes.items():
+        if value is REMOVE:
+            del table[key]
+        else:
+            table[key] = value
+    return table
+
+
+def instances(path, terminals):
+    """(nets..., model, w, l, m) of each instance of a written netlist."""
+    text = re.sub(r"\n\+", " ", path.read_text())
+    found = []
+    for line in text.split("\n"):
+        words = line.split()
+        if words and words[0].lower().startswith("x"):
+            sizes = dict(re.findall(r"(\w+)='?([^' ]+)'?", " ".join(words[terminals + 2:])))
+            found.append((*words[1:terminals + 2], sizes["w"], sizes["l"], sizes.get("m", "1")))
+    return found
