@@ -1,3 +1,4 @@
+import argparse
 import re
 import sys
 from pathlib import Path
@@ -24,11 +25,17 @@ def read(folder):
     return found
 
 
-def main(output=Path("doc/mirror.png")):
-    nominal = {corner: read(RUNS / corner) for corner in CORNERS}
-    samples = sorted(RUNS.glob("tt_27_sample_*"))
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="benches/plot_mirror.py")
+    parser.add_argument("--runs", type=Path, default=RUNS)
+    parser.add_argument("--output", type=Path, default=Path("doc/mirror.png"))
+    arguments = parser.parse_args(argv)
+    runs, output = arguments.runs, arguments.output
+
+    nominal = {corner: read(runs / corner) for corner in CORNERS}
+    samples = sorted(runs.glob("tt_27_sample_*"))
     if not samples:
-        raise SystemExit(f"plot_mirror: no mismatch samples under {RUNS}")
+        raise SystemExit(f"plot_mirror: no mismatch samples under {runs}")
     sampled = [read(folder) for folder in samples]
     outputs = sorted({name for _, name in nominal["tt_27"]})
 

@@ -61,6 +61,7 @@ def read(path, cell):
     channels = regions["GatPoly.drawing"] & regions["Activ.drawing"]
     if channels.is_empty():
         raise ReadbackError(f"{path}: cell {cell} has no transistor channel (GatPoly over Activ)")
+
     # A diffusion that lost its gate is no tap, so the ring is what reaches the outer frame of the gate-less pieces
     gateless = regions["Activ.drawing"].merged().not_interacting(regions["GatPoly.drawing"])
     outer = gateless.bbox()

@@ -1,4 +1,6 @@
 import math
+import subprocess
+import sys
 
 import pytest
 
@@ -132,3 +134,31 @@ def test_command_line(tmp_path, capsys):
     log.write_text(LOG)
     assert mirror_ratio.main([str(log), "--cells", str(CELLS)]) == 0
     assert "mirror_worst_pct_tail = 0.5" in capsys.readouterr().out
+
+
+# PLOT
+def plot(runs, output):
+    return subprocess.run([sys.executable, "benches/plot_mirror.py", "--runs", str(runs), "--output", str(output)],
+                          cwd=ROOT, capture_output=True, text=True)
+
+
+def test_plot_of_corners_and_samples(tmp_path):
+    names = ["tt_27", "ss_125", "ff_m40", "sf_27", "fs_27", "tt_27_sample_1", "tt_27_sample_2"]
+    for k, name in enumerate(names):
+        (tmp_path / name).mkdir()
+        text = LOG.replace("10.05", f"{10 + k / 100}")
+        (tmp_path / name / "post.log").write_text("".join(f"{figure} = {value:.6g}\n" for figure, value in printed(text).items()))
+    done = plot(tmp_path, tmp_path / "mirror.png")
+    assert done.returncode == 0, done.stderr
+    assert 0 < (tmp_path / "mirror.png").stat().st_size < 100_000
+
+
+def test_plot_without_runs_or_with_a_bad_log_fails(tmp_path):
+    done = plot(tmp_path, tmp_path / "empty.png")
+    assert done.returncode == 1 and "missing" in done.stderr
+    for name in ["tt_27", "ss_125", "ff_m40", "sf_27", "fs_27"]:
+        (tmp_path / name).mkdir()
+        (tmp_path / name / "post.log").write_text("mirror_worst_pct_tail = 0.1\n")
+    done = plot(tmp_path, tmp_path / "bad.png")
+    assert done.returncode == 1 and "no mirror figure" in done.stderr
+    assert not list(tmp_path.glob("*.png"))
