@@ -1,6 +1,8 @@
 import json
 import re
 
+from puddle import layout
+
 REMOVE = object()
 
 
@@ -39,3 +41,24 @@ def instances(path, terminals):
             sizes = dict(re.findall(r"(\w+)='?([^' ]+)'?", " ".join(words[terminals + 2:])))
             found.append((*words[1:terminals + 2], sizes["w"], sizes["l"], sizes.get("m", "1")))
     return found
+
+
+def generate(folder, parameters, capsys, cell):
+    """Run the layout command in process on cell.toml; returns the exit code, stderr and the GDS path."""
+    source = folder / f"{cell}.toml"
+    source.write_text(parameters if isinstance(parameters, str) else toml_text(parameters))
+    gds = folder / "out" / f"{cell}.gds"
+    code = layout.main([str(source), str(gds)])
+    return code, capsys.readouterr().err, gds
+
+
+def assert_refused(folder, parameters, capsys, cell, words):
+    """The layout command exits 1 with a one-line error naming each word, and writes no GDS."""
+    code, error, gds = generate(folder, parameters, capsys, cell)
+    assert code == 1
+    assert error.startswith("error: ")
+    assert "Traceback" not in error
+    for word in words:
+        assert word in error
+    assert not gds.exists()
+    assert not list(folder.rglob("*.gds"))

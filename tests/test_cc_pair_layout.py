@@ -21,12 +21,7 @@ def changed(**changes):
 
 
 def generate(folder, parameters, capsys):
-    """Run the layout command in process; returns the exit code, stderr and the GDS path."""
-    source = folder / "pair.toml"
-    source.write_text(parameters if isinstance(parameters, str) else toml_text(parameters))
-    gds = folder / "out" / "pair.gds"
-    code = layout.main([str(source), str(gds)])
-    return code, capsys.readouterr().err, gds
+    return helpers.generate(folder, parameters, capsys, "pair")
 
 
 def build(folder, parameters, capsys):
@@ -146,14 +141,7 @@ BAD = [
 
 @pytest.mark.parametrize("parameters, words", BAD)
 def test_bad_parameters_fail_and_write_nothing(tmp_path, capsys, parameters, words):
-    code, error, gds = generate(tmp_path, parameters, capsys)
-    assert code == 1
-    assert error.startswith("error: ")
-    assert "Traceback" not in error
-    for word in words:
-        assert word in error
-    assert not gds.exists()
-    assert not list(tmp_path.rglob("*.gds"))
+    helpers.assert_refused(tmp_path, parameters, capsys, "pair", words)
 
 
 def test_missing_parameter_file_fails(tmp_path, capsys):

@@ -9,7 +9,7 @@ from puddle import kit, layout, mirror, params, readback
 from tests import helpers
 from tests.conftest import ROOT
 from tests.helpers import REMOVE, toml_text
-from tests.test_cc_pair_layout import copy_of, erase_gate_poly, generate, to_dbu
+from tests.test_cc_pair_layout import copy_of, erase_gate_poly, to_dbu
 
 CELLS = sorted((ROOT / "cells").glob("mirror_*.toml"))
 GRID = kit.rule("grid") * 1000
@@ -18,6 +18,10 @@ GOOD = {"generator": "mirror", "device": "nmos", "unit_w_um": 1.0, "unit_l_um": 
 
 def changed(**changes):
     return helpers.changed(GOOD, **changes)
+
+
+def generate(folder, parameters, capsys):
+    return helpers.generate(folder, parameters, capsys, "mirror")
 
 
 def build(folder, table, capsys):
@@ -122,13 +126,7 @@ BAD = [
 
 @pytest.mark.parametrize("parameters, words", BAD)
 def test_bad_parameters_fail_and_write_nothing(tmp_path, capsys, parameters, words):
-    code, error, gds = generate(tmp_path, parameters if isinstance(parameters, str) else toml_text(parameters), capsys)
-    assert code == 1
-    assert error.startswith("error: ")
-    assert "Traceback" not in error
-    for word in words:
-        assert word in error
-    assert not list(tmp_path.rglob("*.gds"))
+    helpers.assert_refused(tmp_path, parameters, capsys, "mirror", words)
 
 
 # GOOD PARAMETERS AT THE EDGES
@@ -147,7 +145,7 @@ GOOD_EDGES = [
 @pytest.mark.parametrize("parameters", GOOD_EDGES)
 def test_good_parameters_build_a_sound_mirror(tmp_path, capsys, parameters):
     gds = build(tmp_path, parameters, capsys)
-    assert mirror_faults(readback.read(gds, "pair"), parameters["device"], parameters["units"]) == []
+    assert mirror_faults(readback.read(gds, "mirror"), parameters["device"], parameters["units"]) == []
 
 
 # COMMITTED CELLS

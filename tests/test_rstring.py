@@ -26,12 +26,7 @@ def changed(**changes):
 
 
 def generate(folder, parameters, capsys):
-    """Run the layout command in process; returns the exit code, stderr and the GDS path."""
-    source = folder / "string.toml"
-    source.write_text(parameters if isinstance(parameters, str) else toml_text(parameters))
-    gds = folder / "out" / "string.gds"
-    code = layout.main([str(source), str(gds)])
-    return code, capsys.readouterr().err, gds
+    return helpers.generate(folder, parameters, capsys, "string")
 
 
 def read_back(gds, cell):
@@ -147,14 +142,7 @@ BAD = [
 
 @pytest.mark.parametrize("parameters, words", BAD)
 def test_bad_parameters_fail_and_write_nothing(tmp_path, capsys, parameters, words):
-    code, error, gds = generate(tmp_path, parameters, capsys)
-    assert code == 1
-    assert error.startswith("error: ")
-    assert "Traceback" not in error
-    for word in words:
-        assert word in error
-    assert not gds.exists()
-    assert not list(tmp_path.rglob("*.gds"))
+    helpers.assert_refused(tmp_path, parameters, capsys, "string", words)
 
 
 @pytest.mark.parametrize("parameters", [entry.values[0] for entry in BAD if isinstance(entry.values[0], dict)
