@@ -22,3 +22,12 @@ class Resistor(NamedTuple):
     model: str
     width_nm: int
     length_nm: int
+
+
+class Capacitor(NamedTuple):
+    name: str
+    top: str
+    bottom: str
+    model: str
+    width_nm: int
+    length_nm: int

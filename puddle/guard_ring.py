@@ -18,8 +18,11 @@ def ring_width_nm(kind):
     return snap(max(least, nm(0.36)), up=True)
 
 
-def draw(canvas, inner, kind="ptap", width=None, label=None):
-    """A closed tap ring whose inner edge is the box inner. Returns the outer box."""
+def draw(canvas, inner, kind="ptap", width=None, label=None, devices_inside=True):
+    """A closed tap ring whose inner edge is the box inner. Returns the outer box.
+
+    LU.b limits how far a transistor's diffusion may be from its tap, so its reach is checked only
+    where the ring holds transistors or resistors. A MIM array over the field has none."""
     if kind not in KINDS:
         raise RingError(f"guard ring kind {kind!r} is none of {', '.join(KINDS)}")
     width = width or ring_width_nm(kind)
@@ -28,7 +31,7 @@ def draw(canvas, inner, kind="ptap", width=None, label=None):
     if inner.width() <= 0 or inner.height() <= 0:
         raise RingError("a guard ring needs an inner box of positive size")
     farthest = min(inner.width(), inner.height()) // 2
-    if farthest > rule_nm("LU_b"):
+    if devices_inside and farthest > rule_nm("LU_b"):
         raise RingError(f"the middle of a {inner.width()} by {inner.height()} nm ring is {farthest} nm from its tap, over LU.b")
     outer = inner.enlarged(width, width)
     ring = db.Region(outer) - db.Region(inner)

@@ -2,9 +2,9 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import cc_pair_layout, mirror_layout, params, rstring_layout
+from . import cap_array_layout, cc_pair_layout, mirror_layout, params, rstring_layout
 
-GENERATORS = {"cc_pair": cc_pair_layout, "mirror": mirror_layout, "rstring": rstring_layout}
+GENERATORS = {"cc_pair": cc_pair_layout, "mirror": mirror_layout, "rstring": rstring_layout, "cap_array": cap_array_layout}
 
 
 def generator(table):

@@ -8,13 +8,14 @@ import ihp_hdl21
 from hdl21.prefix import µ
 from hdl21.primitives import MosFamily
 
-from . import cc_pair, mirror, params, rstring
-from .devices import Mos, Resistor
+from . import cap_array, cc_pair, mirror, params, rstring
+from .devices import Capacitor, Mos, Resistor
 
-NETLISTERS = {"cc_pair": cc_pair, "mirror": mirror, "rstring": rstring}
+NETLISTERS = {"cc_pair": cc_pair, "mirror": mirror, "rstring": rstring, "cap_array": cap_array}
 MOS = {"nmos": h.Nmos, "pmos": h.Pmos}
 RESISTORS = ("rppd",)
-TERMINALS = {Mos: ("d", "g", "s", "b"), Resistor: ("p", "n", "b")}
+CAPACITORS = ("cap_cmim",)
+TERMINALS = {Mos: ("d", "g", "s", "b"), Resistor: ("p", "n", "b"), Capacitor: ("p", "n")}
 
 
 def instance(device):
@@ -26,7 +27,11 @@ def instance(device):
         if device.model not in RESISTORS:
             raise params.ParameterError(f"device {device.name}: model {device.model!r} is none of {', '.join(RESISTORS)}")
         return h.ThreeTerminalResistor(model=device.model, w=device.width_nm / 1000 * µ, l=device.length_nm / 1000 * µ)
-    raise params.ParameterError(f"device {device!r} is neither a transistor nor a resistor")
+    if isinstance(device, Capacitor):
+        if device.model not in CAPACITORS:
+            raise params.ParameterError(f"device {device.name}: model {device.model!r} is none of {', '.join(CAPACITORS)}")
+        return h.PhysicalCapacitor(model=device.model, w=device.width_nm / 1000 * µ, l=device.length_nm / 1000 * µ)
+    raise params.ParameterError(f"device {device!r} is no transistor, resistor or capacitor")
 
 
 def module(table):

@@ -44,6 +44,12 @@ def test_ring_just_past_latch_up_reach():
         guard_ring.draw(Canvas("wide"), db.Box(0, 0, 2 * reach + 10, 2 * reach + 10))
 
 
+def test_ring_around_no_devices_has_no_reach_limit():
+    reach = rule_nm("LU_b")
+    outer = guard_ring.draw(Canvas("wide"), db.Box(0, 0, 5 * reach, 5 * reach), devices_inside=False)
+    assert outer.width() > 5 * reach
+
+
 def test_unknown_kind_fails():
     with pytest.raises(guard_ring.RingError, match="kind"):
         guard_ring.draw(Canvas("ring"), db.Box(0, 0, 1000, 1000), "deep")

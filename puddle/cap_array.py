@@ -1,0 +1,128 @@
+import math
+import re
+
+from . import kit, params
+from .devices import Capacitor
+
+MODEL = "cap_cmim"
+KEYS = ("generator", "name", "unit_um", "capacitors")
+DUMMY = "b"
+NAME = re.compile(r"[a-z][a-z0-9]*")
+LONGEST_SIDE = 2
+
+# LINES OVER AND UNDER EVERY UNIT, nm
+LINE = 2000
+LINE_SPACE = 2000
+
+
+class ArrayError(params.ParameterError):
+    pass
+
+
+def check(table):
+    """The unit's side in nm and the (name, units) of each capacitor, or ArrayError."""
+    where = f"cap_array {table.get('name', '?')}"
+    for key in table:
+        if key not in KEYS:
+            raise ArrayError(f"{where}: {key} is not a parameter of a capacitor array ({', '.join(KEYS[2:])})")
+    grid = round(kit.rule("grid") * 1000)
+    try:
+        side = params.length_nm(table, "unit_um", where, kit.rule("cmim_minLW"), grid)
+    except params.ParameterError as error:
+        raise ArrayError(str(error)) from None
+
+    listed = table.get("capacitors")
+    if not isinstance(listed, list) or not listed:
+        raise ArrayError(f"{where}: capacitors = {listed!r} must list each capacitor as {{name, units}}")
+    found = []
+    for k, entry in enumerate(listed):
+        if not isinstance(entry, dict) or set(entry) != {"name", "units"}:
+            raise ArrayError(f"{where}: capacitors[{k}] = {entry!r} must hold exactly name and units")
+        name = entry["name"]
+        if not isinstance(name, str) or not NAME.fullmatch(name) or name == DUMMY:
+            raise ArrayError(f"{where}: capacitor name {name!r} must be lower-case letters and digits, and not {DUMMY}")
+        try:
+            units = params.count(entry, "units", f"{where}: capacitor {name}")
+        except params.ParameterError as error:
+            raise ArrayError(str(error)) from None
+        found.append((name, units))
+    names = [name for name, _ in found]
+    if len(set(names)) != len(names):
+        raise ArrayError(f"{where}: capacitors {names} name one twice")
+
+    lines = len(found) + 1
+    if lines * LINE + (lines - 1) * LINE_SPACE > side:
+        raise ArrayError(f"{where}: a unit of {side / 1000:g} um carries at most {(side + LINE_SPACE) // (LINE + LINE_SPACE) - 1} "
+                         f"capacitors, since every unit has a {LINE / 1000:g} um line of each plate net and the dummies' over it")
+    pattern([units for _, units in found], where)
+    return side, found
+
+
+def pattern(counts, where="cap_array"):
+    """Rows of site labels, bottom row first, with the ring of dummy sites: a capacitor's index, or None for a dummy.
+
+    Every capacitor is symmetric about the array's centre, so all centroids are the centre."""
+    odd = [k for k, count in enumerate(counts) if count % 2]
+    if len(odd) > 1:
+        raise ArrayError(f"{where}: counts {':'.join(map(str, counts))} can't be centred: at most one count may be odd")
+    total = sum(counts)
+    rows, columns = grid(total, bool(odd))
+
+    # Pairs of sites mirrored through the centre, nearest first, then the centre site
+    middle_row, middle_column = (rows - 1) / 2, (columns - 1) / 2
+    pairs = []
+    for r in range(rows):
+        for c in range(columns):
+            partner = (rows - 1 - r, columns - 1 - c)
+            if (r, c) < partner:
+                distance = (r - middle_row) ** 2 + (c - middle_column) ** 2
+                angle = math.atan2(r - middle_row, c - middle_column) % math.pi
+                pairs.append((distance, round(angle, 9), r, c, partner))
+    pairs.sort()
+
+    # Interleave the capacitors over the pairs, each in proportion to its count
+    inner = [[None] * columns for _ in range(rows)]
+    if odd:
+        inner[rows // 2][columns // 2] = odd[0]
+    wanted = [count // 2 for count in counts]
+    given = [0] * len(counts)
+    for step, (_, _, r, c, partner) in enumerate(pairs[:sum(wanted)]):
+        k = max(range(len(counts)), key=lambda k: (wanted[k] * (step + 1) / sum(wanted) - given[k], -k))
+        given[k] += 1
+        inner[r][c] = inner[partner[0]][partner[1]] = k
+
+    ring = [None] * (columns + 2)
+    return [ring] + [[None] + row + [None] for row in inner] + [ring]
+
+
+def grid(total, centred):
+    """The fewest rows and columns that hold total units with a centre site where one count is odd."""
+    best = None
+    for rows in range(1, total + 1):
+        for columns in range(rows, LONGEST_SIDE * rows + 1):
+            if rows * columns < total or (centred and (rows % 2 == 0 or columns % 2 == 0)):
+                continue
+            key = (rows * columns, columns - rows)
+            if best is None or key < best[0]:
+                best = (key, rows, columns)
+            break
+    return best[1], best[2]
+
+
+def ports(table):
+    _, found = check(table)
+    return tuple(net for name, _ in found for net in (f"{name}p", f"{name}n")) + (DUMMY,)
+
+
+def netlist_devices(table):
+    """Every unit in drawing order, bottom row first; the top plate comes first."""
+    side, found = check(table)
+    devices = []
+    for r, row in enumerate(pattern([units for _, units in found])):
+        for c, k in enumerate(row):
+            if k is None:
+                devices.append(Capacitor(f"dummy_{r}_{c}", DUMMY, DUMMY, MODEL, side, side))
+            else:
+                name = found[k][0]
+                devices.append(Capacitor(f"{name}_{r}_{c}", f"{name}p", f"{name}n", MODEL, side, side))
+    return devices

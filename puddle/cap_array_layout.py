@@ -1,0 +1,164 @@
+import klayout.db as db
+
+from . import guard_ring, kit
+from .cap_array import DUMMY, LINE, LINE_SPACE, ArrayError, check, pattern
+from .draw import Canvas, nm, rule_nm, snap, via, via1, via2
+
+# SPACING OF THE DRAWING, nm
+BUS = 2000
+BUS_SPACE = 2000
+RING_CLEARANCE = 1000
+LABEL = 1000
+
+
+class Unit:
+    """Where the kit's cap_cmim PCell puts its MIM, its Metal5 bottom plate and its TopMetal1 top plate."""
+
+    def __init__(self, canvas, side):
+        size = f"{side / 1000:g}u"
+        self.cell = canvas.layout.create_cell("cmim", kit.LIBRARY, {"w": size, "l": size})
+        if self.cell is None:
+            raise kit.KitError("the kit's cmim PCell could not be made")
+
+        def box(name):
+            index = canvas.layout.find_layer(*kit.layer(name))
+            shapes = db.Region(self.cell.begin_shapes_rec(index)).merged() if index is not None else db.Region()
+            if shapes.count() != 1 or not next(shapes.each()).is_box():
+                raise kit.KitError(f"the kit's cap_cmim PCell did not draw one {name} rectangle")
+            return shapes.bbox()
+
+        self.mim = box("MIM.drawing")
+        self.bottom = box("Metal5.drawing")
+        self.top = box("TopMetal1.drawing")
+        if (self.mim.width(), self.mim.height()) != (side, side):
+            raise kit.KitError(f"the kit's cap_cmim PCell drew a MIM of {self.mim.width()} by {self.mim.height()} nm for {side} nm")
+
+
+def pitch(unit):
+    """Side plus the widest of the MIM, Metal5, TopMetal1 and TopMetal2 spaces between neighbours."""
+    overhang_top = max(unit.mim.left - unit.top.left, unit.top.right - unit.mim.right, 0)
+    overhang_bottom = unit.mim.left - unit.bottom.left
+    gap = max(rule_nm("Mim_b"),
+              2 * overhang_bottom + nm(0.21),
+              2 * overhang_top + rule_nm("TM1_b"),
+              overhang_top + rule_nm("Mim_e"),
+              LINE_SPACE)
+    return unit.mim.width() + snap(gap, up=True)
+
+
+def via3(canvas, x0, y0, x1, y1):
+    return via(canvas, "Via3.drawing", "Metal3.drawing", "Metal4.drawing", "Vn", x0, y0, x1, y1)
+
+
+def via4(canvas, x0, y0, x1, y1):
+    """Cuts at the array space (V4.b1), since a line's vias under a unit run more than three deep."""
+    margin = rule_nm("Vn_c1")
+    canvas.box("Metal4.drawing", x0, y0, x1, y1)
+    canvas.box("Metal5.drawing", x0, y0, x1, y1)
+    return canvas.cut_array("Via4.drawing", x0, y0, x1, y1, rule_nm("Vn_a"), rule_nm("Vn_b1"), margin, margin)
+
+
+def top_via2(canvas, x0, y0, x1, y1):
+    margin = max(rule_nm("TV2_c"), rule_nm("TV2_d"))
+    canvas.box("TopMetal2.drawing", x0, y0, x1, y1)
+    return canvas.cut_array("TopVia2.drawing", x0, y0, x1, y1, rule_nm("TV2_a"), rule_nm("TV2_b"), margin, margin)
+
+
+def top_via1(canvas, x0, y0, x1, y1):
+    margin = max(rule_nm("TV1_c"), rule_nm("TV1_d"))
+    canvas.box("Metal5.drawing", x0, y0, x1, y1)
+    canvas.box("TopMetal1.drawing", x0, y0, x1, y1)
+    return canvas.cut_array("TopVia1.drawing", x0, y0, x1, y1, rule_nm("TV1_a"), rule_nm("TV1_b"), margin, margin)
+
+
+def build(table):
+    side, found = check(table)
+    sites = pattern([units for _, units in found])
+    canvas = Canvas(table["name"])
+    unit = Unit(canvas, side)
+    step = pitch(unit)
+    rows, columns = len(sites), len(sites[0])
+    width = (columns - 1) * step + side
+    height = (rows - 1) * step + side
+    top_nets = [f"{name}p" for name, _ in found] + [DUMMY]
+    bottom_nets = [f"{name}n" for name, _ in found] + [DUMMY]
+    line_step = LINE + LINE_SPACE
+    bus_step = BUS + BUS_SPACE
+
+    # BUSES
+    # Top-plate buses on TopMetal1 above the array, bottom-plate buses on Metal5 to its left, nearest first.
+    top_bus = [(height + LINE_SPACE + i * bus_step, height + LINE_SPACE + i * bus_step + BUS) for i in range(len(top_nets))]
+    first_left = -(unit.mim.left - unit.bottom.left) - LINE_SPACE
+    left_bus = [(first_left - i * bus_step - BUS, first_left - i * bus_step) for i in range(len(bottom_nets))]
+    for (y0, y1), net in zip(top_bus, top_nets):
+        canvas.box("TopMetal1.drawing", 0, y0, width, y1)
+        canvas.label("TopMetal1", net, width // 2 - LABEL // 2, y0, width // 2 + LABEL // 2, y1)
+    for (x0, x1), net in zip(left_bus, bottom_nets):
+        canvas.box("Metal5.drawing", x0, 0, x1, height)
+        canvas.label("Metal5", net, x0, height // 2 - LABEL // 2, x1, height // 2 + LABEL // 2)
+
+    # LINES OVER AND UNDER EVERY UNIT
+    # Every unit inside the dummy ring has a TopMetal2 line of each top net over it and a Metal4 line of
+    # each bottom net under it, so every unit of a capacitor sees the same wiring and only its vias differ.
+    # The dummies' line runs between the capacitors' lines, and every other column and row is mirrored,
+    # so that lines of one net face each other across a gap and no two capacitors' lines are neighbours.
+    # The ring's own columns and rows carry the dummies' line alone, so that no capacitor's line runs
+    # along the array's edge, where it would couple to its other plate's wiring beyond the edge.
+    def offset(i, flipped):
+        position = order.index(i)
+        return (len(order) - 1 - position if flipped else position) * line_step
+
+    order = list(range(len(found)))
+    order.insert((len(found) + 1) // 2, len(found))
+    def carried(index, count):
+        return range(len(found) + 1) if 0 < index < count - 1 else [len(found)]
+
+    for c in range(columns):
+        for i in carried(c, columns):
+            y0, y1 = top_bus[i]
+            x = c * step + offset(i, c % 2)
+            canvas.box("TopMetal2.drawing", x, 0, x + LINE, y1)
+            top_via2(canvas, x, y0, x + LINE, y1)
+    for r in range(rows):
+        for i in carried(r, rows):
+            x0, x1 = left_bus[i]
+            y = r * step + offset(i, r % 2)
+            canvas.box("Metal4.drawing", x0, y, width, y + LINE)
+            via4(canvas, x0, y, x1, y + LINE)
+
+    # UNITS
+    for r, row in enumerate(sites):
+        for c, k in enumerate(row):
+            x, y = c * step, r * step
+            canvas.top.insert(db.CellInstArray(unit.cell.cell_index(), db.Trans(x - unit.mim.left, y - unit.mim.bottom)))
+            i = len(found) if k is None else k
+            line = x + offset(i, c % 2)
+            top_via2(canvas, line, y + unit.top.bottom - unit.mim.bottom, line + LINE, y + unit.top.top - unit.mim.bottom)
+            line = y + offset(i, r % 2)
+            via4(canvas, x, line, x + side, line + LINE)
+
+    # DUMMY PLATES JOINED
+    (x0, x1), (y0, y1) = left_bus[-1], top_bus[-1]
+    canvas.box("Metal5.drawing", x0, height, x1, y1)
+    canvas.box("TopMetal1.drawing", x0, y0, 0, y1)
+    top_via1(canvas, x0, y0, x1, y1)
+
+    # GUARD RING
+    every = db.Box()
+    for name in ("Metal4.drawing", "Metal5.drawing", "TopMetal1.drawing", "TopMetal2.drawing"):
+        every += canvas.top.bbox(canvas.index(name))
+    inner = every.enlarged(RING_CLEARANCE, RING_CLEARANCE)
+    try:
+        outer = guard_ring.draw(canvas, inner, "ptap", label=DUMMY, devices_inside=False)
+    except guard_ring.RingError as error:
+        raise ArrayError(f"cap_array {table['name']}: {error}") from None
+
+    # The ring reaches the dummies' Metal5 bus through a via stack on its left side
+    x0, x1 = outer.left, inner.left
+    y0, y1 = 0, LINE
+    canvas.box("Metal5.drawing", x0, y0, left_bus[-1][1], y1)
+    via1(canvas, x0, y0, x1, y1)
+    via2(canvas, x0, y0, x1, y1)
+    via3(canvas, x0, y0, x1, y1)
+    via4(canvas, x0, y0, x1, y1)
+    return canvas

@@ -1,0 +1,140 @@
+import argparse
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+from . import cap_array, kit, params
+
+FIGURE = re.compile(r"(?m)^\s*(cap_ff|cap_plate_ff|cap_cross_ff)_(\w+?)\s*=\s*(\S+)\s*$")
+CAREA = re.compile(r"(?ms)^\.LIB\s+cap_typ\s*$.*?^\.param\s+cap_carea\s*=\s*(\S+)")
+CJSW = re.compile(r"(?m)^\.model\s+cmim_core\s+C\s*\(.*\bCJSW=(\S+?)\)")
+
+
+class RatioError(ValueError):
+    pass
+
+
+def _number(name, text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise RatioError(f"{name} = {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise RatioError(f"{name} = {text} is not a finite number")
+    return value
+
+
+def figures(text):
+    """{kind: {name: fF}} of the log; the last value printed under a name counts."""
+    found = {"cap_ff": {}, "cap_plate_ff": {}, "cap_cross_ff": {}}
+    for kind, name, number in FIGURE.findall(text):
+        found[kind][name] = _number(f"{kind}_{name}", number)
+    if not found["cap_ff"]:
+        raise RatioError("the log holds no cap_ff figure")
+    for name, value in found["cap_ff"].items():
+        if value <= 0:
+            raise RatioError(f"cap_ff_{name} = {value} is not positive, so a source's sense is swapped or a plate is open")
+    return found
+
+
+def arrays(cells_folder):
+    """{cell: (unit side in nm, [(capacitor, units), ...])} of every capacitor array in the cells folder."""
+    found = {}
+    for path in sorted(Path(cells_folder).glob("*.toml")):
+        table = params.read(path)
+        if table.get("generator") == "cap_array":
+            found[table["name"]] = cap_array.check(table)
+    if not found:
+        raise RatioError(f"{cells_folder} holds no capacitor array")
+    return found
+
+
+def suffix(cell):
+    return cell.removeprefix("cap_")
+
+
+def ratio_errors(capacitances, capacitors):
+    """{capacitor: percent} of each capacitor after the first, its ratio to the first against the unit counts."""
+    first, first_units = capacitors[0]
+    errors = {}
+    for name, units in capacitors[1:]:
+        for each in (first, name):
+            if each not in capacitances:
+                raise RatioError(f"the log gives no cap_ff_{each}")
+        errors[name] = 100 * (capacitances[first] / capacitances[name] / (first_units / units) - 1)
+    return errors
+
+
+def kit_unit_ff(side_um, models=None):
+    """One unit's capacitance from the kit's area and perimeter terms at the typical corner."""
+    models = Path(models) if models else kit.ngspice_models()
+    try:
+        corners = (models / "cornerCAP.lib").read_text()
+        devices = (models / "capacitors_mod.lib").read_text()
+    except OSError as error:
+        raise RatioError(f"the kit's capacitor models can't be read: {error}") from None
+    area, perimeter = CAREA.search(corners), CJSW.search(devices)
+    if not area or not perimeter:
+        raise RatioError(f"the kit's cap_carea or CJSW of cmim_core is not found under {models}")
+
+    # The model takes l and w as numbers in um, so CJ is per um2 and CJSW per um
+    carea, cjsw = _number("cap_carea", area.group(1)), _number("CJSW", perimeter.group(1))
+    return (carea * side_um * side_um + 2 * cjsw * (2 * side_um)) * 1e15
+
+
+def report(text, cells_folder, unit_of=kit_unit_ff):
+    """Printed figures of every array in the log, as (name, value) in order."""
+    found = figures(text)
+    capacitance = found["cap_ff"]
+    lines = []
+    for cell, (side, capacitors) in arrays(cells_folder).items():
+        names = [name for name, _ in capacitors]
+        present = [name for name in names if name in capacitance]
+        if not present:
+            continue
+        if len(present) != len(names):
+            missing = sorted(set(names) - set(present))
+            raise RatioError(f"the log gives {cell}'s {', '.join(present)} but not {', '.join(missing)}")
+
+        errors = ratio_errors(capacitance, capacitors)
+        for name, error in errors.items():
+            lines.append((f"cap_ratio_error_pct_{suffix(cell)}" if len(errors) == 1 else f"cap_ratio_error_pct_{suffix(cell)}_{name}", error))
+        for name, units in capacitors:
+            lines.append((f"cap_unit_ff_{name}", capacitance[name] / units))
+            for plate in ("p", "n"):
+                key = f"{name}{plate}"
+                if key not in found["cap_plate_ff"]:
+                    raise RatioError(f"the log gives no cap_plate_ff_{key}")
+                lines.append((f"cap_plate_pct_{key}", 100 * found["cap_plate_ff"][key] / capacitance[name]))
+        for name in names[1:]:
+            key = f"{names[0]}_{name}"
+            if key in found["cap_cross_ff"]:
+                lines.append((f"cap_cross_pct_{key}", 100 * found["cap_cross_ff"][key] / capacitance[name]))
+        lines.append((f"cap_unit_kit_ff_{suffix(cell)}", unit_of(side / 1000)))
+    if not lines:
+        raise RatioError("the log gives no capacitor of any array in the cells folder")
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m puddle.cap_ratio")
+    parser.add_argument("log", type=Path, nargs="?")
+    parser.add_argument("--cells", type=Path, default=Path("cells"))
+    arguments = parser.parse_args(argv)
+    log = arguments.log or Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log"
+    try:
+        if not log.is_file():
+            raise RatioError(f"the run's log {log} is missing")
+        lines = report(log.read_text(), arguments.cells)
+    except (ValueError, RuntimeError) as error:
+        print(f"cap_ratio failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in lines:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
