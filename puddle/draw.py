@@ -49,8 +49,11 @@ class Canvas:
         return cell, trans
 
     def label(self, metal, text, x0, y0, x1, y1):
+        """Magic reads a port from the pin layer and the kit's KLayout LVS deck from the text layer, so both get it."""
         self.box(f"{metal}.pin", x0, y0, x1, y1)
-        self.top.shapes(self.index(f"{metal}.pin")).insert(db.Text(text, db.Trans((x0 + x1) // 2, (y0 + y1) // 2)))
+        where = db.Trans((x0 + x1) // 2, (y0 + y1) // 2)
+        self.top.shapes(self.index(f"{metal}.pin")).insert(db.Text(text, where))
+        self.top.shapes(self.index(f"{metal}.text")).insert(db.Text(text, where))
 
     def cut_array(self, cut, x0, y0, x1, y1, size, space, margin_x, margin_y):
         """Cuts of one size, centred in the box less its margins; at least one."""
