@@ -9,7 +9,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SOURCES := $(wildcard puddle/*.py)
 
-.PHONY: all venv test signoff plots clean
+.PHONY: all venv test layout-check signoff plots clean
 
 all: $(GDS) $(NETLISTS)
 
@@ -33,6 +33,9 @@ build/netlist/%.spice: cells/%.toml $(SOURCES) $(HDL_VENV)/done
 
 test: all
 	$(PYTHON) -m pytest -q tests
+
+layout-check: $(GDS)
+	$(PYTHON) -m puddle.layout_check $(CELLS)
 
 signoff: all
 	signoff run signoff/puddle.toml

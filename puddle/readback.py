@@ -11,6 +11,10 @@ CONDUCTORS = ("GatPoly.drawing", "Cont.drawing", "Metal1.drawing", "Via1.drawing
 LABELS = {"Metal1.pin": "Metal1.drawing", "Metal2.pin": "Metal2.drawing"}
 REQUIRED = ("Activ.drawing", "GatPoly.drawing", "Cont.drawing", "Metal1.drawing")
 IMPLANTS = {"ptap": "pSD.drawing", "ntap": "nSD.drawing"}
+METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
+STACK = ("Cont.drawing", "Metal1.drawing", "Via1.drawing", "Metal2.drawing", "Via2.drawing", "Metal3.drawing",
+         "Via3.drawing", "Metal4.drawing", "Via4.drawing", "Metal5.drawing", "TopVia1.drawing", "TopMetal1.drawing",
+         "TopVia2.drawing", "TopMetal2.drawing")
 SIDES = ("left", "right", "bottom", "top")
 CONTEXT_CELL = b"$$$CONTEXT_INFO$$$"
 IGNORED_CELL = b"$$$CONTEXT_SKIP$$$"
@@ -86,6 +90,11 @@ def read(path, cell):
     return Readback(cell, found, tap_ring(kinds[0], ring, channels, regions["Cont.drawing"]))
 
 
+def open_cell(path, cell):
+    """A private, flattened copy of one cell of a GDS file, and its top cell."""
+    return _open(path, cell)
+
+
 def _open(path, cell):
     path = Path(path)
     if not path.is_file():
@@ -159,6 +168,48 @@ def _nets(layout, top, path, cell):
     return nets
 
 
+def stack_nets(layout, top):
+    """Nets of a flattened cell from diffusion and poly up to TopMetal2, named by the text on every metal's pin layer.
+
+    Layers are GatPoly (less PolyRes, so that a resistor body joins nothing), Diffusion (Activ less GatPoly),
+    MIM (the capacitor's top plate, joined to TopMetal1 by Vmim only) and the names in STACK.
+    """
+    nets = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    layers = {name: nets.make_polygon_layer(_index(layout, name), name) for name in STACK}
+    gate = nets.make_polygon_layer(_index(layout, "GatPoly.drawing"), "Gate")
+    body = nets.make_polygon_layer(_index(layout, "PolyRes.drawing"), "Body")
+    poly = gate - body
+    nets.register(poly, "GatPoly.drawing")
+    diffusion = nets.make_polygon_layer(_index(layout, "Activ.drawing"), "Active") - gate
+    nets.register(diffusion, "Diffusion")
+    plate = nets.make_polygon_layer(_index(layout, "MIM.drawing"), "MIM.drawing")
+    cut = nets.make_polygon_layer(_index(layout, "Vmim.drawing"), "Vmim.drawing")
+
+    for layer in (poly, diffusion, plate, cut, *layers.values()):
+        nets.connect(layer)
+    for below in (poly, diffusion):
+        nets.connect(below, layers["Cont.drawing"])
+    for lower, upper in zip(STACK, STACK[1:]):
+        nets.connect(layers[lower], layers[upper])
+    nets.connect(plate, cut)
+    nets.connect(cut, layers["TopMetal1.drawing"])
+
+    for metal in METALS:
+        pin = f"{metal}.pin"
+        nets.connect(layers[f"{metal}.drawing"], nets.make_text_layer(_index(layout, pin), pin))
+    nets.extract_netlist()
+    return nets
+
+
+def probe(nets, layer, point):
+    """The name of the net on a layer of stack_nets at a point; None for no shape or a net without a label."""
+    return _net_name(nets, layer, point)
+
+
+def inside_point(polygon):
+    return _inside_point(polygon)
+
+
 def _net_name(nets, layer, point):
     net = nets.probe_net(nets.layer_by_name(layer), point)
     return (net.name or None) if net is not None else None
@@ -204,3 +255,35 @@ def tap_ring(kind, ring, enclosed, contacts):
             if strip.contains(centre):
                 counts[side] += 1
     return Ring(kind, len(polygons), holes, closed, encloses, counts)
+
+
+def contact_stretches(polygon, contacts):
+    """The longest stretch of each side of a closed ring, in database units, that no contact covers.
+
+    A side runs along the hole's edge. Contacts anywhere across the side's band count, those in the corners too,
+    and each covers its own extent along the side.
+    """
+    outer = polygon.bbox()
+    inner = db.Polygon(list(polygon.each_point_hole(0))).bbox()
+    bands = {
+        "left": (db.Box(outer.left, outer.bottom, inner.left, outer.top), (inner.bottom, inner.top), True),
+        "right": (db.Box(inner.right, outer.bottom, outer.right, outer.top), (inner.bottom, inner.top), True),
+        "bottom": (db.Box(outer.left, outer.bottom, outer.right, inner.bottom), (inner.left, inner.right), False),
+        "top": (db.Box(outer.left, inner.top, outer.right, outer.top), (inner.left, inner.right), False),
+    }
+    contacts = contacts.dup()
+    contacts.merged_semantics = False
+    inside = [shape.bbox() for shape in contacts.inside(db.Region(polygon)).each()]
+
+    stretches = {}
+    for side, (band, (start, end), vertical) in bands.items():
+        spans = sorted((box.bottom, box.top) if vertical else (box.left, box.right)
+                       for box in inside if band.contains(box.center()))
+        longest, reached = 0, start
+        for low, high in spans:
+            if high <= start or low >= end:
+                continue
+            longest = max(longest, low - reached)
+            reached = max(reached, high)
+        stretches[side] = max(longest, end - reached)
+    return stretches

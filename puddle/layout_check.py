@@ -1,0 +1,564 @@
+import argparse
+import re
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+
+from . import kit, readback
+
+LONGEST_STRETCH_NM = 2000
+ROLES = {"mos": ("gate", "drain"), "rppd": ("ends",), "mim": ("plates",)}
+PAIRED = ("ends", "plates")
+SHAPES = ("rows", "array")
+COMMON_CENTROID = "common-centroid"
+RINGS = {"ptap": "pSD.drawing", "ntap": "nSD.drawing"}
+SIDES = readback.SIDES
+NAME = re.compile(r"[A-Za-z_][\w.\-\[\]<>]*$")
+
+
+class CheckError(RuntimeError):
+    pass
+
+
+# INTENT
+@dataclass
+class Member:
+    name: str
+    nets: tuple
+    units: int
+
+    def text(self):
+        return "/".join(self.nets)
+
+
+@dataclass
+class Group:
+    name: str
+    line: int
+    device: str = None
+    role: str = None
+    members: list = field(default_factory=list)
+    dummy: str = None
+    shape: str = None
+    centroid: bool = False
+    ring: str = None
+    ring_net: str = None
+
+
+def read_intent(path):
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"intent file {path} is missing")
+    try:
+        text = path.read_text()
+    except UnicodeDecodeError:
+        raise CheckError(f"intent file {path} is not text") from None
+    groups = []
+    for number, raw in enumerate(text.splitlines(), 1):
+        words = raw.split("#", 1)[0].split()
+        if not words:
+            continue
+        where = f"{path}:{number}"
+        keyword, arguments = words[0], words[1:]
+        if keyword == "group":
+            _expect(arguments, 1, where, "group NAME")
+            _name(arguments[0], where)
+            if any(group.name == arguments[0] for group in groups):
+                raise CheckError(f"{where}: group {arguments[0]} is named twice")
+            groups.append(Group(arguments[0], number))
+            continue
+        if not groups:
+            raise CheckError(f"{where}: {raw.strip()!r} comes before any group line")
+        _keyword(groups[-1], keyword, arguments, where, raw)
+
+    if not groups:
+        raise CheckError(f"intent file {path} names no group")
+    for group in groups:
+        where = f"{path}:{group.line}"
+        for key, form in (("device", "device"), ("dummy", "dummy"), ("shape", "pattern"), ("ring", "ring")):
+            if getattr(group, key) is None:
+                raise CheckError(f"{where}: group {group.name} has no {form} line")
+        if not group.members:
+            raise CheckError(f"{where}: group {group.name} has no member line")
+        if any(group.dummy in member.nets for member in group.members):
+            raise CheckError(f"{where}: group {group.name} has its dummy net {group.dummy} on a member")
+    return groups
+
+
+def _keyword(group, keyword, arguments, where, raw):
+    if keyword == "device":
+        _expect(arguments, 2, where, "device KIND ROLE")
+        kind, role = arguments
+        if kind not in ROLES or role not in ROLES[kind]:
+            forms = ", ".join(f"{k} {r}" for k, roles in ROLES.items() for r in roles)
+            raise CheckError(f"{where}: device {kind} {role} is none of {forms}")
+        _once(group, "device", where)
+        group.device, group.role = kind, role
+    elif keyword == "member":
+        _expect(arguments, 3, where, "member NAME NET UNITS")
+        name, text, units = arguments
+        _name(name, where)
+        nets = tuple(text.split("/"))
+        for net in nets:
+            _name(net, where)
+        if group.role is None:
+            raise CheckError(f"{where}: member {name} comes before the group's device line")
+        if len(nets) != (2 if group.role in PAIRED else 1):
+            form = "two nets joined by /" if group.role in PAIRED else "one net"
+            raise CheckError(f"{where}: member {name} of a {group.device} group named by {group.role} needs {form}, not {text}")
+        if not units.isdigit() or int(units) < 1:
+            raise CheckError(f"{where}: member {name} needs a whole count of units of at least 1, not {units}")
+        for other in group.members:
+            if other.name == name or set(other.nets) == set(nets):
+                raise CheckError(f"{where}: member {name} on {text} repeats member {other.name} on {other.text()}")
+        group.members.append(Member(name, nets, int(units)))
+    elif keyword == "dummy":
+        _expect(arguments, 1, where, "dummy NET")
+        _name(arguments[0], where)
+        _once(group, "dummy", where)
+        group.dummy = arguments[0]
+    elif keyword == "pattern":
+        if not 1 <= len(arguments) <= 2 or arguments[0] not in SHAPES or arguments[1:] not in ([], [COMMON_CENTROID]):
+            raise CheckError(f"{where}: {raw.strip()!r} is not pattern {' or '.join(SHAPES)} [{COMMON_CENTROID}]")
+        _once(group, "shape", where)
+        group.shape, group.centroid = arguments[0], len(arguments) == 2
+    elif keyword == "ring":
+        _expect(arguments, 2, where, "ring KIND NET")
+        if arguments[0] not in RINGS:
+            raise CheckError(f"{where}: ring {arguments[0]} is none of {', '.join(RINGS)}")
+        _name(arguments[1], where)
+        _once(group, "ring", where)
+        group.ring, group.ring_net = arguments
+    else:
+        raise CheckError(f"{where}: {raw.strip()!r} is not understood")
+
+
+def _expect(arguments, count, where, form):
+    if len(arguments) != count:
+        raise CheckError(f"{where}: expected {form}, got {' '.join(arguments) or 'nothing'} after the keyword")
+
+
+def _name(text, where):
+    if not NAME.match(text):
+        raise CheckError(f"{where}: {text!r} is not a net or group name")
+
+
+def _once(group, key, where):
+    if getattr(group, key) is not None:
+        raise CheckError(f"{where}: group {group.name} has a second {'pattern' if key == 'shape' else key} line")
+
+
+# DEVICES
+@dataclass
+class Device:
+    kind: str
+    box: db.Box
+    x: float
+    y: float
+    area: float
+    size: tuple
+    nets: dict
+
+    def describe(self):
+        text = ", ".join(f"{role} {'/'.join(str(net) for net in value)}" for role, value in self.nets.items())
+        return f"{self.kind} at x {self.x:.0f} nm, y {self.y:.0f} nm ({text})"
+
+
+@dataclass
+class Cell:
+    name: str
+    layout: db.Layout
+    top: db.Cell
+    nets: db.LayoutToNetlist
+    scale: float
+    grid_dbu: float
+
+    def region(self, name):
+        return db.Region(self.top.begin_shapes_rec(self.layout.layer(*kit.layer(name))))
+
+    def nm(self, value):
+        return value * self.scale
+
+
+def open_cell(path, name):
+    layout, top = readback.open_cell(path, name)
+    scale = layout.dbu * 1000
+    return Cell(name, layout, top, readback.stack_nets(layout, top), scale, kit.rule("grid") * 1000 / scale)
+
+
+def find_devices(cell, kind):
+    """Every device of one kind in the cell, its centre in nm and its nets by role."""
+    found = []
+    if kind == "mos":
+        for polygon in (cell.region("GatPoly.drawing") & cell.region("Activ.drawing")).each_merged():
+            box = polygon.bbox()
+            middle = box.center().y
+            sides = tuple(readback.probe(cell.nets, "Diffusion", db.Point(x, middle)) for x in (box.left - 1, box.right + 1))
+            gate = readback.probe(cell.nets, "GatPoly.drawing", readback.inside_point(polygon))
+            found.append(_device(cell, kind, polygon, {"gate": (gate,), "diffusion": sides}))
+    elif kind == "rppd":
+        for polygon in cell.region("PolyRes.drawing").each_merged():
+            box = polygon.bbox()
+            middle = box.center()
+            probes = [db.Point(middle.x, box.bottom - 1), db.Point(middle.x, box.top + 1),
+                      db.Point(box.left - 1, middle.y), db.Point(box.right + 1, middle.y)]
+            ends = []
+            for point in probes:
+                net = cell.nets.probe_net(cell.nets.layer_by_name("GatPoly.drawing"), point)
+                if net is not None:
+                    ends.append(net.name or None)
+            found.append(_device(cell, kind, polygon, {"ends": tuple(ends)}))
+    else:
+        for polygon in cell.region("MIM.drawing").each_merged():
+            point = readback.inside_point(polygon)
+            top = readback.probe(cell.nets, "MIM.drawing", point)
+            bottom = readback.probe(cell.nets, "Metal5.drawing", point)
+            found.append(_device(cell, kind, polygon, {"plates": (top, bottom)}))
+    return found
+
+
+def _device(cell, kind, polygon, nets):
+    box = polygon.bbox()
+    return Device(kind, box, cell.nm(box.left + box.right) / 2, cell.nm(box.bottom + box.top) / 2,
+                  cell.nm(cell.nm(polygon.area())), (cell.nm(box.width()), cell.nm(box.height())), nets)
+
+
+def is_dummy(device, net):
+    """A MOS dummy has its gate and every diffusion beside it on the net; a resistor or capacitor both terminals."""
+    values = [value for values in device.nets.values() for value in values]
+    if device.kind == "mos":
+        values = [value for value in values if value is not None] if device.nets["gate"][0] == net else [None]
+    elif len(values) != 2:
+        return False
+    return bool(values) and all(value == net for value in values)
+
+
+def member_of(device, group):
+    """The one member of the group that the device belongs to, or None."""
+    found = []
+    for member in group.members:
+        if group.role == "gate":
+            hit = device.nets["gate"][0] == member.nets[0]
+        elif group.role == "drain":
+            hit = member.nets[0] in device.nets["diffusion"]
+        elif group.role == "ends":
+            hit = sorted(device.nets["ends"], key=str) == sorted(member.nets)
+        else:
+            hit = device.nets["plates"] == member.nets
+        if hit:
+            found.append(member)
+    return found[0] if len(found) == 1 else None
+
+
+# CHECKS OF ONE GROUP
+@dataclass
+class Result:
+    cell: str
+    group: str
+    failures: list = field(default_factory=list)
+    spread_nm: float = None
+    dummies: tuple = (0, 0)
+    ring: str = "not checked"
+    contacts: dict = None
+    stretch_nm: float = None
+    whole_cell: bool = False
+
+    def fail(self, rule, text):
+        self.failures.append((rule, text))
+
+    def rank(self):
+        """Worse first: a cell that could not be read, more failed rules, a larger centroid spread, a longer stretch."""
+        return (self.whole_cell, len(self.failures), self.spread_nm or 0.0, self.stretch_nm or 0.0)
+
+    def summary(self):
+        if self.whole_cell:
+            return f"{self.cell}: not checked: FAIL"
+        spread = "centroid not claimed" if self.spread_nm is None else f"centroid spread {self.spread_nm:.1f} nm"
+        parts = [spread, f"dummies {self.dummies[0]}/{self.dummies[1]}", f"ring {self.ring}"]
+        if self.contacts is not None:
+            parts.append("contacts " + "/".join(str(self.contacts[side]) for side in SIDES) + " (left/right/bottom/top)")
+        if self.stretch_nm is not None:
+            parts.append(f"longest stretch {self.stretch_nm / 1000:.3f} um")
+        return f"{self.cell} {self.group}: {', '.join(parts)}: {'FAIL' if self.failures else 'PASS'}"
+
+    def lines(self):
+        name = self.cell if self.whole_cell else f"{self.cell} {self.group}"
+        return [f"FAIL {name} {rule}: {text}" for rule, text in self.failures]
+
+
+def check_group(cell, group, devices):
+    result = Result(cell.name, group.name)
+    grid_nm = cell.nm(cell.grid_dbu)
+
+    # MEMBERS
+    units = {member.name: [] for member in group.members}
+    for device in devices:
+        member = member_of(device, group)
+        if member is not None:
+            units[member.name].append(device)
+    for member in group.members:
+        count = len(units[member.name])
+        if count == 0:
+            result.fail("member", f"member {member.name} on {member.text()} is not in the GDS")
+        elif count != member.units:
+            result.fail("member", f"member {member.name} on {member.text()} has {count} units in the GDS, {member.units} in the intent")
+    every = [device for found in units.values() for device in found]
+    if not every:
+        result.fail("member", f"no {group.device} device of the group is in the GDS")
+        return result
+    members = {id(device) for device in every}
+
+    # DUMMIES
+    if group.shape == "rows":
+        ends = _row_ends(result, group, members, devices, grid_nm)
+    else:
+        ends = _array_ring(result, group, every, members, devices, grid_nm)
+
+    # CENTROID
+    if group.centroid:
+        centres = [_centroid(found) for found in units.values() if found]
+        spread = max(max(axis) - min(axis) for axis in zip(*centres))
+        result.spread_nm = spread
+        if spread > grid_nm + 1e-6:
+            where = ", ".join(f"{name} ({x:.1f}, {y:.1f}) nm" for name, (x, y) in
+                              ((name, _centroid(found)) for name, found in units.items() if found))
+            result.fail("centroid", f"member centroids differ by {spread:.1f} nm, over one grid of {grid_nm:g} nm: {where}")
+
+    # RING
+    box = db.Box()
+    for device in every + ends:
+        box += device.box
+    _ring(result, cell, group, box)
+    return result
+
+
+def _centroid(found):
+    area = sum(device.area for device in found)
+    return (sum(device.x * device.area for device in found) / area, sum(device.y * device.area for device in found) / area)
+
+
+def _lines_of(devices, axis, grid_nm):
+    """Devices grouped into lines of equal y (axis 'y', rows from the bottom) or equal x, each sorted along the line."""
+    across = "x" if axis == "y" else "y"
+    lines = []
+    for device in sorted(devices, key=lambda device: getattr(device, axis)):
+        if lines and abs(getattr(device, axis) - getattr(lines[-1][0], axis)) <= grid_nm:
+            lines[-1].append(device)
+        else:
+            lines.append([device])
+    return [sorted(line, key=lambda device: getattr(device, across)) for line in lines]
+
+
+def _same_size(one, other, grid_nm):
+    return all(abs(a - b) <= grid_nm for a, b in zip(one.size, other.size))
+
+
+def _size(device):
+    return f"{device.size[0]:.0f} by {device.size[1]:.0f} nm"
+
+
+def _row_ends(result, group, members, devices, grid_nm):
+    """In each row that holds members, the devices just outside the outermost members must be dummies at the row's pitch."""
+    rows = [row for row in _lines_of(devices, "y", grid_nm)[::-1] if any(id(device) in members for device in row)]
+    pitches = []
+    for row in rows:
+        placed = [index for index, device in enumerate(row) if id(device) in members]
+        span = row[placed[0]:placed[-1] + 1]
+        pitches += [b.x - a.x for a, b in zip(span, span[1:])]
+    pitch = min(pitches) if pitches else None
+
+    ends, found = [], 0
+    for number, row in enumerate(rows, 1):
+        placed = [index for index, device in enumerate(row) if id(device) in members]
+        first, last = placed[0], placed[-1]
+        where = f"row {number} of {len(rows)} (y {row[first].y:.0f} nm)"
+        for device in row[first:last + 1]:
+            if id(device) not in members and not is_dummy(device, group.dummy):
+                result.fail("stray", f"{where} holds {device.describe()}, neither a member nor a dummy on {group.dummy}")
+        for side, inner, step in (("left", first, -1), ("right", last, 1)):
+            outer = inner + step
+            end = row[outer] if 0 <= outer < len(row) else None
+            problem = _end_problem(end, row[inner], group, pitch, grid_nm)
+            if problem:
+                result.fail("dummy", f"{where} {side} end: {problem}")
+            else:
+                ends.append(end)
+                found += 1
+    result.dummies = (found, 2 * len(rows))
+    return ends
+
+
+def _end_problem(end, inner, group, pitch, grid_nm):
+    if end is None:
+        return f"no device beyond {inner.describe()}"
+    if not is_dummy(end, group.dummy):
+        return f"{end.describe()} is not a dummy on {group.dummy}"
+    distance = abs(end.x - inner.x) + abs(end.y - inner.y)
+    if pitch is not None and distance > 1.5 * pitch:
+        return f"the nearest dummy is {distance:.0f} nm from the last member, past one pitch of {pitch:.0f} nm"
+    if not _same_size(end, inner, grid_nm):
+        return f"a dummy of {_size(end)} is not the size of the member beside it, {_size(inner)}"
+    return None
+
+
+def _array_ring(result, group, every, members, devices, grid_nm):
+    """The sites of the array are the members' grid and one ring of sites around it, which must all hold dummies."""
+    steps = {}
+    for axis in ("x", "y"):
+        places = sorted({round(getattr(device, axis) / grid_nm) for device in every})
+        gaps = [(b - a) * grid_nm for a, b in zip(places, places[1:]) if (b - a) > 1]
+        if not gaps:
+            across = "x" if axis == "y" else "y"
+            near = [abs(getattr(device, axis) - getattr(member, axis)) for member in every for device in devices
+                    if id(device) not in members and abs(getattr(device, across) - getattr(member, across)) <= grid_nm]
+            gaps = [gap for gap in near if gap > grid_nm]
+        if not gaps:
+            result.fail("dummy", f"no pitch in {axis}: the members stand alone in {axis}")
+            return []
+        steps[axis] = min(gaps)
+    origin = (min(device.x for device in every), min(device.y for device in every))
+    columns = round((max(device.x for device in every) - origin[0]) / steps["x"]) + 1
+    rows = round((max(device.y for device in every) - origin[1]) / steps["y"]) + 1
+    for device in every:
+        offsets = ((device.x - origin[0]) / steps["x"], (device.y - origin[1]) / steps["y"])
+        if any(abs(offset - round(offset)) * step > grid_nm for offset, step in zip(offsets, steps.values())):
+            result.fail("dummy", f"{device.describe()} is off the site grid of {steps['x']:.0f} by {steps['y']:.0f} nm")
+            return []
+
+    def at(column, row):
+        x, y = origin[0] + column * steps["x"], origin[1] + row * steps["y"]
+        near = [device for device in devices if abs(device.x - x) <= steps["x"] / 2 and abs(device.y - y) <= steps["y"] / 2]
+        return min(near, key=lambda device: abs(device.x - x) + abs(device.y - y)) if near else None
+
+    sample = every[0]
+    ends, found, sites = [], 0, 0
+    for column in range(-1, columns + 1):
+        for row in range(-1, rows + 1):
+            device = at(column, row)
+            where = f"site {column + 2}, {row + 2} from the lower left of {columns + 2} by {rows + 2}"
+            if column in (-1, columns) or row in (-1, rows):
+                sites += 1
+                if device is None:
+                    result.fail("dummy", f"{where} on the array's edge holds no device")
+                elif not is_dummy(device, group.dummy):
+                    result.fail("dummy", f"{where} on the array's edge holds {device.describe()}, not a dummy on {group.dummy}")
+                elif not _same_size(device, sample, grid_nm):
+                    result.fail("dummy", f"{where} holds a dummy of {_size(device)}, not the members' {_size(sample)}")
+                else:
+                    ends.append(device)
+                    found += 1
+            elif device is not None and id(device) not in members and not is_dummy(device, group.dummy):
+                result.fail("stray", f"{where} holds {device.describe()}, neither a member nor a dummy on {group.dummy}")
+    result.dummies = (found, sites)
+    return ends
+
+
+def _ring(result, cell, group, box):
+    gates = cell.region("GatPoly.drawing")
+    gateless = cell.region("Activ.drawing").merged().not_interacting(gates)
+    taps = gateless.interacting(cell.region(RINGS[group.ring]))
+    around = db.Region(box)
+
+    # The ring is the innermost tap with a hole around the group, taken with that hole only
+    closed = []
+    for polygon in taps.each():
+        for hole in range(polygon.holes()):
+            inside = db.Polygon(list(polygon.each_point_hole(hole)))
+            if around.inside(db.Region(inside)).count() == 1:
+                ring = db.Polygon(list(polygon.each_point_hull()))
+                ring.insert_hole(list(polygon.each_point_hole(hole)))
+                closed.append((inside.area(), ring))
+    if not closed:
+        pieces = [polygon for polygon in taps.each()
+                  if polygon.bbox().overlaps(box) and db.Region(polygon).inside(around).is_empty()]
+        if not pieces:
+            result.ring = "missing"
+            result.fail("ring", f"no {group.ring} ring (Activ clear of gates, under {RINGS[group.ring]}) around the group")
+        else:
+            result.ring = f"{group.ring} open"
+            result.fail("ring", f"the {group.ring} ring is open: {len(pieces)} piece(s) beside the group and no hole around it")
+        return
+    polygon = min(closed, key=lambda item: item[0])[1]
+    ring = db.Region(polygon)
+
+    net = readback.probe(cell.nets, "Diffusion", readback.inside_point(polygon))
+    result.ring = f"{group.ring} closed on {net}"
+    if net != group.ring_net:
+        result.fail("ring", f"the {group.ring} ring is on net {net}, not {group.ring_net}")
+    if group.ring == "ntap" and not (ring - cell.region("NWell.drawing")).is_empty():
+        result.fail("ring", "the ntap ring is not wholly inside NWell")
+
+    contacts = cell.region("Cont.drawing")
+    counts = readback.tap_ring(group.ring, ring, around, contacts).contacts
+    stretches = {side: cell.nm(length) for side, length in readback.contact_stretches(polygon, contacts).items()}
+    result.contacts = counts
+    result.stretch_nm = max(stretches.values())
+    for side in SIDES:
+        if counts[side] == 0:
+            result.fail("contacts", f"the {side} side of the {group.ring} ring has no contact")
+        if stretches[side] > LONGEST_STRETCH_NM:
+            result.fail("contacts", f"the {side} side of the {group.ring} ring has {stretches[side] / 1000:.3f} um without a contact, "
+                                    f"over {LONGEST_STRETCH_NM / 1000:g} um")
+
+
+# CELLS
+def check_cell(name, gds_folder, intent_folder):
+    gds, intent = Path(gds_folder) / f"{name}.gds", Path(intent_folder) / f"{name}.intent"
+    if not NAME.match(name):
+        return [_cell_failure(name, "cell", f"{name!r} is not a cell name")]
+    if not gds.is_file() and not intent.is_file():
+        return [_cell_failure(name, "cell", f"unknown cell: neither {gds} nor {intent} exists")]
+    try:
+        groups = read_intent(intent)
+        if not gds.is_file():
+            raise CheckError(f"layout {gds} is missing")
+        cell = open_cell(gds, name)
+        found = {kind: find_devices(cell, kind) for kind in {group.device for group in groups}}
+        return [check_group(cell, group, found[group.device]) for group in groups]
+    except (CheckError, readback.ReadbackError, kit.KitError) as error:
+        return [_cell_failure(name, "input", str(error))]
+    except Exception as error:
+        return [_cell_failure(name, "crash", f"{type(error).__name__}: {error}")]
+
+
+def _cell_failure(name, rule, text):
+    result = Result(name, "-", whole_cell=True)
+    result.fail(rule, text)
+    return result
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m puddle.layout_check")
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--gds", type=Path, default=Path("build/gds"), help="folder of CELL.gds")
+    parser.add_argument("--intent", type=Path, default=Path("cells"), help="folder of CELL.intent")
+    arguments = parser.parse_args(argv)
+
+    results = []
+    for name in arguments.cells:
+        for result in check_cell(name, arguments.gds, arguments.intent):
+            print(result.summary())
+            for line in result.lines():
+                print(line)
+            results.append(result)
+
+    # The first of equal groups is named, so the order of the command line decides ties only
+    worst = max(results, key=Result.rank)
+    verdict = "FAIL" if any(result.failures for result in results) else "PASS"
+    name = worst.cell if worst.whole_cell else f"{worst.cell} {worst.group}"
+    print(f"layout check: worst group {name} ({len(worst.failures)} failed, {_figure(worst)}): {verdict}")
+    return 1 if verdict == "FAIL" else 0
+
+
+def _figure(result):
+    if result.whole_cell:
+        return result.failures[0][0]
+    if result.spread_nm is None:
+        return "centroid not claimed"
+    return f"centroid spread {result.spread_nm:.1f} nm"
+
+
+if __name__ == "__main__":
+    sys.exit(main())
