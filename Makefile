@@ -9,7 +9,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SOURCES := $(wildcard puddle/*.py)
 
-.PHONY: all venv test klvs signoff plots clean
+.PHONY: all venv test klvs layout-check signoff plots clean
 
 all: $(GDS) $(NETLISTS)
 
@@ -36,6 +36,9 @@ test: all
 
 klvs: all
 	$(PYTHON) -m puddle.klvs $(CELLS)
+
+layout-check: $(GDS)
+	$(PYTHON) -m puddle.layout_check $(CELLS)
 
 signoff: all
 	signoff run signoff/puddle.toml
