@@ -47,6 +47,7 @@ signoff: all
 plots: $(VENV)/done
 	$(PYTHON) benches/plot_mirror.py
 	$(PYTHON) benches/plot_string.py
+	$(PYTHON) benches/plot_cap.py
 
 clean:
 	rm -rf build

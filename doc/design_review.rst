@@ -3,7 +3,7 @@ Design review
 
 These are the findings of the design review of the filter's architecture, in our words, one row a finding.
 Each row names the run or test that covers it and says where that stands today.
-Of the filter only the primitives are built (the differential pair, the current mirrors and the resistor string), so a row whose test or part does not exist yet says "not built yet".
+Of the filter only the primitives are built (the differential pair, the current mirrors, the resistor string and the MIM unit arrays), so a row whose test or part does not exist yet says "not built yet".
 No requirement or limit was eased to close a finding.
 
 Findings
@@ -60,6 +60,10 @@ Findings
      - A sizing-code test of the area count against a drawn array.
        Spec row area.
      - Not built yet.
+       The drawn arrays now give the figure that the count must meet.
+       cap_c1_cintg holds 29 units in 11,887 um2 and cap_c3 holds 4 units in 3,809 um2, with their dummy rings, buses and guard rings, from the sign-off run of the commit that adds them.
+       That is 410 um2 a unit for the large array, against about 190 to 250 um2 a unit in the plan (138 um2 a site and a ring of 40 to 80%).
+       The site pitch is 12 um, not 11.75 um, because every unit carries TopMetal2 lines at 2 um width and space.
    * - 5
      - high
      - The f0 budget misses terms.
@@ -129,6 +133,11 @@ The pair bench gives a gm/Id of 7.1 at tt for 6.5 uA a unit, not the 10 that the
 The sizing code must start from the measured figure, since the current of every Gm cell, the mismatch of finding 1, the linearity of finding 9 and the headroom of finding 10 depend on it.
 This is pending row unbuilt:sizing:gm_over_id.
 
+The capacitor bench finds that the capacitors of one array couple to each other.
+In cap_c1_cintg, C1's top plate couples 3.5% of Cintg into Cintg's plates at tt_27, and in cap_c3 C3a couples 2.9% of C3b.
+The ratio rows do not see this, since each capacitor is measured with the other's plates held at AC ground.
+If C1 of the master and Cintg of the slave share one array, the master's switching reaches the slave through it, so the tuned bench's clock feedthrough must be measured on such an array.
+
 Cases from the second review
 ----------------------------
 
@@ -172,3 +181,12 @@ Each gets a rule for the part that will carry it and a row on signoff/pending un
      - Not built yet.
        Pending row unbuilt:cell:bias:vcm_vref.
        The rppd string primitive (rstring16) that the taps will come from is signed off, with its tap-ratio row.
+
+Checks that extraction can't make
+---------------------------------
+
+Extraction sees only R and C, so a missing guard ring, a missing dummy or a broken centroid passes every bench.
+The layout check (doc/layout_check.md) reads each GDS against the cell's committed intent file and fails on any of the three.
+It runs on every primitive in CI, and the planted fault dummy_removed, which drops one end dummy from the pair generator, makes it fail.
+The kit's KLayout LVS deck runs in deep mode on every primitive as ``make klvs``, next to signoff's Magic and netgen LVS, and every cell matches.
+The planted fault mim_spacing_cut draws two units of the MIM arrays 0.5 um apart, and the kit's DRC deck fails it on MIM.b.

@@ -1,3 +1,6 @@
+import subprocess
+import sys
+
 import pytest
 
 from puddle import cap_ratio
@@ -95,3 +98,27 @@ def test_main_prints_every_figure(tmp_path, capsys):
     out = capsys.readouterr().out
     assert "cap_ratio_error_pct_c1_cintg = 0.0683" in out
     assert "cap_unit_kit_ff_c3 = 151.6" in out
+
+
+# PLOT
+def plot(runs, out):
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "plot_cap.py"), "--runs", str(runs), "--out", str(out)],
+                          cwd=ROOT, capture_output=True, text=True)
+
+
+def test_plot_of_every_corner(tmp_path):
+    for name in ("tt_27", "ss_125"):
+        (tmp_path / name).mkdir()
+        (tmp_path / name / "run.log").write_text(RUN.read_text())
+    done = plot(tmp_path, tmp_path / "cap.png")
+    assert done.returncode == 0, done.stderr
+    assert 0 < (tmp_path / "cap.png").stat().st_size < 100_000
+
+
+def test_plot_without_runs_or_with_a_bad_log_fails(tmp_path):
+    assert plot(tmp_path, tmp_path / "empty.png").returncode == 1
+    (tmp_path / "tt_27").mkdir()
+    (tmp_path / "tt_27" / "run.log").write_text("cap_ff_c1 = x\n")
+    done = plot(tmp_path, tmp_path / "bad.png")
+    assert done.returncode == 1 and "plot_cap failed" in done.stderr
+    assert not list(tmp_path.glob("*.png"))

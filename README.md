@@ -6,7 +6,7 @@ The filter and its tuning follow EE247 Lecture 6, Filters: continuous-time filte
 
 ## Built today
 
-The primitives exist, each signed off with its testbench: the common-centroid differential pair, the ratioed current mirror with its ptap or ntap guard ring, and the rppd resistor string. Everything else is listed on signoff/pending, and the design review findings with their status are in doc/design_review.rst.
+The primitives exist, each signed off with its testbench: the common-centroid differential pair, the ratioed current mirror with its ptap or ntap guard ring, the rppd resistor string and the MIM unit array. Every primitive also passes the layout check and the kit's KLayout LVS. Everything else is listed on signoff/pending, and the design review findings with their status are in doc/design_review.rst.
 
 | part | what it is | area (um2) | drc, lvs, pex | rows |
 | --- | --- | --- | --- | --- |
@@ -16,6 +16,8 @@ The primitives exist, each signed off with its testbench: the common-centroid di
 | mirror_tail | NMOS mirror 1:2:2, units of 4 um by 2 um, ptap ring | 252.22 | pass | mirror_error_tail, mirror_sigma_tail_1, mirror_sigma_tail_2 |
 | mirror_load | PMOS mirror 1:4:4, units of 4 um by 2 um, ntap ring | 471.83 | pass | mirror_error_load, mirror_sigma_load_1, mirror_sigma_load_2 |
 | rstring16 | 16 rppd units of 1 um by 4 um in one row, every tap brought out | 240.49 | pass | string_worst_tap, string_sigma_middle, string_sigma_vref |
+| cap_c1_cintg | MIM array, C1 of 22 and Cintg of 7 units of 10 um, dummy ring, ptap ring | 11,887 | pass | cap_ratio_c1_cintg |
+| cap_c3 | MIM array, C3a and C3b of 2 units each, cross-coupled | 3,809 | pass | cap_ratio_c3 |
 
 A pair unit is one 0.6 um finger. The plan's 1.2 um by 1 um device is two units, so the master pair has one plan device a side, the slave pair two and cc_pair_x4 four. The mirror units and counts are first choices for the tail tree and the loads. The sizing code will set them.
 
@@ -24,10 +26,11 @@ A pair unit is one 0.6 um finger. The plan's 1.2 um by 1 um device is two units,
 | benches/pair.sp | DC sweep of the three extracted pairs, then puddle.pair_ratio | the six pair rows |
 | benches/mirror.sp | gate sweep of both extracted mirrors with every drain at its planned Vds, then puddle.mirror_ratio | the six mirror rows |
 | benches/string.sp | operating point of the extracted string at 10 uA, then puddle.string_ratio | the three string rows |
+| benches/cap.sp | AC at 1 MHz of both extracted arrays, each capacitor and each plate driven on its own, then puddle.cap_ratio | the two cap rows |
 
 The mirror bench holds the reference drain at the outputs' Vds (0.2 V for the tail mirror, 0.25 V source to drain for the load mirror), as the low-voltage cascode of the bias block will. A diode-connected reference would sit at its Vgs and read the devices' output conductance instead of the layout. The bench prints that conductance as the output current's change per 10 mV of its Vds.
 
-All rows are project rows in signoff/puddle.toml, with their limits there. All fifteen are met.
+All rows are project rows in signoff/puddle.toml, with their limits there. All seventeen are met.
 
 | row | figure | result |
 | --- | --- | --- |
@@ -44,6 +47,8 @@ All rows are project rows in signoff/puddle.toml, with their limits there. All f
 | string_worst_tap | largest tap ratio error e_k, nominal, five locked corners | -2.2e-5 to -2.7e-5% |
 | string_sigma_middle | sigma of e_8 over the kit-derived sigma of 0.218%, 40 samples at tt_27 | 0.94 |
 | string_sigma_vref | sigma of the error of V9 - V7 over the kit-derived sigma of 0.576%, same samples | 0.87 |
+| cap_ratio_c1_cintg | C1/Cintg against 22/7, nominal, five locked corners | +0.062 to +0.076% |
+| cap_ratio_c3 | C3a/C3b against 1, same | +0.011 to +0.013% |
 
 | mirror figure, printed | tt_27 | ss_125 | ff_m40 |
 | --- | --- | --- | --- |
@@ -52,7 +57,7 @@ All rows are project rows in signoff/puddle.toml, with their limits there. All f
 | gm/Id of a load unit at 2.5 uA | 10.3 | 8.4 | 12.0 |
 | load output change per 10 mV of Vsd | 0.19% | 0.28% | 0.18% |
 
-Figures in these tables come from signoff run signoff/puddle.toml, signoff 1.6c, on the commit that adds the mirror and the string. The kit-derived sigma of a pair and of a mirror output comes from puddle/mismatch.py, and that of the string from puddle/rppd_model.py. Both read the kit's mismatch coefficients. `make plots` draws doc/mirror.png and doc/string.png from the last sign-off's runs.
+Figures in these tables come from signoff run signoff/puddle.toml, signoff 1.6c, on the commit that adds the mirror and the string, and for the arrays on the commit that adds them. The same runs give the same pair, mirror and string figures. The kit-derived sigma of a pair and of a mirror output comes from puddle/mismatch.py, and that of the string from puddle/rppd_model.py. Both read the kit's mismatch coefficients. `make plots` draws doc/mirror.png, doc/string.png and doc/cap.png from the last sign-off's runs. doc/cap_array.md gives the arrays' plate parasitics, their coupling and their limits.
 
 The pair bench gives a gm/Id of 7.1 at tt for 6.5 uA a unit, not the 10 assumed so far for the Gm cell. The sizing code must start from the measured figure (pending row unbuilt:sizing:gm_over_id).
 
@@ -67,6 +72,7 @@ make test
 
 - `make signoff` builds every layout and netlist from source into build/ and runs `signoff run signoff/puddle.toml`.
 - `make test` builds, then runs pytest.
+- `make klvs` runs the kit's KLayout LVS deck in deep mode on every cell, and `make layout-check` checks guard rings, dummies and centroids against cells/NAME.intent (doc/layout_check.md). CI runs both and fails when either fails.
 - `make plots` draws the bench plots in doc/ from the runs of the last sign-off.
 - CI runs `.ci/run`, which makes the venvs, builds, runs the tests and sign-off, and prints signoff/pending and its own run time.
 
@@ -78,24 +84,25 @@ Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everythi
 - KLayout's pip module (klayout) in .venv, which draws the layouts from the kit's SG13_dev PCells
 - Hdl21 and ihp-hdl21 in .venv-hdl21
 - ngspice
+- the klayout executable, which the kit's KLayout LVS deck runs in batch mode
 - Magic and Netgen, which signoff uses for extraction and LVS
 - the IHP SG13G2 PDK (ihp-sg13g2) under $PDK_ROOT
 - `signoff`
 
 ## Netlists
 
-Netlists are written by Hdl21 7.0.0 with ihp-hdl21 7.0.0, in a venv of their own. Both install from PyPI and work on Python 3.11 here, so we use them and have not built a Jinja2 netlister. An Nmos or Pmos needs `family=CORE` to resolve to sg13_lv_nmos or sg13_lv_pmos, and an rppd is an Hdl21 ThreeTerminalResistor with model rppd. The layout and netlist generators read the same cells/NAME.toml, so a size is written once.
+Netlists are written by Hdl21 7.0.0 with ihp-hdl21 7.0.0, in a venv of their own. Both install from PyPI and work on Python 3.11 here, so we use them and have not built a Jinja2 netlister. An Nmos or Pmos needs `family=CORE` to resolve to sg13_lv_nmos or sg13_lv_pmos, and an rppd is an Hdl21 ThreeTerminalResistor with model rppd, and a cap_cmim an Hdl21 PhysicalCapacitor with model cap_cmim. For the kit's KLayout LVS deck, puddle.klvs turns the netlist into CDL, with the kit's devices as M, R and C elements. The layout and netlist generators read the same cells/NAME.toml, so a size is written once.
 
 ## Repository layout
 
 | path | holds |
 | --- | --- |
-| puddle/ | the generators and their helpers (kit access, parameters, device records, drawing, transistor unit, guard ring, pair, mirror, string, mismatch, rppd model, post steps of the pair, mirror and string benches, read-back) |
-| cells/ | one parameter file a cell |
-| benches/ | ngspice testbenches that signoff runs, and the plot scripts of the mirror and string benches |
+| puddle/ | the generators and their helpers (kit access, parameters, device records, drawing, transistor unit, guard ring, pair, mirror, string, MIM array, mismatch, rppd model, post steps of the pair, mirror, string and cap benches, read-back, layout check, KLayout LVS runner) |
+| cells/ | one parameter file and one matching-intent file a cell |
+| benches/ | ngspice testbenches that signoff runs, and the plot scripts of the mirror, string and cap benches |
 | signoff/ | puddle.toml, the locked puddle.limits.toml, and pending with the open work |
 | tests/ | pytest, with cases/, fixtures/ and faults/ (the patches of the planted faults) |
-| doc/ | design_review.rst, mirror.png, string.png |
+| doc/ | design_review.rst, layout_check.md, cap_array.md, mirror.png, string.png, cap.png |
 | .ci/run | the CI script |
 
 build/ is generated and not committed.
@@ -148,3 +155,6 @@ cells/NAME.toml gives unit_w_um, unit_l_um, units and an optional list taps. A u
 
 We keep the unit at 1 um by 4 um. It is about 1.1 kOhm, so 10 uA gives 11 mV a tap. From the kit's mismatch terms one unit has a sigma of 0.87%, which gives 0.22% at the middle tap and 0.58% on the two units about it. The nominal error is set by the wiring alone, and that is the same for every unit.
 
+## How the MIM arrays are drawn
+
+doc/cap_array.md describes the array: one cap_cmim unit of 10 um, every capacitor point symmetric about the centre, a ring of dummy units, a line of every plate net over or under every unit, and a ptap guard ring. A ratio that can't be centred (two odd counts), a unit under the kit's cmim_minLW or too small for its lines, or a zero count is refused before anything is written.

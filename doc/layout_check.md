@@ -85,3 +85,5 @@ Each of these fails the cell, with the rule `input`, `cell` or `crash`, and neve
 - Rings that are not rectangles; sides are taken from the bounding boxes of the ring and its hole.
 - A common centroid of members drawn at unequal sizes beyond the area weighting, and gradients in two dimensions beyond the spread of centroids.
 - Members named by source net, and gate-off dummies whose diffusions are on the source net.
+- That the units of one member are wired to each other. Member nets come from the labels, and LVS checks the wiring.
+- A unit moved off its array's site grid fails, but with a line for every site that the check then can't place, not one line naming the unit. We saw this in a scratch probe that moved one MIM unit of cap_c1_cintg by 20 nm.
