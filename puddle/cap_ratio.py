@@ -1,11 +1,8 @@
-import argparse
-import math
-import os
 import re
 import sys
 from pathlib import Path
 
-from . import cap_array, kit, params
+from . import cap_array, kit, params, post
 
 FIGURE = re.compile(r"(?m)^\s*(cap_ff|cap_plate_ff|cap_cross_ff)_(\w+?)\s*=\s*(\S+)\s*$")
 CAREA = re.compile(r"(?ms)^\.LIB\s+cap_typ\s*$.*?^\.param\s+cap_carea\s*=\s*(\S+)")
@@ -17,13 +14,7 @@ class RatioError(ValueError):
 
 
 def _number(name, text):
-    try:
-        value = float(text)
-    except ValueError:
-        raise RatioError(f"{name} = {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise RatioError(f"{name} = {text} is not a finite number")
-    return value
+    return post.number(name, text, RatioError)
 
 
 def figures(text):
@@ -119,21 +110,7 @@ def report(text, cells_folder, unit_of=kit_unit_ff):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m puddle.cap_ratio")
-    parser.add_argument("log", type=Path, nargs="?")
-    parser.add_argument("--cells", type=Path, default=Path("cells"))
-    arguments = parser.parse_args(argv)
-    log = arguments.log or Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log"
-    try:
-        if not log.is_file():
-            raise RatioError(f"the run's log {log} is missing")
-        lines = report(log.read_text(), arguments.cells)
-    except (ValueError, RuntimeError) as error:
-        print(f"cap_ratio failed: {error}", file=sys.stderr)
-        return 1
-    for name, value in lines:
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.run("cap_ratio", report, argv)
 
 
 if __name__ == "__main__":

@@ -1,11 +1,9 @@
-import argparse
 import math
-import os
 import re
 import sys
 from pathlib import Path
 
-from . import mirror, mismatch, params
+from . import mirror, mismatch, params, post
 
 CURRENT = re.compile(r"(?m)^\s*mirror_i_ua_(\w+)_(dr|d\d+)\s*=\s*(\S+)\s*$")
 GM_ID = re.compile(r"(?m)^\s*mirror_gm_id_(\w+)\s*=\s*(\S+)\s*$")
@@ -17,13 +15,7 @@ class RatioError(ValueError):
 
 
 def _number(name, text):
-    try:
-        value = float(text)
-    except ValueError:
-        raise RatioError(f"{name} = {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise RatioError(f"{name} = {text} is not a finite number")
-    return value
+    return post.number(name, text, RatioError)
 
 
 def figures(text):
@@ -95,21 +87,7 @@ def report(text, cells_folder, coefficients_of):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m puddle.mirror_ratio")
-    parser.add_argument("log", type=Path, nargs="?")
-    parser.add_argument("--cells", type=Path, default=Path("cells"))
-    arguments = parser.parse_args(argv)
-    log = arguments.log or Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log"
-    try:
-        if not log.is_file():
-            raise RatioError(f"the run's log {log} is missing")
-        lines = report(log.read_text(), arguments.cells, mismatch.kit_parameters)
-    except (ValueError, RuntimeError) as error:
-        print(f"mirror_ratio failed: {error}", file=sys.stderr)
-        return 1
-    for name, value in lines:
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.run("mirror_ratio", lambda text, cells: report(text, cells, mismatch.kit_parameters), argv)
 
 
 if __name__ == "__main__":

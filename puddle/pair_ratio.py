@@ -1,11 +1,8 @@
-import argparse
-import math
-import os
 import re
 import sys
 from pathlib import Path
 
-from . import cc_pair, mismatch, params
+from . import cc_pair, mismatch, params, post
 
 VALUE = re.compile(r"(?m)^\s*(pair_offset_mv|pair_gm_id)_(\w+)\s*=\s*(\S+)\s*$")
 
@@ -18,12 +15,7 @@ def figures(text):
     """{cell suffix: {figure: value}} from a run's log; the last value printed under a name counts."""
     found = {}
     for figure, suffix, number in VALUE.findall(text):
-        try:
-            value = float(number)
-        except ValueError:
-            raise RatioError(f"{figure}_{suffix} = {number!r} is not a number") from None
-        if not math.isfinite(value):
-            raise RatioError(f"{figure}_{suffix} = {number} is not a finite number")
+        value = post.number(f"{figure}_{suffix}", number, RatioError)
         found.setdefault(suffix, {})[figure] = value
     if not found:
         raise RatioError("the log holds no pair_offset_mv or pair_gm_id figure")
@@ -48,22 +40,13 @@ def ratios(text, cells_folder, coefficients):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m puddle.pair_ratio")
-    parser.add_argument("log", type=Path, nargs="?")
-    parser.add_argument("--cells", type=Path, default=Path("cells"))
-    arguments = parser.parse_args(argv)
-    log = arguments.log or Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log"
-    try:
-        if not log.is_file():
-            raise RatioError(f"the run's log {log} is missing")
-        found = ratios(log.read_text(), arguments.cells, mismatch.kit_parameters())
-    except (ValueError, RuntimeError) as error:
-        print(f"pair_ratio failed: {error}", file=sys.stderr)
-        return 1
-    for suffix, (ratio, sigma) in sorted(found.items()):
-        print(f"pair_offset_ratio_{suffix} = {ratio:.6g}")
-        print(f"pair_sigma_kit_mv_{suffix} = {sigma:.6g}")
-    return 0
+    def figures(text, cells):
+        lines = []
+        for suffix, (ratio, sigma) in sorted(ratios(text, cells, mismatch.kit_parameters()).items()):
+            lines += [(f"pair_offset_ratio_{suffix}", ratio), (f"pair_sigma_kit_mv_{suffix}", sigma)]
+        return lines
+
+    return post.run("pair_ratio", figures, argv)
 
 
 if __name__ == "__main__":

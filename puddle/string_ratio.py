@@ -1,11 +1,8 @@
-import argparse
-import math
-import os
 import re
 import sys
 from pathlib import Path
 
-from . import params, rppd_model, rstring
+from . import params, post, rppd_model, rstring
 
 VALUE = re.compile(r"(?m)^\s*string_v_(\d+)\s*=\s*(\S+)\s*$")
 CELL = Path("cells/rstring16.toml")
@@ -19,13 +16,7 @@ def voltages(text, units):
     """{tap: volts} of every tap from 0 to N; the last value printed under a name counts."""
     found = {}
     for tap, number in VALUE.findall(text):
-        try:
-            value = float(number)
-        except ValueError:
-            raise RatioError(f"string_v_{tap} = {number!r} is not a number") from None
-        if not math.isfinite(value):
-            raise RatioError(f"string_v_{tap} = {number} is not a finite number")
-        found[int(tap)] = value
+        found[int(tap)] = post.number(f"string_v_{tap}", number, RatioError)
     if not found:
         raise RatioError("the log holds no string_v_ tap voltage")
     missing = [tap for tap in range(units + 1) if tap not in found]
@@ -87,21 +78,7 @@ def figures(text, table):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m puddle.string_ratio")
-    parser.add_argument("log", type=Path, nargs="?")
-    parser.add_argument("--cell", type=Path, default=CELL)
-    arguments = parser.parse_args(argv)
-    log = arguments.log or Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log"
-    try:
-        if not log.is_file():
-            raise RatioError(f"the run's log {log} is missing")
-        found = figures(log.read_text(), params.read(arguments.cell))
-    except (ValueError, RuntimeError) as error:
-        print(f"string_ratio failed: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
-    return 0
+    return post.run("string_ratio", lambda text, cell: list(figures(text, params.read(cell)).items()), argv, "--cell", CELL)
 
 
 if __name__ == "__main__":
