@@ -55,7 +55,7 @@ class Readback:
 
 def read(path, cell):
     """Channels with their gate and diffusion nets, and the tap ring, of one cell of a GDS file; sizes in nm."""
-    layout, top = _open(path, cell)
+    layout, top = open_cell(path, cell)
     scale = layout.dbu * 1000
     regions = {name: _region(layout, top, name) for name in REQUIRED + CONDUCTORS + tuple(IMPLANTS.values())}
     for name in REQUIRED:
@@ -83,19 +83,15 @@ def read(path, cell):
         found.append(Channel(
             x_nm=box.center().x * scale, y_nm=middle * scale,
             box_nm=(box.left * scale, box.bottom * scale, box.right * scale, box.top * scale),
-            net=_net_name(nets, "GatPoly.drawing", _inside_point(polygon)),
-            left_net=_net_name(nets, "Diffusion", db.Point(box.left - 1, middle)),
-            right_net=_net_name(nets, "Diffusion", db.Point(box.right + 1, middle))))
+            net=probe(nets, "GatPoly.drawing", inside_point(polygon)),
+            left_net=probe(nets, "Diffusion", db.Point(box.left - 1, middle)),
+            right_net=probe(nets, "Diffusion", db.Point(box.right + 1, middle))))
     found.sort(key=lambda channel: (-channel.y_nm, channel.x_nm))
     return Readback(cell, found, tap_ring(kinds[0], ring, channels, regions["Cont.drawing"]))
 
 
 def open_cell(path, cell):
     """A private, flattened copy of one cell of a GDS file, and its top cell."""
-    return _open(path, cell)
-
-
-def _open(path, cell):
     path = Path(path)
     if not path.is_file():
         raise ReadbackError(f"layout {path} is missing")
@@ -202,20 +198,12 @@ def stack_nets(layout, top):
 
 
 def probe(nets, layer, point):
-    """The name of the net on a layer of stack_nets at a point; None for no shape or a net without a label."""
-    return _net_name(nets, layer, point)
-
-
-def inside_point(polygon):
-    return _inside_point(polygon)
-
-
-def _net_name(nets, layer, point):
+    """The name of the net on a layer at a point; None for no shape or a net without a label."""
     net = nets.probe_net(nets.layer_by_name(layer), point)
     return (net.name or None) if net is not None else None
 
 
-def _inside_point(polygon):
+def inside_point(polygon):
     centre = polygon.bbox().center()
     if polygon.inside(centre):
         return centre
