@@ -1,7 +1,9 @@
 import json
 import os
 import re
+import shutil
 import sys
+import tempfile
 from functools import cache
 from pathlib import Path
 
@@ -84,7 +86,16 @@ def load_pcells(kit=KIT):
             sys.path.append(str(path))
     import klayout.db as db
     if db.Library.library_by_name(LIBRARY) is None:
-        import sg13g2_pycell_lib  # noqa: F401  registers the library
+        # The kit's loader writes each preprocessed PCell module to the temp folder under a fixed name, runs it
+        # and deletes it, so two processes that load the library at once race for the file. Each process loads
+        # it through a temp folder of its own.
+        shared = tempfile.tempdir
+        tempfile.tempdir = tempfile.mkdtemp(prefix="puddle-pcells-")
+        try:
+            import sg13g2_pycell_lib  # noqa: F401  registers the library
+        finally:
+            shutil.rmtree(tempfile.tempdir, ignore_errors=True)
+            tempfile.tempdir = shared
     library = db.Library.library_by_name(LIBRARY)
     if library is None:
         raise KitError(f"the kit's PCell library {LIBRARY} did not load")
