@@ -28,9 +28,9 @@ def read(folder):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="benches/plot_mirror.py")
     parser.add_argument("--runs", type=Path, default=RUNS)
-    parser.add_argument("--output", type=Path, default=Path("doc/mirror.png"))
+    parser.add_argument("--out", type=Path, default=Path("doc/mirror.png"))
     arguments = parser.parse_args(argv)
-    runs, output = arguments.runs, arguments.output
+    runs, output = arguments.runs, arguments.out
 
     nominal = {corner: read(runs / corner) for corner in CORNERS}
     samples = sorted(runs.glob("tt_27_sample_*"))

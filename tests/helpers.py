@@ -1,9 +1,12 @@
 import json
 import re
+import subprocess
+import sys
 
 import klayout.db as db
 
 from puddle import kit, layout
+from tests.conftest import ROOT
 
 REMOVE = object()
 
@@ -333,3 +336,9 @@ def write_layout_cases(folder):
             sketch.write(folder)
         if intent is not None:
             (folder / f"{name}.intent").write_text(intent)
+
+
+def plot(script, runs, out):
+    """Run a bench's plot script on a folder of runs; returns the finished process."""
+    return subprocess.run([sys.executable, str(ROOT / "benches" / script), "--runs", str(runs), "--out", str(out)],
+                          cwd=ROOT, capture_output=True, text=True)

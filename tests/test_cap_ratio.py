@@ -1,9 +1,7 @@
-import subprocess
-import sys
-
 import pytest
 
 from puddle import cap_ratio
+from tests import helpers
 from tests.conftest import ROOT
 
 CELLS = ROOT / "cells"
@@ -102,8 +100,7 @@ def test_main_prints_every_figure(tmp_path, capsys):
 
 # PLOT
 def plot(runs, out):
-    return subprocess.run([sys.executable, str(ROOT / "benches" / "plot_cap.py"), "--runs", str(runs), "--out", str(out)],
-                          cwd=ROOT, capture_output=True, text=True)
+    return helpers.plot("plot_cap.py", runs, out)
 
 
 def test_plot_of_every_corner(tmp_path):

@@ -1,10 +1,9 @@
 import math
-import subprocess
-import sys
 
 import pytest
 
 from puddle import mirror_ratio, mismatch
+from tests import helpers
 from tests.conftest import ROOT
 
 CELLS = ROOT / "cells"
@@ -137,9 +136,8 @@ def test_command_line(tmp_path, capsys):
 
 
 # PLOT
-def plot(runs, output):
-    return subprocess.run([sys.executable, "benches/plot_mirror.py", "--runs", str(runs), "--output", str(output)],
-                          cwd=ROOT, capture_output=True, text=True)
+def plot(runs, out):
+    return helpers.plot("plot_mirror.py", runs, out)
 
 
 def test_plot_of_corners_and_samples(tmp_path):

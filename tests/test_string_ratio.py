@@ -8,6 +8,7 @@ import sys
 import pytest
 
 from puddle import kit, params, rppd_model, rstring, string_ratio
+from tests import helpers
 from tests.conftest import ROOT
 
 CELL = ROOT / "cells" / "rstring16.toml"
@@ -217,8 +218,7 @@ def test_sampled_sigma_against_hand_value(tmp_path):
 
 # PLOT
 def plot(runs, out):
-    return subprocess.run([sys.executable, str(ROOT / "benches" / "plot_string.py"), "--runs", str(runs), "--out", str(out)],
-                          cwd=ROOT, capture_output=True, text=True)
+    return helpers.plot("plot_string.py", runs, out)
 
 
 def test_plot_of_corners_and_samples(tmp_path):
