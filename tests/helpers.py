@@ -113,7 +113,7 @@ class Sketch:
         return self.top.bbox()
 
     def write(self, folder):
-        # Without timestamps the file is the same on every run, so the committed copy stays clean
+        # Without timestamps the file is the same on every run, which a test checks
         options = db.SaveLayoutOptions()
         options.gds2_write_timestamps = False
         path = folder / f"{self.name}.gds"
