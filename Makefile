@@ -9,7 +9,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SOURCES := $(wildcard puddle/*.py)
 
-.PHONY: all venv test klvs layout-check signoff plots clean
+.PHONY: all venv test klvs layout-check signoff plots tables clean
 
 all: $(GDS) $(NETLISTS)
 
@@ -48,6 +48,10 @@ plots: $(VENV)/done
 	$(PYTHON) benches/plot_mirror.py
 	$(PYTHON) benches/plot_string.py
 	$(PYTHON) benches/plot_cap.py
+
+# The gm/Id tables in sizing/gmid are committed, so they are rebuilt on request only
+tables: $(VENV)/done
+	$(PYTHON) -m puddle.gmid
 
 clean:
 	rm -rf build
