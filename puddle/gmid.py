@@ -10,7 +10,6 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
-from scipy.interpolate import RegularGridInterpolator
 
 from . import kit
 
@@ -29,7 +28,7 @@ LENGTHS_UM = (0.5, 1.0, 2.0)
 VGS_STEP = 0.025
 VGS = tuple(round(0.2 + VGS_STEP * k, 6) for k in range(41))
 VDS = (0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.4, 0.6, 0.8, 1.2)
-VSB = (0.0, 0.2, 0.4)
+VSB = (0.0, 0.2, 0.4, 0.6)
 OPVARS = ("vgs", "vds", "vsb", "ids", "gm", "gds", "vdss", "vth", "cgg", "cgsol", "cgdol", "cdd", "cjd")
 SWEEP_FILE = "sweep.txt"
 NGSPICE = "ngspice"
@@ -294,7 +293,7 @@ class Table:
             values = part[:, 4:].copy()
             values[:, 0] = np.log(values[:, 0])
             values = values.reshape(*shape, len(QUANTITIES))
-            self._grids[float(length)] = (axes, RegularGridInterpolator(axes, values))
+            self._grids[float(length)] = (axes, values)
         self.lengths = tuple(self._grids)
 
     def _grid(self, l_um):
@@ -322,29 +321,45 @@ class Table:
         return found
 
     def point(self, l_um, vgs, vds, vsb=0.0):
-        axes, interpolate = self._grid(l_um)
+        axes, _ = self._grid(l_um)
         vsb, vds, vgs = self._inside(axes, vsb, vds, vgs)
-        return self._result(vgs, vds, vsb, interpolate([vsb, vds, vgs])[0])
+        line, vds, vsb = self._along_vgs(l_um, vds, vsb)[1:]
+        return self._result(vgs, vds, vsb, self._at(axes[2], line, vgs))
+
+    @staticmethod
+    def _at(vgs, line, value):
+        k = min(max(int(np.searchsorted(vgs, value)) - 1, 0), len(vgs) - 2)
+        fraction = (value - vgs[k]) / (vgs[k + 1] - vgs[k])
+        return line[k] + fraction * (line[k + 1] - line[k])
 
     def _along_vgs(self, l_um, vds, vsb):
-        axes, interpolate = self._grid(l_um)
+        """Every quantity along the vgs axis at vds and vsb, bilinear in vsb and vds, as the trilinear
+        interpolation of the grid gives it."""
+        axes, values = self._grid(l_um)
         vsb, vds = self._inside(axes, vsb, vds)
-        vgs = axes[2]
-        points = np.column_stack([np.full(len(vgs), vsb), np.full(len(vgs), vds), vgs])
-        return vgs, interpolate(points), vds, vsb
+        weights = []
+        for axis, value in zip(axes[:2], (vsb, vds)):
+            k = min(max(int(np.searchsorted(axis, value)) - 1, 0), len(axis) - 2)
+            weights.append((k, (value - axis[k]) / (axis[k + 1] - axis[k])))
+        (i, a), (j, b) = weights
+        line = ((1 - a) * (1 - b) * values[i, j] + a * (1 - b) * values[i + 1, j]
+                + (1 - a) * b * values[i, j + 1] + a * b * values[i + 1, j + 1])
+        return axes[2], line, vds, vsb
 
     def _solve(self, l_um, column, target, vds, vsb, what, highest, shown=float):
         vgs, values, vds, vsb = self._along_vgs(l_um, vds, vsb)
         curve = values[:, column]
-        segments = [k for k in range(len(vgs) - 1) if min(curve[k], curve[k + 1]) <= target <= max(curve[k], curve[k + 1])]
-        if not segments:
+        low, high = np.minimum(curve[:-1], curve[1:]), np.maximum(curve[:-1], curve[1:])
+        segments = np.flatnonzero((low <= target) & (target <= high))
+        if not len(segments):
             raise TableError(f"no vgs in the {self.device} table at {self.corner} reaches {what} at L {l_um:g} um, "
                              f"vds {vds:g} V, vsb {vsb:g} V; it spans {shown(curve.min()):.5g} to "
                              f"{shown(curve.max()):.5g}")
-        k = segments[-1] if highest else segments[0]
+        k = int(segments[-1] if highest else segments[0])
         span = curve[k + 1] - curve[k]
         fraction = 0.0 if span == 0 else (target - curve[k]) / span
-        return self.point(l_um, vgs[k] + fraction * (vgs[k + 1] - vgs[k]), vds, vsb)
+        gate = vgs[k] + fraction * (vgs[k + 1] - vgs[k])
+        return self._result(gate, vds, vsb, values[k] + fraction * (values[k + 1] - values[k]))
 
     def at_density(self, l_um, id_per_um, vds, vsb=0.0):
         if not (math.isfinite(id_per_um) and id_per_um > 0):

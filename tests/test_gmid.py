@@ -76,7 +76,7 @@ def test_first_line_names_the_generator_and_ngspice():
 
 
 def test_tables_stay_small():
-    assert sum(path.stat().st_size for path in gmid.TABLES.glob("*.csv")) < 3e6
+    assert sum(path.stat().st_size for path in gmid.TABLES.glob("*.csv")) < 4e6
 
 
 # SECOND SIMULATION
@@ -304,7 +304,7 @@ def test_range_ends_are_inside(nmos, vgs, vds, vsb):
 
 @pytest.mark.parametrize("vgs, vds, vsb, name", [(0.2 - 1e-6, 0.3, 0.0, "vgs"), (1.2 + 1e-6, 0.3, 0.0, "vgs"),
                                                  (0.6, 0.05 - 1e-6, 0.0, "vds"), (0.6, 1.2 + 1e-6, 0.0, "vds"),
-                                                 (0.6, 0.3, -1e-6, "vsb"), (0.6, 0.3, 0.4 + 1e-6, "vsb"),
+                                                 (0.6, 0.3, -1e-6, "vsb"), (0.6, 0.3, 0.6 + 1e-6, "vsb"),
                                                  (math.nan, 0.3, 0.0, "vgs")])
 def test_point_outside_the_sweep_fails(nmos, vgs, vds, vsb, name):
     with pytest.raises(gmid.TableError, match=f"^{name} .* outside"):
@@ -315,7 +315,7 @@ def test_density_or_gm_id_outside_the_sweep_fails(nmos):
     with pytest.raises(gmid.TableError, match="^vds .* outside"):
         nmos.at_density(1.0, 1e-6, 1.3)
     with pytest.raises(gmid.TableError, match="^vsb .* outside"):
-        nmos.at_gm_id(1.0, 10, 0.3, 0.5)
+        nmos.at_gm_id(1.0, 10, 0.3, 0.7)
 
 
 @pytest.mark.parametrize("gm_id", [0.5, 100, math.nan])
