@@ -9,7 +9,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SOURCES := $(wildcard puddle/*.py)
 
-.PHONY: all venv test klvs layout-check signoff plots tables clean
+.PHONY: all venv test klvs layout-check signoff plots tables sizing clean
 
 all: $(GDS) $(NETLISTS)
 
@@ -52,6 +52,11 @@ plots: $(VENV)/done
 # The gm/Id tables in sizing/gmid are committed, so they are rebuilt on request only
 tables: $(VENV)/done
 	$(PYTHON) -m puddle.gmid
+
+# doc/sizing.md and sizing/sizes.toml are committed; the tests fail when they differ from a fresh run
+sizing: $(VENV)/done
+	$(PYTHON) -m puddle.sizing
+	$(PYTHON) benches/plot_sizing.py
 
 clean:
 	rm -rf build

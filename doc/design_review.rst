@@ -3,7 +3,8 @@ Design review
 
 These are the findings of the design review of the filter's architecture, in our words, one row a finding.
 Each row names the run or test that covers it and says where that stands today.
-Of the filter only the primitives are built (the differential pair, the current mirrors, the resistor string and the MIM unit arrays), so a row whose test or part does not exist yet says "not built yet".
+Of the filter only the primitives (the differential pair, the current mirrors, the resistor string and the MIM unit arrays) and the sizing code are built, so a row whose test or part does not exist yet says "not built yet".
+Sizing figures below are from doc/sizing.md as ``make sizing`` wrote it at the commit that adds them, and the tests named are in tests/test_sizing.py unless another file is given.
 No requirement or limit was eased to close a finding.
 
 Findings
@@ -29,8 +30,9 @@ Findings
        The sizing code computes sigma(Vos) and the residual from the kit's mismatch parameters.
      - Spec row offset_residual on 40 fixed-seed mismatch samples.
        A sizing-code test of its predicted sigma against the Monte Carlo at tt.
-     - Not built yet.
-       For the bare pair, the pair_sigma rows already compare the kit-derived sigma with 40 samples at tt_27.
+     - Offset row not built yet.
+       test_offset_sigma_against_the_pair_monte_carlo holds the sizing code's sigma for the master pair against the pair bench's 40 samples at tt_27 and passes.
+       The sizing predicts 10.3 to 10.5 mV uncancelled and 0.11 to 0.13 mV cancelled at 3 sigma, with a master node gain of 310 to 782, the 0.1 mV allowance for injection included.
    * - 2
      - high
      - The error amplifier's offset and finite gain go uncancelled.
@@ -59,10 +61,12 @@ Findings
        The sizing code counts unit sites at the DRC pitch with their rings, and the plan stays under 30,000 um2 before layout.
      - A sizing-code test of the area count against a drawn array.
        Spec row area.
-     - Not built yet.
-       The drawn arrays now give the figure that the count must meet.
-       cap_c1_cintg holds 29 units in 11,887 um2 and cap_c3 holds 4 units in 3,809 um2, with their dummy rings, buses and guard rings, from the sign-off run of the commit that adds them.
-       That is 410 um2 a unit for the large array, against about 190 to 250 um2 a unit in the plan (138 um2 a site and a ring of 40 to 80%).
+     - Missed by the sizing.
+       tests/test_area.py holds the count against both drawn arrays, which it meets exactly (11,887 and 3,809 um2), and test_one_array_against_a_hand_count against a hand count of sites.
+       The sizing counts 70,136 um2 before routing against the 30,000 um2 the plan allows.
+       The eleven cap arrays take 57,636 um2 of it, and a 2 plus 2 unit array with its ring, buses and guard ring takes 3,809 um2 on its own.
+       The plan has to change how the small capacitors are drawn (CM loads, C3a and C3b, C2 and the loop filter, seven arrays of about 3,800 to 6,500 um2 each).
+       They need no ratio matching to the integrating caps, so they can go without a dummy ring or share arrays.
        The site pitch is 12 um, not 11.75 um, because every unit carries TopMetal2 lines at 2 um width and space.
    * - 5
      - high
@@ -75,7 +79,12 @@ Findings
        The sizing code predicts f0 at every corner from all terms and sets the unit ratio.
      - Spec row f0_tuned at every corner.
        The sizing code's f0 against the simulated f0 at tt.
-     - Not built yet.
+     - Tuned bench not built yet.
+       The sizing predicts every term at every corner and chooses C1 = 43 units for Cintg = 12, which puts f0 at tt at 9.97 MHz.
+       With the 3-sigma terms and the 0.5% allowance for the T2 edge the worst error is 2.3 to 4.0%, inside 5%.
+       The largest term is the grounded capacitance of the slave's nodes, -13.6% at tt, mostly the cascodes' drains and the CM load caps, and the C1 count takes it out.
+       Master-to-slave matching misses the plan's 1% budget at 3 sigma, at 1.25 to 3.09%, because the tail mirrors sit at gm/Id 10 to 21 for headroom.
+       test_w0_against_gm_over_twice_cintg checks the biquad's f0 against gm1/(2 Cintg) by hand, and test_compression_lies_between_square_law_and_weak_inversion checks the compression from the pair's DC sweep against both hand limits.
    * - 6
      - high
      - CI time.
@@ -97,7 +106,9 @@ Findings
        The sizing code holds 45 degrees at every corner.
      - Spec row lock_time at every corner.
        The sizing code's lock time against the tuned bench at tt.
-     - Not built yet.
+     - Tuned bench not built yet.
+       The sizing's loop has 68 to 81 degrees of phase margin and locks in 1.2 to 7.6 us at every corner, with one error amplifier cell, a window of one fclk period and 3 units of loop-filter cap.
+       test_lock_time_against_the_numpy_loop holds the nonlinear python-control model to a plain numpy loop of the same equations, and tests/test_loop.py checks the margin against a hand value.
    * - 8
      - medium
      - The no_cancel and psrr benches have nothing to measure.
@@ -125,13 +136,11 @@ Findings
      - One vcm node for every CMFB reference and the master's input.
        The sizing code picks vcm from 0.75 to 0.8 V by the headroom at ss_125 and at ss, -40 C.
      - An operating-point test that every device of the Gm cell is in saturation at every corner.
-     - Not built yet.
-       Neither the Gm cell nor the test exists.
+     - Gm cell and its test not built yet.
+       The sizing places vcm at 0.657 V, in the window of 0.633 to 0.682 V that ss_125 leaves, and every device keeps at least 62 mV at every corner.
+       The folded cascode needs a lower vcm than the 0.75 to 0.8 V of this fix, since its PMOS stack takes the room above the outputs.
+       test_a_vcm_that_leaves_the_tail_short_is_refused and test_the_sized_cells_keep_their_margins_and_gain cover it.
        The mirror bench prints how far a tail mirror output moves per 10 mV of its Vds, the figure this case turns on.
-
-The pair bench gives a gm/Id of 7.1 at tt for 6.5 uA a unit, not the 10 that the architecture assumes for the Gm cell.
-The sizing code must start from the measured figure, since the current of every Gm cell, the mismatch of finding 1, the linearity of finding 9 and the headroom of finding 10 depend on it.
-This is pending row unbuilt:sizing:gm_over_id.
 
 The capacitor bench finds that the capacitors of one array couple to each other.
 In cap_c1_cintg, C1's top plate couples 3.5% of Cintg into Cintg's plates at tt_27, and in cap_c3 C3a couples 2.9% of C3b.
@@ -141,7 +150,7 @@ If C1 of the master and Cintg of the slave share one array, the master's switchi
 Cases from the second review
 ----------------------------
 
-A second review found four cases that the architecture does not cover.
+A second review found four cases that the architecture does not cover (11 to 14), the first pair bench one more (15) and first operating-point runs of the bare cascoded cell one more (16).
 Each gets a rule for the part that will carry it and a row on signoff/pending until that part is built.
 
 .. list-table::
@@ -152,28 +161,30 @@ Each gets a rule for the part that will carry it and a row on signoff/pending un
      - Case
      - Rule for the part
      - Status
-   * - 1
+   * - 11
      - Nothing limits the f0 error that the error amplifier's offset causes over mismatch.
        f0_tuned runs on the nominal netlist, offset_residual covers only the master, and loop_offset_mv is printed without a limit.
      - A project gate that fails when, at any corner, the nominal f0 error plus the 3-sigma loop offset over vref and the matching terms exceed 5%.
        A planted fault in the error amplifier's auto-zero.
      - Not built yet.
        Pending row unbuilt:cell:error_amp:f0_mismatch_gate.
-   * - 2
+   * - 12
      - The PMOS load currents come from the fixed reference while the tails are tuned over 0.4 to 2.5 times.
        At ss_125 the loads of integrator 1 are about 60 uA short, and the CMFB, with about 20 uA, can't make that up.
      - The load currents come from the same tuned mirror tree as the tails, in matching ratios, and the CMFB corrects only the rest.
        CMFB stability is checked from 0.4 to 2.5 times.
      - Not built yet.
        Pending row unbuilt:cell:bias:load_tracking.
+       The sizing gives the currents. The folding source carries twice the input device's current, 80% from the tuned tree and 20% from CMFB, and the sinks carry the cascode branch's current from the tree (sizing/sizes.toml).
+       The Gm cell's operating-point test at 0.4, 1 and 2.5 times the tail is not built.
        The PMOS load mirror primitive (mirror_load) and the NMOS tail mirror primitive (mirror_tail) are signed off, the tree is not.
-   * - 3
+   * - 13
      - Clock feedthrough is measured with vtune frozen and on a nominal netlist.
        That removes its main paths, which are ripple on vtune reaching every tail and mismatch turning common-mode ripple differential.
      - Measure with the loop closed and running, on the same fixed mismatch samples as psrr, and report the worst.
      - Not built yet.
        Pending row unbuilt:bench:tuned:feedthrough_running.
-   * - 4
+   * - 14
      - Nothing generates vcm or vref on chip.
      - vcm and vref generation in the bias block, with their own current and area budget.
        The master's switched vcm load is kept apart from the slave's CMFB reference.
@@ -181,6 +192,18 @@ Each gets a rule for the part that will carry it and a row on signoff/pending un
      - Not built yet.
        Pending row unbuilt:cell:bias:vcm_vref.
        The rppd string primitive (rstring16) that the taps will come from is signed off, with its tap-ratio row.
+   * - 15
+     - The extracted pair gives gm/Id of 7.1 at tt for 6.5 uA a unit, not the 10 the plan assumed.
+     - The sizing reads gm/Id from tables of the kit's models at every corner and chooses W, L and Cintg from them.
+     - Built.
+       The tables in sizing/gmid come from ``make tables``.
+       test_gm_against_the_extracted_pair_bench gives 7.25 from the tables at the pair bench's bias against 7.12 measured, and passes within 5%.
+   * - 16
+     - The telescopic cascode does not fit 1.2 V at ss_125.
+     - A folded cascode, sized from ss_125 at the current it needs, with 50 mV of margin and a three-cell gain of at least 100.
+     - Sizing built, Gm cell not built yet.
+       With the sized devices the telescopic cell's input device and NMOS cascode are 131 mV short at ss_125, and test_telescopic_cascode_is_short_at_the_design_corner holds that.
+       The folded cell keeps every margin, and its three-cell gain is 129 to 310.
 
 Checks that extraction can't make
 ---------------------------------

@@ -422,10 +422,14 @@ def assess(corners, choice, cycles=CYCLES):
     return _result(choice, figures)
 
 
-def choose(corners, k_values=K_VALUES, windows=WINDOWS, units=UNITS, cycles=CYCLES):
+def choose(corners, k_values=K_VALUES, windows=WINDOWS, units=UNITS, cycles=CYCLES, margin_aim=None, lock_target=None):
     """The choice with a phase margin of at least PHASE_MARGIN_MIN at every corner and the least worst lock time,
     then the least C_LF, the least k_A and the shortest window. When no choice meets the margin everywhere, the one
-    with the greatest worst margin is returned with the miss flagged."""
+    with the greatest worst margin is returned with the miss flagged.
+
+    With margin_aim and lock_target, the least C_LF that keeps margin_aim at every corner and locks within
+    lock_target is taken first, then the least k_A and the shortest window, since a slower loop puts less ripple
+    on vtune and the loop filter's area grows with C_LF."""
     corners = _corners(corners)
     candidates = [Choice(k_a, window, count * MIM_UNIT) for k_a in k_values for window in windows for count in units]
     if not candidates:
@@ -445,6 +449,11 @@ def choose(corners, k_values=K_VALUES, windows=WINDOWS, units=UNITS, cycles=CYCL
         return (worst_lock[index], choice.c_lf, choice.k_a, choice.window)
 
     meeting = [index for index in range(len(candidates)) if worst_margin[index] >= PHASE_MARGIN_MIN]
+    if margin_aim is not None and lock_target is not None:
+        aimed = [index for index in meeting if worst_margin[index] >= margin_aim and worst_lock[index] <= lock_target]
+        if aimed:
+            choice = min(aimed, key=lambda index: (candidates[index].c_lf, candidates[index].k_a, candidates[index].window))
+            return assess(corners, candidates[choice], cycles)
     if meeting:
         best = min(meeting, key=order)
     else:

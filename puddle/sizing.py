@@ -12,10 +12,10 @@ ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "puddle.limits.toml"
 INPUTS = ROOT / "sizing" / "inputs.toml"
 SIZES = ROOT / "sizing" / "sizes.toml"
+PREDICTIONS = ROOT / "sizing" / "predictions.csv"
 DOC = ROOT / "doc" / "sizing.md"
 RUNS = ROOT / "build" / "sizing"
 NMOS, PMOS = gmid.DEVICES
-UNIT_CHOICES_MIM = range(1, 61)
 
 
 class SizingError(ValueError):
@@ -56,10 +56,10 @@ def targets(path=LIMITS):
     q_low, q_high = bound("q", "min"), bound("q", "max")
     corners = []
     for corner in limits.get("corner", []):
-        if not {"name", "process", "temp"} <= set(corner):
-            raise SizingError(f"{path}: corner {corner!r} lacks a name, process or temp")
+        if not {"name", "process", "temp", "vdd"} <= set(corner):
+            raise SizingError(f"{path}: corner {corner!r} lacks a name, process, temp or vdd")
         corners.append({"name": corner["name"], "process": corner["process"], "temp": corner["temp"],
-                        "cap": corner.get("cap", "typ")})
+                        "vdd": corner["vdd"], "cap": corner.get("cap", "typ")})
     if not corners:
         raise SizingError(f"{path} lists no corner")
     return {
@@ -75,14 +75,37 @@ def targets(path=LIMITS):
     }
 
 
+NUMBERS = ("fclk_hz", "n", "cycle_periods", "slave_over_master", "master_units", "margin_v", "vcm_window_least_mv",
+           "gain_least", "gain_cells", "vtune_span_v", "loop_margin_aim_deg", "lock_time_aim_us",
+           "block_area_before_routing_um2", "matching_budget_pct", "input_vpp", "input_over_f0", "pair_length_um",
+           "tail_length_um", "source_length_um", "pcascode_length_um", "ncascode_length_um", "source_gm_id",
+           "cascode_gm_id", "cascode_share", "cmfb_share", "cmfb_sense_units", "unit_um", "cm_load_units",
+           "storage_units", "plate_top", "plate_bottom", "cap_sigma_um", "t2_edge_pct", "injection_mv")
+LISTS = ("vref_mv", "unit_widths_um", "tail_scales", "integrating_units")
+
+
 def inputs(path=INPUTS):
     path = Path(path)
     if not path.is_file():
         raise SizingError(f"the sizing inputs {path} are missing")
     try:
-        return tomllib.loads(path.read_text())
+        table = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise SizingError(f"the sizing inputs {path} can't be read: {error}") from None
+    for key in NUMBERS:
+        value = table.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+            raise SizingError(f"{path}: {key} = {value!r} is not a number of zero or more")
+    for key in LISTS:
+        value = table.get(key)
+        if not isinstance(value, list) or not value or not all(isinstance(each, (int, float)) and each > 0 for each in value):
+            raise SizingError(f"{path}: {key} = {value!r} is not a list of positive numbers")
+    if not isinstance(table.get("design_corner"), str):
+        raise SizingError(f"{path}: design_corner is not a corner's name")
+    for block in table.get("block", []):
+        if not isinstance(block.get("name"), str) or not isinstance(block.get("area_um2"), (int, float)):
+            raise SizingError(f"{path}: block {block!r} lacks a name or an area")
+    return table
 
 
 # KIT CAPACITORS
@@ -209,9 +232,7 @@ class Sizer:
                              PMOS: mismatch.kit_parameters("sg13g2_lv_pmos")}
         self.runs = Path(runs)
         self.sweeps = {}
-        self.vdd = 1.2
         self.t2 = self.rules["n"] / self.rules["fclk_hz"]
-        self.w0 = 2 * math.pi * self.target["f0_hz"]
         master = self.rules["master_units"]
         slave = self.rules["slave_over_master"] * master
         split = slave / self.target["q"]
@@ -256,6 +277,9 @@ class Sizer:
     def unit_cap(self, corner):
         return unit_cap(self.rules["unit_um"], self.corners[corner]["cap"])
 
+    def vdd(self, corner):
+        return self.corners[corner]["vdd"]
+
     def compression(self, corner, design, current, vref):
         """Compression of the master pair at vref. The sweep runs at the current rounded to 2% and vcm rounded
         to 10 mV, which moves a term of about 1% by less than 0.02%, so that the searches reuse a few sweeps."""
@@ -282,8 +306,8 @@ class Sizer:
         for _ in range(4):
             gm = (2 * c1 + parasitic) / self.t2 / (1 - finite) / (1 - squeeze)
             current = current_for_gm(nmos, gm, self.side(design, "master"), self.rules["pair_length_um"], design.vcm, vdrain)
-            master = stack.folded(nmos, pmos, design.sizes, current, design.vcm, swing, self.vdd, aux=True)
-            cell = stack.folded(nmos, pmos, design.sizes, current, design.vcm, swing, self.vdd)
+            master = stack.folded(nmos, pmos, design.sizes, current, design.vcm, swing, self.vdd(corner), aux=True)
+            cell = stack.folded(nmos, pmos, design.sizes, current, design.vcm, swing, self.vdd(corner))
             vdrain = cell.fold_node
             pairs = {name: self.pair(corner, design, name, current * self.units[name] / self.units["master"], vdrain)
                      for name in self.units}
@@ -342,7 +366,7 @@ class Sizer:
         if abs(ideal * math.prod(1 + term for term in terms.values()) / f0 - 1) > 1e-6:
             raise SizingError(f"{corner}: the f0 terms do not multiply out to the biquad's f0")
         alpha = self.alpha(corner, design, current)
-        return Corner(corner, current, pairs, cell, master, caps, master_gain, gm1 / (3 * gout["slave"]), squeeze,
+        return Corner(corner, current, pairs, cell, master, caps, master_gain, gm1 / (self.rules["gain_cells"] * gout["slave"]), squeeze,
                       terms, f0, q, q_doubled, alpha, gm1=gm1)
 
     def alpha(self, corner, design, current):
@@ -408,7 +432,7 @@ class Sizer:
     # CHOICES
     def window(self, corner, design, current):
         nmos, pmos = self.tables[corner][NMOS], self.tables[corner][PMOS]
-        return stack.vcm_window(nmos, pmos, design.sizes, current, self.swing(), self.vdd, self.rules["margin_v"])
+        return stack.vcm_window(nmos, pmos, design.sizes, current, self.swing(), self.vdd(corner), self.rules["margin_v"])
 
     def place(self, integrating_units, unit_width_um, tail_scale=1.0):
         """The design of one Cintg count, unit width and tail scale, or None where no vcm fits or a device
@@ -532,7 +556,7 @@ class Sizer:
                 worst = max(each.f0_worst_pct for each in figures.values())
                 if best is None or worst < best[0]:
                     best = (worst, design, figures)
-                if worst <= self.rules["f0_budget_pct"]:
+                if worst <= self.target["f0_pct"]:
                     break
             found.append((units, best[1], best[2]) if best else (units, None, None))
         return found
@@ -556,7 +580,7 @@ class Sizer:
     def loop_corners(self, design, figures):
         """The tuning loop at every corner: the master's gm over the tuning range and its lock point."""
         nominal = 2 * figures["tt_27" if "tt_27" in figures else next(iter(figures))].current
-        low, high = self.rules["tail_range"]
+        low, high = loop.TAIL_RANGE
         corners = []
         for name, each in figures.items():
             tails = [nominal * (low + (high - low) * k / 40) for k in range(41)]
@@ -619,12 +643,13 @@ def size(sizer=None):
     # LOOP AND C2
     design.c2_units = sizer.c2_units(design, figures)
     corners, nominal = sizer.loop_corners(design, figures)
-    chosen = loop.choose(corners)
+    chosen = loop.choose(corners, margin_aim=sizer.rules["loop_margin_aim_deg"],
+                         lock_target=sizer.rules["lock_time_aim_us"] * 1e-6)
     design.loop = chosen.choice
     k_a = chosen.choice.k_a
     figures = sizer.predict(design, k_a)
     for each in figures.values():
-        each.supply_top = sizer.supply(design, sizer.rules["tail_range"][1] * nominal / 2, k_a)
+        each.supply_top = sizer.supply(design, loop.TAIL_RANGE[1] * nominal / 2, k_a)
     lf_units = round(chosen.choice.c_lf / loop.MIM_UNIT)
 
     # AREA
@@ -634,7 +659,7 @@ def size(sizer=None):
     # TELESCOPIC AT THE DESIGN CORNER
     corner = sizer.rules["design_corner"]
     telescopic = stack.telescopic(sizer.tables[corner][NMOS], sizer.tables[corner][PMOS], design.sizes,
-                                  figures[corner].current, design.vcm, sizer.swing(), sizer.vdd, sizer.rules["margin_v"])
+                                  figures[corner].current, design.vcm, sizer.swing(), sizer.vdd(corner), sizer.rules["margin_v"])
     result = Result(design, figures, chosen, nominal, parts, total, telescopic, found, [])
     result.misses = misses(sizer, result)
     return result
@@ -665,7 +690,7 @@ def misses(sizer, result):
             found.append(f"saturation margin at {name}: {device.role} has {1000 * device.margin:.1f} mV, "
                          f"under {1000 * rules['margin_v']:.0f} mV")
         ratio = 2 * each.current / result.nominal_tail
-        if not rules["tail_range"][0] <= ratio <= rules["tail_range"][1]:
+        if not loop.TAIL_RANGE[0] <= ratio <= loop.TAIL_RANGE[1]:
             found.append(f"tail at {name}: {ratio:.2f} times nominal, outside the tuning range")
         if 300 * each.sigma["f0"] > rules["matching_budget_pct"]:
             found.append(f"plan budget, master-to-slave matching at {name}: "
@@ -688,12 +713,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m puddle.sizing")
     parser.add_argument("--doc", type=Path, default=DOC)
     parser.add_argument("--sizes", type=Path, default=SIZES)
+    parser.add_argument("--predictions", type=Path, default=PREDICTIONS)
     parser.add_argument("--check", action="store_true", help="compare with the written files instead of writing them")
     arguments = parser.parse_args(argv)
     try:
         sizer = Sizer()
         result = size(sizer)
-        written = {arguments.doc: sizing_report.markdown(sizer, result), arguments.sizes: sizing_report.sizes(sizer, result)}
+        written = {arguments.doc: sizing_report.markdown(sizer, result), arguments.sizes: sizing_report.sizes(sizer, result),
+                   arguments.predictions: sizing_report.predictions(sizer, result)}
     except (ValueError, RuntimeError) as error:
         print(f"sizing failed: {error}", file=sys.stderr)
         return 1

@@ -347,3 +347,18 @@ def test_simulation_refuses_bad_runs():
         loop.simulate(corner(), [])
     with pytest.raises(loop.LoopError, match="cycles"):
         loop.lock_time(corner(), loop.Choice(1, 1, units(1)), cycles=0)
+
+
+def test_an_aimed_choice_takes_the_least_loop_filter_cap_with_the_aimed_margin():
+    corners = [corner(**SLOW), corner(**FAST)]
+    plain = loop.choose(corners)
+    aimed = loop.choose(corners, margin_aim=60.0, lock_target=25e-6)
+    assert min(each.phase_margin for each in aimed.corners.values()) >= 60.0
+    assert max(each.lock_time for each in aimed.corners.values()) <= 25e-6
+    assert aimed.choice.c_lf < plain.choice.c_lf
+    smaller = aimed.choice.c_lf - loop.MIM_UNIT
+    for k_a in loop.K_VALUES:
+        for window in loop.WINDOWS:
+            found = loop.assess(corners, loop.Choice(k_a, window, smaller))
+            assert (min(each.phase_margin for each in found.corners.values()) < 60.0
+                    or max(each.lock_time for each in found.corners.values()) > 25e-6)

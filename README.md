@@ -6,7 +6,7 @@ The filter and its tuning follow EE247 Lecture 6, Filters: continuous-time filte
 
 ## Built today
 
-The primitives exist, each signed off with its testbench: the common-centroid differential pair, the ratioed current mirror with its ptap or ntap guard ring, the rppd resistor string and the MIM unit array. Every primitive also passes the layout check and the kit's KLayout LVS. Everything else is listed on signoff/pending, and the design review findings with their status are in doc/design_review.rst.
+The primitives exist, each signed off with its testbench: the common-centroid differential pair, the ratioed current mirror with its ptap or ntap guard ring, the rppd resistor string and the MIM unit array. Every primitive also passes the layout check and the kit's KLayout LVS. The sizing code turns the specification into the sizes of the Gm cell, the capacitors and the loop from the kit's own gm/Id tables. Everything else is listed on signoff/pending, and the design review findings with their status are in doc/design_review.rst.
 
 | part | what it is | area (um2) | drc, lvs, pex | rows |
 | --- | --- | --- | --- | --- |
@@ -19,7 +19,7 @@ The primitives exist, each signed off with its testbench: the common-centroid di
 | cap_c1_cintg | MIM array, C1 of 22 and Cintg of 7 units of 10 um, dummy ring, ptap ring | 11,887 | pass | cap_ratio_c1_cintg |
 | cap_c3 | MIM array, C3a and C3b of 2 units each, cross-coupled | 3,809 | pass | cap_ratio_c3 |
 
-A pair unit is one 0.6 um finger. The plan's 1.2 um by 1 um device is two units, so the master pair has one plan device a side, the slave pair two and cc_pair_x4 four. The mirror units and counts are first choices for the tail tree and the loads. The sizing code will set them.
+A pair unit is one 0.6 um finger. The plan's 1.2 um by 1 um device is two units, so the master pair has one plan device a side, the slave pair two and cc_pair_x4 four. The mirror units and counts are first choices for the tail tree and the loads. The sizing code now chooses 3 um units and the tail and stack sizes (sizing/sizes.toml), and these primitives are not yet redrawn at those sizes.
 
 | bench | what it runs | rows |
 | --- | --- | --- |
@@ -59,7 +59,31 @@ All rows are project rows in signoff/puddle.toml, with their limits there. All s
 
 Figures in these tables come from signoff run signoff/puddle.toml, signoff 1.6c, on the commit that adds the mirror and the string, and for the arrays on the commit that adds them. The same runs give the same pair, mirror and string figures. The kit-derived sigma of a pair and of a mirror output comes from puddle/mismatch.py, and that of the string from puddle/rppd_model.py. Both read the kit's mismatch coefficients. `make plots` draws doc/mirror.png, doc/string.png and doc/cap.png from the last sign-off's runs. doc/cap_array.md gives the arrays' plate parasitics, their coupling and their limits.
 
-The pair bench gives a gm/Id of 7.1 at tt for 6.5 uA a unit, not the 10 assumed so far for the Gm cell. The sizing code must start from the measured figure (pending row unbuilt:sizing:gm_over_id).
+### Sizing
+
+| part | what it is | made by |
+| --- | --- | --- |
+| sizing/gmid | gm/Id, Id/W, gm/gds, Vdsat, Cgg and Cdd of sg13_lv_nmos and sg13_lv_pmos at L 0.5, 1 and 2 um, five locked corners | `make tables` (puddle.gmid) |
+| doc/sizing.md, sizing/sizes.toml, sizing/predictions.csv, doc/sizing.png | chosen sizes and the predictions at every corner, with every f0 term | `make sizing` (puddle.sizing) from sizing/inputs.toml |
+
+The cells of the filter read their sizes from sizing/sizes.toml. The primitives above predate it and are not resized. From doc/sizing.md as `make sizing` wrote it at the commit that adds it:
+
+| figure | result | limit |
+| --- | --- | --- |
+| unit pair device, Cintg, C1 | W 3 um, L 1 um; 12 and 43 units | |
+| vcm, vref | 0.657 V, 30 mV | |
+| worst f0 error with the 3-sigma terms | 2.3 to 4.0% | 5% |
+| Q, 3-sigma range | 2.00 to 2.13 | 1.8 to 2.2 |
+| Q with M3 doubled in width | 1.615 to 1.704 | outside 1.8 to 2.2 |
+| master offset after cancellation, 3 sigma | 0.11 to 0.13 mV | 1 mV |
+| DC gain of a node of three cells | 129 to 310 | 100 |
+| least saturation margin | 62 mV | 50 mV |
+| loop phase margin, lock time | 68 to 81 degrees, 1.2 to 7.6 us | 45 degrees, 50 us |
+| supply current in lock | 0.40 to 0.81 mA | 1.5 mA |
+| area before routing | 70,136 um2 | 30,000 um2, missed |
+| master-to-slave matching, 3 sigma | 1.25 to 3.09% | the plan's 1%, missed |
+
+Each kind of prediction is held against a second figure by tests/test_sizing.py: gm/Id against the extracted pair bench, the offset sigma against its 40 samples, f0 against gm1/(2 Cintg), Q against the unit ratios, the compression against the square-law and weak-inversion limits, one array's area against a hand count and the lock time against a numpy loop. The misses are on signoff/pending under unbuilt:sizing.
 
 ## Set-up
 
@@ -74,6 +98,7 @@ make test
 - `make test` builds, then runs pytest.
 - `make klvs` runs the kit's KLayout LVS deck in deep mode on every cell, and `make layout-check` checks guard rings, dummies and centroids against cells/NAME.intent (doc/layout_check.md). CI runs both and fails when either fails.
 - `make plots` draws the bench plots in doc/ from the runs of the last sign-off.
+- `make tables` rebuilds the gm/Id tables. `make sizing` rewrites doc/sizing.md, sizing/sizes.toml and sizing/predictions.csv and draws doc/sizing.png. All are committed, and the tests fail when a fresh sizing run differs from the three text files.
 - CI runs `.ci/run`, which makes the venvs, builds, runs the tests and sign-off, and prints signoff/pending and its own run time.
 
 Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails is on signoff/pending, which lists the open work.
@@ -82,6 +107,7 @@ Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everythi
 
 - Python 3.11, with the venvs .venv and .venv-hdl21 made by the Makefile from requirements.txt and requirements-hdl21.txt
 - KLayout's pip module (klayout) in .venv, which draws the layouts from the kit's SG13_dev PCells
+- numpy, scipy and python-control in .venv, for the gm/Id tables and the tuning loop's z-domain model
 - Hdl21 and ihp-hdl21 in .venv-hdl21
 - ngspice
 - the klayout executable, which the kit's KLayout LVS deck runs in batch mode
@@ -97,12 +123,13 @@ Netlists are written by Hdl21 7.0.0 with ihp-hdl21 7.0.0, in a venv of their own
 
 | path | holds |
 | --- | --- |
-| puddle/ | the generators and their helpers (kit access, parameters, device records, drawing, transistor unit, guard ring, pair, mirror, string, MIM array, mismatch, rppd model, post steps of the pair, mirror, string and cap benches, read-back, layout check, KLayout LVS runner) |
+| puddle/ | the generators and their helpers (kit access, parameters, device records, drawing, transistor unit, guard ring, pair, mirror, string, MIM array, mismatch, rppd model, post steps of the pair, mirror, string and cap benches, read-back, layout check, KLayout LVS runner), and the sizing code (gm/Id tables, folded-cascode stack, pair sweep, tuning loop, area count, report) |
+| sizing/ | inputs.toml with the plan's choices, the gm/Id tables in gmid/ and the generated sizes.toml |
 | cells/ | one parameter file and one matching-intent file a cell |
 | benches/ | ngspice testbenches that signoff runs, and the plot scripts of the mirror, string and cap benches |
 | signoff/ | puddle.toml, the locked puddle.limits.toml, and pending with the open work |
 | tests/ | pytest, with cases/, fixtures/ and faults/ (the patches of the planted faults) |
-| doc/ | design_review.rst, layout_check.md, cap_array.md, mirror.png, string.png, cap.png |
+| doc/ | design_review.rst, layout_check.md, cap_array.md, sizing.md, mirror.png, string.png, cap.png, sizing.png |
 | .ci/run | the CI script |
 
 build/ is generated and not committed.

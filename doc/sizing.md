@@ -14,7 +14,7 @@ How each size is chosen:
 - Cintg is the least count of the candidates whose worst f0 error and supply current fit, since area grows with it.
 - vref is the value in the plan's range that least moves f0 at the corner of most compression, offset included.
 - C1 is the count that puts f0 at tt nearest 10 MHz. C2 is the fewest units that hold ten times the error amplifier's input gate capacitance.
-- The loop's error amplifier units, window and loop-filter cap are the choice with at least 45 degrees of phase margin at every corner and the least worst lock time.
+- The loop's error amplifier units, window and loop-filter cap are the least loop-filter cap with 60 degrees of phase margin at every corner and a lock time within 25 us, half the limit, so that vtune carries little ripple. Where none has that, the choice with at least 45 degrees and the least lock time.
 
 | quantity | value |
 | --- | --- |
@@ -30,9 +30,9 @@ How each size is chosen:
 | CM load caps | 2 units a side |
 | nominal master tail | 17.63 uA at tt |
 | tail scale | 1 |
-| error amplifier | 2 master cells |
-| integration window | 4 fclk periods |
-| loop-filter cap | 11 units |
+| error amplifier | 1 master cell |
+| integration window | 1 fclk period |
+| loop-filter cap | 3 units |
 
 Devices of the master cell, one side. Slave cells repeat them in proportion to their units.
 
@@ -69,16 +69,16 @@ f0 is the slave's biquad with every term. The f0 error adds the nominal error, t
 | f0 term, parasitic capacitance | -13.646% |
 | f0 | 9.972 MHz (-0.28%) |
 | 3-sigma matching | 2.06% |
-| 3-sigma loop offset over vref | 0.079% |
+| 3-sigma loop offset over vref | 0.092% |
 | worst f0 error | 2.84% |
 | Q | 2.051, 2.009 to 2.093 at 3 sigma |
 | Q with M3 doubled in width | 1.658 |
 | master offset, 3 sigma, uncancelled | 10.38 mV |
 | master offset, 3 sigma, cancelled | 0.119 mV |
-| loop offset, 3 sigma | 0.124 mV |
-| supply current in lock | 0.585 mA |
-| loop phase margin | 59.6 degrees at 347 kHz |
-| lock time | 2.0 us (5 cycles, 5 in the numpy loop) |
+| loop offset, 3 sigma | 0.127 mV |
+| supply current in lock | 0.533 mA |
+| loop phase margin | 75.5 degrees at 161 kHz |
+| lock time | 3.6 us (9 cycles, 9 in the numpy loop) |
 
 ### ss_125
 
@@ -98,16 +98,16 @@ f0 is the slave's biquad with every term. The f0 error adds the nominal error, t
 | f0 term, parasitic capacitance | -13.340% |
 | f0 | 9.946 MHz (-0.54%) |
 | 3-sigma matching | 1.25% |
-| 3-sigma loop offset over vref | 0.138% |
+| 3-sigma loop offset over vref | 0.160% |
 | worst f0 error | 2.29% |
 | Q | 2.034, 2.009 to 2.059 at 3 sigma |
 | Q with M3 doubled in width | 1.615 |
 | master offset, 3 sigma, uncancelled | 10.53 mV |
 | master offset, 3 sigma, cancelled | 0.134 mV |
-| loop offset, 3 sigma | 0.141 mV |
-| supply current in lock | 0.903 mA |
-| loop phase margin | 71.4 degrees at 208 kHz |
-| lock time | 2.8 us (7 cycles, 7 in the numpy loop) |
+| loop offset, 3 sigma | 0.148 mV |
+| supply current in lock | 0.808 mA |
+| loop phase margin | 81.3 degrees at 96 kHz |
+| lock time | 7.6 us (19 cycles, 19 in the numpy loop) |
 
 ### ff_m40
 
@@ -127,16 +127,16 @@ f0 is the slave's biquad with every term. The f0 error adds the nominal error, t
 | f0 term, parasitic capacitance | -14.214% |
 | f0 | 10.044 MHz (+0.44%) |
 | 3-sigma matching | 3.09% |
-| 3-sigma loop offset over vref | 0.054% |
+| 3-sigma loop offset over vref | 0.062% |
 | worst f0 error | 4.03% |
 | Q | 2.064, 2.000 to 2.128 at 3 sigma |
 | Q with M3 doubled in width | 1.704 |
 | master offset, 3 sigma, uncancelled | 10.31 mV |
 | master offset, 3 sigma, cancelled | 0.113 mV |
-| loop offset, 3 sigma | 0.116 mV |
-| supply current in lock | 0.433 mA |
-| loop phase margin | 45.9 degrees at 524 kHz |
-| lock time | 1.6 us (4 cycles, 4 in the numpy loop) |
+| loop offset, 3 sigma | 0.119 mV |
+| supply current in lock | 0.400 mA |
+| loop phase margin | 68.4 degrees at 244 kHz |
+| lock time | 1.2 us (3 cycles, 3 in the numpy loop) |
 
 ### sf_27
 
@@ -156,16 +156,16 @@ f0 is the slave's biquad with every term. The f0 error adds the nominal error, t
 | f0 term, parasitic capacitance | -13.627% |
 | f0 | 9.973 MHz (-0.27%) |
 | 3-sigma matching | 2.05% |
-| 3-sigma loop offset over vref | 0.080% |
+| 3-sigma loop offset over vref | 0.093% |
 | worst f0 error | 2.82% |
 | Q | 2.051, 2.009 to 2.093 at 3 sigma |
 | Q with M3 doubled in width | 1.654 |
 | master offset, 3 sigma, uncancelled | 10.38 mV |
 | master offset, 3 sigma, cancelled | 0.120 mV |
-| loop offset, 3 sigma | 0.124 mV |
-| supply current in lock | 0.588 mA |
-| loop phase margin | 59.8 degrees at 345 kHz |
-| lock time | 2.0 us (5 cycles, 5 in the numpy loop) |
+| loop offset, 3 sigma | 0.128 mV |
+| supply current in lock | 0.535 mA |
+| loop phase margin | 75.6 degrees at 160 kHz |
+| lock time | 3.6 us (9 cycles, 9 in the numpy loop) |
 
 ### fs_27
 
@@ -185,18 +185,18 @@ f0 is the slave's biquad with every term. The f0 error adds the nominal error, t
 | f0 term, parasitic capacitance | -13.666% |
 | f0 | 9.972 MHz (-0.28%) |
 | 3-sigma matching | 2.07% |
-| 3-sigma loop offset over vref | 0.078% |
+| 3-sigma loop offset over vref | 0.090% |
 | worst f0 error | 2.86% |
 | Q | 2.052, 2.009 to 2.094 at 3 sigma |
 | Q with M3 doubled in width | 1.660 |
 | master offset, 3 sigma, uncancelled | 10.37 mV |
 | master offset, 3 sigma, cancelled | 0.119 mV |
-| loop offset, 3 sigma | 0.123 mV |
-| supply current in lock | 0.581 mA |
-| loop phase margin | 59.4 degrees at 350 kHz |
-| lock time | 2.0 us (5 cycles, 5 in the numpy loop) |
+| loop offset, 3 sigma | 0.127 mV |
+| supply current in lock | 0.529 mA |
+| loop phase margin | 75.4 degrees at 162 kHz |
+| lock time | 3.6 us (9 cycles, 9 in the numpy loop) |
 
-The supply current with every tail at 2.5 times nominal is 1.193 mA.
+The supply current with every tail at 2.5 times nominal is 1.061 mA.
 
 ## Area
 
@@ -214,7 +214,7 @@ Each cap array is counted in unit sites at the drawn pitch with its ring of dumm
 | master CM loads | 4 by 4, 12 um | 3,809 |
 | error amplifier C3a and C3b | 4 by 4, 12 um | 3,809 |
 | error amplifier CM loads | 4 by 4, 12 um | 3,809 |
-| loop filter | 5 by 7, 12 um | 6,527 |
+| loop filter | 5 by 5, 12 um | 4,861 |
 | slave Gm cells, folded, with loads | plan | 3,500 |
 | master Gm cell with aux pair and replica loads | plan | 1,200 |
 | error amplifier with aux pair | plan | 1,200 |
@@ -223,7 +223,7 @@ Each cap array is counted in unit sites at the drawn pitch with its ring of dumm
 | phase generator at 40 MHz | plan | 800 |
 | slave CMFB, two loops | plan | 1,000 |
 | master and error amplifier CMFB, two loops | plan | 800 |
-| total before routing |  | 71,802 |
+| total before routing |  | 70,136 |
 
 ## Telescopic cascode at ss_125
 
@@ -250,4 +250,4 @@ The same devices and current in a telescopic cascode at vcm 0.657 V. Room left a
 - plan budget, master-to-slave matching at ff_m40: 3.09% at 3 sigma, over 1%
 - plan budget, master-to-slave matching at sf_27: 2.05% at 3 sigma, over 1%
 - plan budget, master-to-slave matching at fs_27: 2.07% at 3 sigma, over 1%
-- area before routing: 71,802 um2, over 30,000 um2
+- area before routing: 70,136 um2, over 30,000 um2
