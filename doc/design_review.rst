@@ -84,7 +84,7 @@ Findings
        With the 3-sigma terms and the 0.5% allowance for the T2 edge the worst error is 2.3 to 4.0%, inside 5%.
        The largest term is the grounded capacitance of the slave's nodes, -13.6% at tt, mostly the cascodes' drains and the CM load caps, and the C1 count takes it out.
        Master-to-slave matching misses the plan's 1% budget at 3 sigma, at 1.25 to 3.09%, because the tail mirrors sit at gm/Id 10 to 21 for headroom.
-       test_w0_against_gm_over_twice_cintg checks the biquad's f0 against gm1/(2 Cintg) by hand, and test_compression_lies_between_square_law_and_weak_inversion checks the compression from the pair's DC sweep against both hand limits.
+       test_w0_against_gm_over_twice_cintg checks the biquad's f0 against the hand formula gm1/(2 Cintg), and test_compression_lies_between_square_law_and_weak_inversion checks the compression from the pair's DC sweep against both hand limits.
    * - 6
      - high
      - CI time.

@@ -254,6 +254,8 @@ def main(argv=None):
     try:
         names = list(dict.fromkeys(arguments.corners or corners()))
         lengths = sorted(set(arguments.lengths or LENGTHS_UM))
+        if arguments.lengths and arguments.out == TABLES:
+            raise SweepError(f"--length writes tables short of lengths, so it needs an --out other than {TABLES}")
         strange = [length for length in lengths if not any(abs(length - known) < MATCH_TOLERANCE for known in LENGTHS_UM)]
         if strange:
             raise SweepError(f"length {', '.join(map(number, strange))} um is not swept; the lengths are "

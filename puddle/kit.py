@@ -57,12 +57,6 @@ def rule(name, kit=KIT):
         raise KitError(f"the kit's rule {name} = {table[name]!r} is not a length") from None
 
 
-def ngspice_environment(kit=KIT):
-    """The environment the kit's .spiceinit reads its model and OSDI paths from."""
-    root(kit)
-    return {**os.environ, "PDK": kit}
-
-
 @cache
 def layers(kit=KIT):
     path = klayout_folder(kit) / "tech" / f"{TECHNOLOGY}.lyp"

@@ -2,7 +2,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from . import kit
+from . import gmid
 
 STEP_MV = 1.0
 LIMIT_MV = 60.0
@@ -45,18 +45,15 @@ def deck(corner, width_um, length_um, units, current, vcm, vdrain):
 def run(folder, corner, width_um, length_um, units, current, vcm, vdrain):
     """[(vid, drain current difference)] of the pair, from ngspice in folder."""
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
     if shutil.which("ngspice") is None:
         raise SweepError("ngspice is not on the path")
-    init = kit.root() / "libs.tech" / "ngspice" / ".spiceinit"
-    if not init.is_file():
-        raise SweepError(f"the kit's {init} is missing")
-    shutil.copy(init, folder / ".spiceinit")
+    try:
+        environment = gmid.prepare(folder)
+    except gmid.SweepError as error:
+        raise SweepError(str(error)) from None
     (folder / "pair.sp").write_text(deck(corner, width_um, length_um, units, current, vcm, vdrain))
     output = folder / "sweep.txt"
-    output.unlink(missing_ok=True)
-    result = subprocess.run(["ngspice", "-b", "pair.sp"], cwd=folder, capture_output=True, text=True,
-                            env=kit.ngspice_environment(), timeout=600)
+    result = subprocess.run(["ngspice", "-b", "pair.sp"], cwd=folder, capture_output=True, text=True, env=environment)
     (folder / "pair.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or not output.is_file():
         raise SweepError(f"ngspice failed on {folder / 'pair.sp'} (exit {result.returncode}), see pair.log")

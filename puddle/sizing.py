@@ -2,11 +2,10 @@ import argparse
 import math
 import re
 import sys
-import tomllib
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
-from . import area, gmid, kit, loop, mismatch, pair_sweep, sizing_report, stack
+from . import area, gmid, kit, loop, mismatch, pair_sweep, params, sizing_report, stack
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "puddle.limits.toml"
@@ -30,15 +29,16 @@ class Infeasible(SizingError):
 ROWS = {"f0_tuned": "MHz", "q": None, "lock_time": "us", "supply_current": "mA", "offset_residual": "mV", "area": "um2"}
 
 
+def read(path):
+    try:
+        return params.read(path)
+    except params.ParameterError as error:
+        raise SizingError(str(error)) from None
+
+
 def targets(path=LIMITS):
     """The locked rows the sizing aims at, and the locked corners."""
-    path = Path(path)
-    if not path.is_file():
-        raise SizingError(f"the limits file {path} is missing")
-    try:
-        limits = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise SizingError(f"the limits file {path} can't be read: {error}") from None
+    limits = read(path)
     rows = {row.get("name"): row for row in limits.get("spec", [])}
     for name, unit in ROWS.items():
         if name not in rows:
@@ -85,13 +85,7 @@ LISTS = ("vref_mv", "unit_widths_um", "tail_scales", "integrating_units")
 
 
 def inputs(path=INPUTS):
-    path = Path(path)
-    if not path.is_file():
-        raise SizingError(f"the sizing inputs {path} are missing")
-    try:
-        table = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise SizingError(f"the sizing inputs {path} can't be read: {error}") from None
+    table = read(path)
     for key in NUMBERS:
         value = table.get(key)
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
@@ -617,11 +611,8 @@ class Result:
 
 def design_from_sizes(path=SIZES):
     """The design that a sizes file records, for the cells and benches that read it."""
-    path = Path(path)
-    if not path.is_file():
-        raise SizingError(f"the sizes file {path} is missing")
+    table = read(path)
     try:
-        table = tomllib.loads(path.read_text())
         design = Design(table["pair"]["unit_width_um"], table["capacitors"]["cintg_units"], table["capacitors"]["c1_units"],
                         vcm=table["bias"]["vcm_v"], vref=table["bias"]["vref_mv"] / 1000,
                         c2_units=table["capacitors"]["c2_units"])
@@ -630,7 +621,7 @@ def design_from_sizes(path=SIZES):
         design.sizes["pair"] = (table["pair"]["unit_width_um"] * table["pair"]["master_units"], table["pair"]["length_um"])
         design.sizes["cascode_share"] = table["currents"]["cascode_share"]
         design.tail_scale = table["tail"]["scale"]
-    except (tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+    except (KeyError, TypeError) as error:
         raise SizingError(f"the sizes file {path} can't be read: {error!r}") from None
     return design
 

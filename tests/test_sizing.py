@@ -111,7 +111,7 @@ def test_offset_sigma_against_the_pair_monte_carlo():
     assert 0.7 < statistics.stdev(offsets) / predicted < 1.3
 
 
-# BY HAND
+# HAND VALUES
 def test_w0_against_gm_over_twice_cintg(typical):
     caps = typical.caps
     grounded = (caps["node1"] + caps["node2"]) / 2
@@ -148,7 +148,7 @@ def test_one_array_against_a_hand_count(sizer):
 
 
 def test_lock_time_against_the_numpy_loop(sizer, design, typical):
-    table = sizing.tomllib.loads((ROOT / "sizing" / "sizes.toml").read_text())
+    table = sizing.read(ROOT / "sizing" / "sizes.toml")
     choice = loop.Choice(table["loop"]["error_amplifier_units"], table["loop"]["window_periods"],
                          table["capacitors"]["loop_filter_units"] * loop.MIM_UNIT)
     corners, _ = sizer.loop_corners(design, {"tt_27": typical})
