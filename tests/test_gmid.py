@@ -426,3 +426,10 @@ def test_garbled_corner_list_fails(tmp_path):
 def test_corners_come_from_the_limits_file():
     assert gmid.corners() == {"tt_27": ("tt", 27.0), "ss_125": ("ss", 125.0), "ff_m40": ("ff", -40.0),
                               "sf_27": ("sf", 27.0), "fs_27": ("fs", 27.0)}
+
+
+def test_a_length_subset_into_the_committed_tables_is_refused(capsys):
+    before = {path: path.stat().st_mtime_ns for path in gmid.TABLES.glob("*.csv")}
+    assert gmid.main(["--corner", "tt_27", "--length", "1.0"]) == 1
+    assert "--out" in capsys.readouterr().err
+    assert {path: path.stat().st_mtime_ns for path in gmid.TABLES.glob("*.csv")} == before
