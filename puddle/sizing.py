@@ -380,8 +380,9 @@ class Sizer:
         alpha = figures.alpha
 
         def cell(name):
+            # The tail grows with the cell's units, and the pair's two sides average every unit once
             scale = self.units[name] / self.units["master"]
-            return math.hypot(alpha * tail_sigma, (1 - alpha) * pair_sigma / math.sqrt(2 * self.units[name])) / math.sqrt(scale)
+            return math.hypot(alpha * tail_sigma / math.sqrt(scale), (1 - alpha) * pair_sigma / math.sqrt(2 * self.units[name]))
 
         def capacitor(units):
             return self.rules["cap_sigma_um"] / self.rules["unit_um"] / math.sqrt(units)

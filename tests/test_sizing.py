@@ -322,3 +322,15 @@ def test_missing_or_garbled_predictions_fail(tmp_path, text):
         path.write_text(text)
     done = plot_sizing(path, tmp_path / "sizing.png")
     assert done.returncode == 1 and "plot_sizing failed" in done.stderr
+
+
+def test_matching_sigma_against_a_hand_sum(sizer, design, typical):
+    # A cell of k master units has k times the tail area and k times the pair units
+    nmos = mismatch.kit_parameters()
+    tail = typical.stack.device("tail")
+    tail_sigma = sizing.current_sigma(tail.width_um, tail.length_um, tail.gm / tail.current, nmos)
+    pair_sigma = sizing.beta_sigma(design.unit_width_um, 1.0, nmos)
+    alpha = typical.alpha
+    master = math.hypot(alpha * tail_sigma, (1 - alpha) * pair_sigma / math.sqrt(4))
+    slave = math.hypot(alpha * tail_sigma / math.sqrt(2), (1 - alpha) * pair_sigma / math.sqrt(8))
+    assert sizer.matching(typical, design)["gm"] == pytest.approx(math.sqrt(slave ** 2 / 2 + master ** 2), rel=1e-9)
