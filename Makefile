@@ -7,7 +7,7 @@ HDL_PYTHON := $(HDL_VENV)/bin/python
 CELLS := $(basename $(notdir $(wildcard cells/*.toml)))
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-SOURCES := $(wildcard puddle/*.py)
+SOURCES := $(wildcard puddle/*.py puddle/*/*.py)
 
 .PHONY: all venv test klvs layout-check signoff plots tables sizing clean
 
@@ -51,7 +51,7 @@ plots: $(VENV)/done
 
 # The gm/Id tables in sizing/gmid are committed, so they are rebuilt on request only
 tables: $(VENV)/done
-	$(PYTHON) -m puddle.gmid
+	$(PYTHON) -m puddle.sizing.gmid
 
 # doc/sizing.md and sizing/sizes.toml are committed; the tests fail when they differ from a fresh run
 sizing: $(VENV)/done

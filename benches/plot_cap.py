@@ -11,7 +11,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from puddle import cap_ratio  # noqa: E402
+from puddle.measure import cap_ratio  # noqa: E402
 
 LIMIT_PCT = 0.2
 

@@ -12,7 +12,9 @@ from matplotlib.ticker import MaxNLocator  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from puddle import params, rppd_model, rstring, string_ratio  # noqa: E402
+from puddle import params, rppd_model  # noqa: E402
+from puddle.measure import string_ratio  # noqa: E402
+from puddle.primitives import rstring  # noqa: E402
 
 
 def runs(folder, table):

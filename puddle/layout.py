@@ -2,7 +2,8 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import cap_array_layout, cc_pair_layout, mirror_layout, params, rstring_layout
+from . import params
+from .primitives import cap_array_layout, cc_pair_layout, mirror_layout, rstring_layout
 
 GENERATORS = {"cc_pair": cc_pair_layout, "mirror": mirror_layout, "rstring": rstring_layout, "cap_array": cap_array_layout}
 

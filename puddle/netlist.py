@@ -8,8 +8,9 @@ import ihp_hdl21
 from hdl21.prefix import µ
 from hdl21.primitives import MosFamily
 
-from . import cap_array, cc_pair, mirror, params, rstring
+from . import params
 from .devices import Capacitor, Mos, Resistor
+from .primitives import cap_array, cc_pair, mirror, rstring
 
 NETLISTERS = {"cc_pair": cc_pair, "mirror": mirror, "rstring": rstring, "cap_array": cap_array}
 MOS = {"nmos": h.Nmos, "pmos": h.Pmos}

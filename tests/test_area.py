@@ -2,8 +2,8 @@ import math
 
 import pytest
 
-from puddle import cap_array_layout
-from puddle.area import AreaError, array_area, block_total
+from puddle.primitives import cap_array_layout
+from puddle.sizing.area import AreaError, array_area, block_total
 
 # Bounding boxes that signoff measured on the drawn cells, signoff/puddle.toml at c744e1c
 DRAWN_UM2 = {"cap_c1_cintg": ([22, 7], 11887.19), "cap_c3": ([2, 2], 3809.27)}

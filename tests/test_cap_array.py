@@ -3,7 +3,8 @@ from collections import Counter
 import klayout.db as db
 import pytest
 
-from puddle import cap_array, kit, params
+from puddle import kit, params
+from puddle.primitives import cap_array
 from tests import helpers
 from tests.conftest import ROOT
 from tests.helpers import REMOVE

@@ -1,6 +1,6 @@
 import pytest
 
-from puddle import cap_ratio
+from puddle.measure import cap_ratio
 from tests import helpers
 from tests.conftest import ROOT
 

@@ -4,7 +4,8 @@ import sys
 import klayout.db as db
 import pytest
 
-from puddle import cc_pair, kit, layout, params, readback
+from puddle import kit, layout, params, readback
+from puddle.primitives import cc_pair
 from tests import helpers
 from tests.conftest import ROOT
 from tests.helpers import REMOVE, toml_text

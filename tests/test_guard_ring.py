@@ -1,7 +1,8 @@
 import klayout.db as db
 import pytest
 
-from puddle import guard_ring, kit
+from puddle import kit
+from puddle.primitives import guard_ring
 from puddle.draw import Canvas, rule_nm
 
 

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from puddle import loop
+from puddle.sizing import loop
 
 I_NOM = 15e-6
 C1 = 3.3e-12

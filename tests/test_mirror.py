@@ -5,7 +5,8 @@ from collections import Counter
 import klayout.db as db
 import pytest
 
-from puddle import kit, layout, mirror, params, readback
+from puddle import kit, layout, params, readback
+from puddle.primitives import mirror
 from tests import helpers
 from tests.conftest import ROOT
 from tests.helpers import REMOVE, toml_text

@@ -2,7 +2,8 @@ import math
 
 import pytest
 
-from puddle import mirror_ratio, mismatch
+from puddle import mismatch
+from puddle.measure import mirror_ratio
 from tests import helpers
 from tests.conftest import ROOT
 

@@ -1,6 +1,7 @@
 import pytest
 
-from puddle import mismatch, pair_ratio
+from puddle import mismatch
+from puddle.measure import pair_ratio
 from tests.conftest import ROOT
 
 CELLS = ROOT / "cells"

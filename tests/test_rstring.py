@@ -7,7 +7,8 @@ from collections import Counter
 import klayout.db as db
 import pytest
 
-from puddle import kit, layout, params, rstring, rstring_layout
+from puddle import kit, layout, params
+from puddle.primitives import rstring, rstring_layout
 from puddle.draw import Canvas, rule_nm
 from tests import helpers
 from tests.conftest import ROOT

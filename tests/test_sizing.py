@@ -7,7 +7,9 @@ from types import SimpleNamespace
 
 import pytest
 
-from puddle import area, gmid, loop, mismatch, pair_sweep, sizing, stack
+from puddle import mismatch
+from puddle.sizing import area, gmid, loop, pair_sweep, stack
+from puddle.sizing import sizer as sizing
 from tests.conftest import ROOT
 
 CASES = ROOT / "tests" / "cases"

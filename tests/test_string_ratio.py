@@ -7,7 +7,9 @@ import sys
 
 import pytest
 
-from puddle import kit, params, rppd_model, rstring, string_ratio
+from puddle import kit, params, rppd_model
+from puddle.measure import string_ratio
+from puddle.primitives import rstring
 from tests import helpers
 from tests.conftest import ROOT
 
@@ -111,7 +113,7 @@ def post(folder, text=None):
     if text is not None:
         (folder / "run.log").write_text(text)
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, "-m", "puddle.string_ratio"], cwd=ROOT, env=environment, capture_output=True, text=True)
+    return subprocess.run([sys.executable, "-m", "puddle.measure.string_ratio"], cwd=ROOT, env=environment, capture_output=True, text=True)
 
 
 @pytest.mark.parametrize("text", [

@@ -1,7 +1,8 @@
 import klayout.db as db
 
-from . import guard_ring, kit
-from .draw import Canvas, rule_nm
+from .. import kit
+from ..draw import Canvas, rule_nm
+from . import guard_ring
 from .rstring import StringError, check
 
 # SPACING OF THE DRAWING, nm

@@ -1,8 +1,9 @@
 import klayout.db as db
 
-from . import guard_ring, kit
+from .. import kit
+from ..draw import Canvas, nm, rule_nm, snap, via, via1, via2
+from . import guard_ring
 from .cap_array import DUMMY, LINE, LINE_SPACE, ArrayError, check, pattern
-from .draw import Canvas, nm, rule_nm, snap, via, via1, via2
 
 # SPACING OF THE DRAWING, nm
 BUS = 2000

@@ -3,7 +3,9 @@ import re
 import sys
 from pathlib import Path
 
-from . import mirror, mismatch, params, post
+from .. import mismatch, params
+from ..primitives import mirror
+from . import post
 
 CURRENT = re.compile(r"(?m)^\s*mirror_i_ua_(\w+)_(dr|d\d+)\s*=\s*(\S+)\s*$")
 GM_ID = re.compile(r"(?m)^\s*mirror_gm_id_(\w+)\s*=\s*(\S+)\s*$")

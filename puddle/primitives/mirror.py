@@ -1,6 +1,6 @@
-from . import kit, params
+from .. import kit, params
+from ..devices import MOS_KINDS as KINDS, Mos
 from .cc_pair import FINGER_GRID_NM, LEAST_FINGER_UM
-from .devices import MOS_KINDS as KINDS, Mos
 
 
 class MirrorError(ValueError):

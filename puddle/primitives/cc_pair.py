@@ -1,5 +1,5 @@
-from . import kit, params
-from .devices import Mos
+from .. import kit, params
+from ..devices import Mos
 
 PORTS = ("da", "db", "ga", "gb", "s", "b")
 LEAST_FINGER_UM = 0.3

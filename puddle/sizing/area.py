@@ -4,9 +4,9 @@ from functools import cache
 
 import klayout.db as db
 
-from . import cap_array, guard_ring
-from .cap_array_layout import BUS, BUS_SPACE, LINE_SPACE, RING_CLEARANCE, Unit, pitch
-from .draw import Canvas
+from ..draw import Canvas
+from ..primitives import cap_array, guard_ring
+from ..primitives.cap_array_layout import BUS, BUS_SPACE, LINE_SPACE, RING_CLEARANCE, Unit, pitch
 
 BLOCK_LIMIT_UM2 = 30000.0
 

@@ -2,7 +2,9 @@ import re
 import sys
 from pathlib import Path
 
-from . import params, post, rppd_model, rstring
+from .. import params, rppd_model
+from ..primitives import rstring
+from . import post
 
 VALUE = re.compile(r"(?m)^\s*string_v_(\d+)\s*=\s*(\S+)\s*$")
 CELL = Path("cells/rstring16.toml")

@@ -1,5 +1,5 @@
-from . import kit, params
-from .devices import Resistor
+from .. import kit, params
+from ..devices import Resistor
 
 MODEL = "rppd"
 KEYS = ("generator", "name", "unit_w_um", "unit_l_um", "units", "taps")

@@ -5,9 +5,10 @@ import sys
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
-from . import area, gmid, kit, loop, mismatch, pair_sweep, params, sizing_report, stack
+from .. import kit, mismatch, params
+from . import area, gmid, loop, pair_sweep, report, stack
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "puddle.limits.toml"
 INPUTS = ROOT / "sizing" / "inputs.toml"
 SIZES = ROOT / "sizing" / "sizes.toml"
@@ -711,8 +712,8 @@ def main(argv=None):
     try:
         sizer = Sizer()
         result = size(sizer)
-        written = {arguments.doc: sizing_report.markdown(sizer, result), arguments.sizes: sizing_report.sizes(sizer, result),
-                   arguments.predictions: sizing_report.predictions(sizer, result)}
+        written = {arguments.doc: report.markdown(sizer, result), arguments.sizes: report.sizes(sizer, result),
+                   arguments.predictions: report.predictions(sizer, result)}
     except (ValueError, RuntimeError) as error:
         print(f"sizing failed: {error}", file=sys.stderr)
         return 1

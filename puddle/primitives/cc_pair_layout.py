@@ -1,8 +1,8 @@
 import klayout.db as db
 
+from ..draw import Canvas, snap, via1, via2
 from . import guard_ring
 from .cc_pair import check, pattern
-from .draw import Canvas, snap, via1, via2
 from .unit import VIA_PAD, Unit
 
 # SPACING OF THE DRAWING, nm

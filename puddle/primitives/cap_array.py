@@ -1,8 +1,8 @@
 import math
 import re
 
-from . import kit, params
-from .devices import Capacitor
+from .. import kit, params
+from ..devices import Capacitor
 
 MODEL = "cap_cmim"
 KEYS = ("generator", "name", "unit_um", "capacitors")

@@ -1,7 +1,7 @@
 import klayout.db as db
 
+from ..draw import Canvas, snap, via1
 from . import guard_ring
-from .draw import Canvas, snap, via1
 from .mirror import check, drain, pattern
 from .unit import VIA_PAD, Unit
 

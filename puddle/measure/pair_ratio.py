@@ -2,7 +2,9 @@ import re
 import sys
 from pathlib import Path
 
-from . import cc_pair, mismatch, params, post
+from .. import mismatch, params
+from ..primitives import cc_pair
+from . import post
 
 VALUE = re.compile(r"(?m)^\s*(pair_offset_mv|pair_gm_id)_(\w+)\s*=\s*(\S+)\s*$")
 

@@ -19,7 +19,7 @@ def number(name, text, error=ValueError):
 def run(step, figures_of, argv=None, option="--cells", default=Path("cells")):
     """Read a bench run's log, SIGNOFF_DIR/run.log unless one is named, and print the (name, value) figures
     that figures_of(text, the option's path) gives. Returns the exit code; a failure prints one line."""
-    parser = argparse.ArgumentParser(prog=f"python -m puddle.{step}")
+    parser = argparse.ArgumentParser(prog=f"python -m puddle.measure.{step}")
     parser.add_argument("log", type=Path, nargs="?")
     parser.add_argument(option, dest="folder", type=Path, default=default)
     arguments = parser.parse_args(argv)

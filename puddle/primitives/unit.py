@@ -1,8 +1,8 @@
 import klayout.db as db
 
-from . import kit
-from .devices import MOS_KINDS as KINDS
-from .draw import rule_nm, snap
+from .. import kit
+from ..devices import MOS_KINDS as KINDS
+from ..draw import rule_nm, snap
 
 VIA_PAD = 290
 

@@ -2,7 +2,9 @@ import re
 import sys
 from pathlib import Path
 
-from . import cap_array, kit, params, post
+from .. import kit, params
+from ..primitives import cap_array
+from . import post
 
 FIGURE = re.compile(r"(?m)^\s*(cap_ff|cap_plate_ff|cap_cross_ff)_(\w+?)\s*=\s*(\S+)\s*$")
 CAREA = re.compile(r"(?ms)^\.LIB\s+cap_typ\s*$.*?^\.param\s+cap_carea\s*=\s*(\S+)")

@@ -1,6 +1,6 @@
 import klayout.db as db
 
-from .draw import nm, rule_nm, snap
+from ..draw import nm, rule_nm, snap
 
 KINDS = ("ptap", "ntap")
 LEAST_NTAP_WIDTH_UM = 1.0

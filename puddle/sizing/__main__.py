@@ -1,0 +1,5 @@
+import sys
+
+from .sizer import main
+
+sys.exit(main())

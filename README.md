@@ -23,10 +23,10 @@ A pair unit is one 0.6 um finger. The plan's 1.2 um by 1 um device is two units,
 
 | bench | what it runs | rows |
 | --- | --- | --- |
-| benches/pair.sp | DC sweep of the three extracted pairs, then puddle.pair_ratio | the six pair rows |
-| benches/mirror.sp | gate sweep of both extracted mirrors with every drain at its planned Vds, then puddle.mirror_ratio | the six mirror rows |
-| benches/string.sp | operating point of the extracted string at 10 uA, then puddle.string_ratio | the three string rows |
-| benches/cap.sp | AC at 1 MHz of both extracted arrays, each capacitor and each plate driven on its own, then puddle.cap_ratio | the two cap rows |
+| benches/pair.sp | DC sweep of the three extracted pairs, then puddle.measure.pair_ratio | the six pair rows |
+| benches/mirror.sp | gate sweep of both extracted mirrors with every drain at its planned Vds, then puddle.measure.mirror_ratio | the six mirror rows |
+| benches/string.sp | operating point of the extracted string at 10 uA, then puddle.measure.string_ratio | the three string rows |
+| benches/cap.sp | AC at 1 MHz of both extracted arrays, each capacitor and each plate driven on its own, then puddle.measure.cap_ratio | the two cap rows |
 
 The mirror bench holds the reference drain at the outputs' Vds (0.2 V for the tail mirror, 0.25 V source to drain for the load mirror), as the low-voltage cascode of the bias block will. A diode-connected reference would sit at its Vgs and read the devices' output conductance instead of the layout. The bench prints that conductance as the output current's change per 10 mV of its Vds.
 
@@ -63,7 +63,7 @@ Figures in these tables come from signoff run signoff/puddle.toml, signoff 1.6c,
 
 | part | what it is | made by |
 | --- | --- | --- |
-| sizing/gmid | gm/Id, Id/W, gm/gds, Vdsat, Cgg and Cdd of sg13_lv_nmos and sg13_lv_pmos at L 0.5, 1 and 2 um, five locked corners | `make tables` (puddle.gmid) |
+| sizing/gmid | gm/Id, Id/W, gm/gds, Vdsat, Cgg and Cdd of sg13_lv_nmos and sg13_lv_pmos at L 0.5, 1 and 2 um, five locked corners | `make tables` (puddle.sizing.gmid) |
 | doc/sizing.md, sizing/sizes.toml, sizing/predictions.csv, doc/sizing.png | chosen sizes and the predictions at every corner, with every f0 term | `make sizing` (puddle.sizing) from sizing/inputs.toml |
 
 The cells of the filter read their sizes from sizing/sizes.toml. The primitives above predate it and are not resized. From doc/sizing.md as `make sizing` wrote it at the commit that adds it:

@@ -34,7 +34,7 @@ A 10 um unit carries the lines of two capacitors and the dummies. Three capacito
 
 ## Testbench
 
-benches/cap.sp runs an AC analysis at 1 MHz on the extracted arrays. Each capacitor is measured in a copy of its array of its own, driven on its top plate with its bottom plate held at 0 V by a sense source, so no other capacitor's coupling reaches the sense source. Both plates of a capacitor driven together give each plate's capacitance to every other net. puddle.cap_ratio turns these into the printed figures.
+benches/cap.sp runs an AC analysis at 1 MHz on the extracted arrays. Each capacitor is measured in a copy of its array of its own, driven on its top plate with its bottom plate held at 0 V by a sense source, so no other capacitor's coupling reaches the sense source. Both plates of a capacitor driven together give each plate's capacitance to every other net. puddle.measure.cap_ratio turns these into the printed figures.
 
 | figure | tt_27 | other corners |
 | --- | --- | --- |
