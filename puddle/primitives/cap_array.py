@@ -3,6 +3,7 @@ import re
 
 from .. import kit, params
 from ..devices import Capacitor
+from . import placement
 
 MODEL = "cap_cmim"
 KEYS = ("generator", "name", "unit_um", "capacitors")
@@ -62,13 +63,13 @@ def pattern(counts, where="cap_array"):
     """Rows of site labels, bottom row first, with the ring of dummy sites: a capacitor's index, or None for a dummy.
 
     Every capacitor is symmetric about the array's centre, so all centroids are the centre."""
-    odd = [k for k, count in enumerate(counts) if count % 2]
-    if len(odd) > 1:
-        raise ArrayError(f"{where}: counts {':'.join(map(str, counts))} can't be centred: at most one count may be odd")
-    total = sum(counts)
-    rows, columns = grid(total, bool(odd))
+    try:
+        odd = placement.centre_group(counts)
+    except ValueError as error:
+        raise ArrayError(f"{where}: {error}") from None
+    rows, columns = grid(sum(counts), odd is not None)
 
-    # Pairs of sites mirrored through the centre, nearest first, then the centre site
+    # Pairs of sites mirrored through the centre, nearest first
     middle_row, middle_column = (rows - 1) / 2, (columns - 1) / 2
     pairs = []
     for r in range(rows):
@@ -77,20 +78,11 @@ def pattern(counts, where="cap_array"):
             if (r, c) < partner:
                 distance = (r - middle_row) ** 2 + (c - middle_column) ** 2
                 angle = math.atan2(r - middle_row, c - middle_column) % math.pi
-                pairs.append((distance, round(angle, 9), r, c, partner))
+                pairs.append((distance, round(angle, 9), (r, c), partner))
     pairs.sort()
 
-    # Interleave the capacitors over the pairs, each in proportion to its count
-    inner = [[None] * columns for _ in range(rows)]
-    if odd:
-        inner[rows // 2][columns // 2] = odd[0]
-    wanted = [count // 2 for count in counts]
-    given = [0] * len(counts)
-    for step, (_, _, r, c, partner) in enumerate(pairs[:sum(wanted)]):
-        k = max(range(len(counts)), key=lambda k: (wanted[k] * (step + 1) / sum(wanted) - given[k], -k))
-        given[k] += 1
-        inner[r][c] = inner[partner[0]][partner[1]] = k
-
+    groups = placement.hand_out(counts, [(site, partner) for *_, site, partner in pairs], (rows // 2, columns // 2))
+    inner = [[groups.get((r, c)) for c in range(columns)] for r in range(rows)]
     ring = [None] * (columns + 2)
     return [ring] + [[None] + row + [None] for row in inner] + [ring]
 

@@ -1,5 +1,6 @@
 from .. import kit, params
 from ..devices import Mos
+from . import placement
 
 PORTS = ("da", "db", "ga", "gb", "s", "b")
 LEAST_FINGER_UM = 0.3
@@ -27,10 +28,18 @@ def check(table):
 
 def pattern(units):
     """Rows of 'A' and 'B', dummies left out: ABBA for two units a side, two complementary rows for more."""
+    refusal = PairError(f"{units} units a side can't be centred: use 2, or an even count of 4 or more")
+    if units < 2:
+        raise refusal
+    try:
+        placement.centre_group([units, units])
+    except ValueError:
+        raise refusal from None
+
+    # The rows are ABBA tiles and their complement. Placement's pairs through the centre would move the drawn units,
+    # so the pair shares only its refusal.
     if units == 2:
         return ["ABBA"]
-    if units < 4 or units % 2:
-        raise PairError(f"{units} units a side can't be centred: use 2, or an even count of 4 or more")
     first = "ABBA" * (units // 4) + "AB" * (units % 4 // 2)
     return [first, first.translate(str.maketrans("AB", "BA"))]
 

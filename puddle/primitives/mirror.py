@@ -1,5 +1,6 @@
 from .. import kit, params
 from ..devices import MOS_KINDS as KINDS, Mos
+from . import placement
 from .cc_pair import FINGER_GRID_NM, LEAST_FINGER_UM
 
 
@@ -35,16 +36,17 @@ def check(table):
 
 def pattern(units):
     """Group numbers along the row, dummies left out, 0 the reference; a palindrome, so every centroid is the middle."""
-    odd = [g for g, count in enumerate(units) if count % 2]
-    if len(odd) > 1:
+    try:
+        placement.centre_group(units)
+    except ValueError:
         counts = ":".join(str(count) for count in units)
-        raise MirrorError(f"a mirror of {counts} units can't be centred: at most one count may be odd")
+        raise MirrorError(f"a mirror of {counts} units can't be centred: at most one count may be odd") from None
 
-    # Spread each group evenly over the left half, then mirror it about the odd group's unit
-    half = [count // 2 for count in units]
-    slots = sorted(((k + 0.5) / count, g) for g, count in enumerate(half) for k in range(count))
-    left = [g for _, g in slots]
-    return left + odd + left[::-1]
+    # Pairs from the row ends inwards
+    total = sum(units)
+    pairs = [(c, total - 1 - c) for c in range(total // 2)]
+    groups = placement.hand_out(units, pairs, total // 2 if total % 2 else None)
+    return [groups[c] for c in range(total)]
 
 
 def drain(group):
