@@ -1,5 +1,7 @@
 import argparse
+import math
 import re
+import statistics
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -11,8 +13,10 @@ from . import kit, readback
 LONGEST_STRETCH_NM = 2000
 ROLES = {"mos": ("gate", "drain"), "rppd": ("ends",), "mim": ("plates",)}
 PAIRED = ("ends", "plates")
-SHAPES = ("rows", "array")
+SHAPES = ("rows", "array", "single")
 COMMON_CENTROID = "common-centroid"
+NO_DUMMY = "none"
+HALF = "half"
 RINGS = {"ptap": "pSD.drawing", "ntap": "nSD.drawing"}
 SIDES = readback.SIDES
 NAME = re.compile(r"[A-Za-z_][\w.\-\[\]<>]*$")
@@ -41,10 +45,12 @@ class Group:
     role: str = None
     members: list = field(default_factory=list)
     dummy: str = None
+    dummies: str = None
     shape: str = None
     centroid: bool = False
     ring: str = None
     ring_net: str = None
+    ring_width_nm: float = None
 
 
 def read_intent(path):
@@ -77,13 +83,22 @@ def read_intent(path):
         raise CheckError(f"intent file {path} names no group")
     for group in groups:
         where = f"{path}:{group.line}"
-        for key, form in (("device", "device"), ("dummy", "dummy"), ("shape", "pattern"), ("ring", "ring")):
+        for key, form in (("device", "device"), ("dummies", "dummy"), ("shape", "pattern"), ("ring", "ring")):
             if getattr(group, key) is None:
                 raise CheckError(f"{where}: group {group.name} has no {form} line")
         if not group.members:
             raise CheckError(f"{where}: group {group.name} has no member line")
         if any(group.dummy in member.nets for member in group.members):
             raise CheckError(f"{where}: group {group.name} has its dummy net {group.dummy} on a member")
+        if group.dummies == HALF and group.shape != "array":
+            raise CheckError(f"{where}: group {group.name} has half-width dummies, which only pattern array takes, not {group.shape}")
+        if group.shape == "single":
+            units = sum(member.units for member in group.members)
+            if len(group.members) != 1 or units != 1:
+                raise CheckError(f"{where}: group {group.name} of pattern single needs one member of one unit, "
+                                 f"not {len(group.members)} member(s) of {units} unit(s)")
+            if group.dummies != NO_DUMMY:
+                raise CheckError(f"{where}: group {group.name} of pattern single needs dummy {NO_DUMMY}")
     return groups
 
 
@@ -115,22 +130,35 @@ def _keyword(group, keyword, arguments, where, raw):
                 raise CheckError(f"{where}: member {name} on {text} repeats member {other.name} on {other.text()}")
         group.members.append(Member(name, nets, int(units)))
     elif keyword == "dummy":
-        _expect(arguments, 1, where, "dummy NET")
-        _name(arguments[0], where)
-        _once(group, "dummy", where)
-        group.dummy = arguments[0]
+        if arguments == [NO_DUMMY]:
+            net, form = None, NO_DUMMY
+        elif len(arguments) == 1 or arguments[1:] == [HALF] and arguments[0] != NO_DUMMY:
+            net, form = arguments[0], "full" if len(arguments) == 1 else HALF
+            _name(net, where)
+        else:
+            raise CheckError(f"{where}: {raw.strip()!r} is not dummy NET, dummy NET {HALF} or dummy {NO_DUMMY}")
+        _once(group, "dummies", where)
+        group.dummy, group.dummies = net, form
     elif keyword == "pattern":
-        if not 1 <= len(arguments) <= 2 or arguments[0] not in SHAPES or arguments[1:] not in ([], [COMMON_CENTROID]):
-            raise CheckError(f"{where}: {raw.strip()!r} is not pattern {' or '.join(SHAPES)} [{COMMON_CENTROID}]")
+        shaped = arguments[:1] in (["rows"], ["array"]) and arguments[1:] in ([], [COMMON_CENTROID])
+        if not shaped and arguments != ["single"]:
+            raise CheckError(f"{where}: {raw.strip()!r} is not pattern rows or array [{COMMON_CENTROID}], nor pattern single")
         _once(group, "shape", where)
         group.shape, group.centroid = arguments[0], len(arguments) == 2
     elif keyword == "ring":
-        _expect(arguments, 2, where, "ring KIND NET")
-        if arguments[0] not in RINGS:
-            raise CheckError(f"{where}: ring {arguments[0]} is none of {', '.join(RINGS)}")
-        _name(arguments[1], where)
+        _expect(arguments, 3, where, "ring KIND NET WIDTH")
+        kind, net, text = arguments
+        if kind not in RINGS:
+            raise CheckError(f"{where}: ring {kind} is none of {', '.join(RINGS)}")
+        _name(net, where)
+        try:
+            width = float(text)
+        except ValueError:
+            width = math.nan
+        if not math.isfinite(width) or width <= 0:
+            raise CheckError(f"{where}: ring width {text!r} is not a width in um above zero")
         _once(group, "ring", where)
-        group.ring, group.ring_net = arguments
+        group.ring, group.ring_net, group.ring_width_nm = kind, net, width * 1000
     else:
         raise CheckError(f"{where}: {raw.strip()!r} is not understood")
 
@@ -147,7 +175,8 @@ def _name(text, where):
 
 def _once(group, key, where):
     if getattr(group, key) is not None:
-        raise CheckError(f"{where}: group {group.name} has a second {'pattern' if key == 'shape' else key} line")
+        form = {"shape": "pattern", "dummies": "dummy"}.get(key, key)
+        raise CheckError(f"{where}: group {group.name} has a second {form} line")
 
 
 # DEVICES
@@ -227,6 +256,8 @@ def _device(cell, kind, polygon, nets):
 
 def is_dummy(device, net):
     """A MOS dummy has its gate and every diffusion beside it on the net; a resistor or capacitor both terminals."""
+    if net is None:
+        return False
     values = [value for values in device.nets.values() for value in values]
     if device.kind == "mos":
         values = [value for value in values if value is not None] if device.nets["gate"][0] == net else [None]
@@ -276,7 +307,8 @@ class Result:
         if self.whole_cell:
             return f"{self.cell}: not checked: FAIL"
         spread = "centroid not claimed" if self.spread_nm is None else f"centroid spread {self.spread_nm:.1f} nm"
-        parts = [spread, f"dummies {self.dummies[0]}/{self.dummies[1]}", f"ring {self.ring}"]
+        dummies = "no dummies" if self.dummies is None else f"dummies {self.dummies[0]}/{self.dummies[1]}"
+        parts = [spread, dummies, f"ring {self.ring}"]
         if self.contacts is not None:
             parts.append("contacts " + "/".join(str(self.contacts[side]) for side in SIDES) + " (left/right/bottom/top)")
         if self.stretch_nm is not None:
@@ -294,10 +326,12 @@ def check_group(cell, group, devices):
 
     # MEMBERS
     units = {member.name: [] for member in group.members}
+    members = {}
     for device in devices:
         member = member_of(device, group)
         if member is not None:
             units[member.name].append(device)
+            members[id(device)] = member
     for member in group.members:
         count = len(units[member.name])
         if count == 0:
@@ -308,13 +342,16 @@ def check_group(cell, group, devices):
     if not every:
         result.fail("member", f"no {group.device} device of the group is in the GDS")
         return result
-    members = {id(device) for device in every}
 
-    # DUMMIES
+    # DUMMIES AND PITCH
     if group.shape == "rows":
         ends = _row_ends(result, group, members, devices, grid_nm)
-    else:
+    elif group.shape == "array":
         ends = _array_ring(result, group, every, members, devices, grid_nm)
+    else:
+        ends = []
+    if group.dummies == NO_DUMMY:
+        result.dummies = None
 
     # CENTROID
     if group.centroid:
@@ -339,12 +376,12 @@ def _centroid(found):
     return (sum(device.x * device.area for device in found) / area, sum(device.y * device.area for device in found) / area)
 
 
-def _lines_of(devices, axis, grid_nm):
+def _lines_of(devices, axis, tolerance_nm):
     """Devices grouped into lines of equal y (axis 'y', rows from the bottom) or equal x, each sorted along the line."""
     across = "x" if axis == "y" else "y"
     lines = []
     for device in sorted(devices, key=lambda device: getattr(device, axis)):
-        if lines and abs(getattr(device, axis) - getattr(lines[-1][0], axis)) <= grid_nm:
+        if lines and abs(getattr(device, axis) - getattr(lines[-1][0], axis)) <= tolerance_nm:
             lines[-1].append(device)
         else:
             lines.append([device])
@@ -359,15 +396,40 @@ def _size(device):
     return f"{device.size[0]:.0f} by {device.size[1]:.0f} nm"
 
 
+def _median(values):
+    return statistics.median(values) if values else None
+
+
+def _origin(values, pitch, grid_nm):
+    """The first site of a line of sites at the pitch, placed where most of the values stand within one grid.
+    Of equal counts the least place wins."""
+    def support(origin):
+        return sum(abs(_site(value, origin, pitch)[1] - value) <= grid_nm + 1e-6 for value in values)
+
+    origin = max(sorted(values), key=support)
+    return origin + min(_site(value, origin, pitch)[0] for value in values) * (pitch or 0)
+
+
+def _site(value, origin, pitch):
+    """The index of the site nearest the value and the site's place; a line without a pitch has one site."""
+    index = round((value - origin) / pitch) if pitch else 0
+    return index, origin + index * (pitch or 0)
+
+
+def _unit_name(device, members):
+    return f"member {members[id(device)].name}" if id(device) in members else "dummy"
+
+
 def _row_ends(result, group, members, devices, grid_nm):
-    """In each row that holds members, the devices just outside the outermost members must be dummies at the row's pitch."""
+    """In each row that holds members, the devices just outside the outermost members must be dummies at the row's pitch,
+    and every member and end dummy stands on that pitch."""
     rows = [row for row in _lines_of(devices, "y", grid_nm)[::-1] if any(id(device) in members for device in row)]
-    pitches = []
+    spacings = []
     for row in rows:
         placed = [index for index, device in enumerate(row) if id(device) in members]
         span = row[placed[0]:placed[-1] + 1]
-        pitches += [b.x - a.x for a, b in zip(span, span[1:])]
-    pitch = min(pitches) if pitches else None
+        spacings += [b.x - a.x for a, b in zip(span, span[1:])]
+    pitch = _median(spacings)
 
     ends, found = [], 0
     for number, row in enumerate(rows, 1):
@@ -377,15 +439,28 @@ def _row_ends(result, group, members, devices, grid_nm):
         for device in row[first:last + 1]:
             if id(device) not in members and not is_dummy(device, group.dummy):
                 result.fail("stray", f"{where} holds {device.describe()}, neither a member nor a dummy on {group.dummy}")
-        for side, inner, step in (("left", first, -1), ("right", last, 1)):
-            outer = inner + step
-            end = row[outer] if 0 <= outer < len(row) else None
-            problem = _end_problem(end, row[inner], group, pitch, grid_nm)
-            if problem:
-                result.fail("dummy", f"{where} {side} end: {problem}")
-            else:
-                ends.append(end)
-                found += 1
+        line = [row[index] for index in placed]
+        if group.dummies != NO_DUMMY:
+            for side, inner, step in (("left", first, -1), ("right", last, 1)):
+                outer = inner + step
+                end = row[outer] if 0 <= outer < len(row) else None
+                problem = _end_problem(end, row[inner], group, pitch, grid_nm)
+                if problem:
+                    result.fail("dummy", f"{where} {side} end: {problem}")
+                else:
+                    ends.append(end)
+                    line.append(end)
+                    found += 1
+        if pitch is None:
+            continue
+
+        # Units off the pitch
+        origin = _origin([device.x for device in line], pitch, grid_nm)
+        for device in sorted(line, key=lambda device: device.x):
+            index, site = _site(device.x, origin, pitch)
+            if abs(device.x - site) > grid_nm + 1e-6:
+                result.fail("pitch", f"{where}: {_unit_name(device, members)} at x {device.x:.0f} nm is off its site "
+                                     f"{index + 1} at x {site:.0f} nm by {device.x - site:+.0f} nm, on the row's pitch of {pitch:.0f} nm")
     result.dummies = (found, 2 * len(rows))
     return ends
 
@@ -403,54 +478,92 @@ def _end_problem(end, inner, group, pitch, grid_nm):
     return None
 
 
+def _array_spacings(group, members, devices, axis, sides):
+    """Spacings in one axis of neighbours in a line of which one at least is a member. Beside a dummy it is the gap
+    between the two plus the member's side, which is the pitch for a dummy of any width.
+
+    A line takes devices within half a member's side across it, so that a unit moved off its line keeps its neighbours."""
+    across, along = ("y", 0) if axis == "x" else ("x", 1)
+    spacings = []
+    for line in _lines_of(devices, across, sides[1 - along] / 2):
+        for one, other in zip(line, line[1:]):
+            gap = (getattr(other, axis) - other.size[along] / 2) - (getattr(one, axis) + one.size[along] / 2)
+            if id(one) in members and id(other) in members:
+                spacings.append(getattr(other, axis) - getattr(one, axis))
+            elif id(one) in members and is_dummy(other, group.dummy):
+                spacings.append(gap + one.size[along])
+            elif id(other) in members and is_dummy(one, group.dummy):
+                spacings.append(gap + other.size[along])
+    return spacings
+
+
 def _array_ring(result, group, every, members, devices, grid_nm):
-    """The sites of the array are the members' grid and one ring of sites around it, which must all hold dummies."""
-    steps = {}
+    """The sites of the array are the members' grid and one ring of sites around it, which must hold dummies unless
+    the group has none. Pitch and origin are those of most members, so that one moved unit moves no other site.
+    Without dummies, members that share no row or no column have one line of sites across it."""
+    sides = every[0].size
+    grids = {}
     for axis in ("x", "y"):
-        places = sorted({round(getattr(device, axis) / grid_nm) for device in every})
-        gaps = [(b - a) * grid_nm for a, b in zip(places, places[1:]) if (b - a) > 1]
-        if not gaps:
-            across = "x" if axis == "y" else "y"
-            near = [abs(getattr(device, axis) - getattr(member, axis)) for member in every for device in devices
-                    if id(device) not in members and abs(getattr(device, across) - getattr(member, across)) <= grid_nm]
-            gaps = [gap for gap in near if gap > grid_nm]
-        if not gaps:
-            result.fail("dummy", f"no pitch in {axis}: the members stand alone in {axis}")
+        places = [getattr(device, axis) for device in every]
+        pitch = _median(_array_spacings(group, members, devices, axis, sides))
+        if pitch is None and group.dummies != NO_DUMMY:
+            result.fail("pitch", f"no pitch in {axis}: the members stand alone in {axis}")
             return []
-        steps[axis] = min(gaps)
-    origin = (min(device.x for device in every), min(device.y for device in every))
-    columns = round((max(device.x for device in every) - origin[0]) / steps["x"]) + 1
-    rows = round((max(device.y for device in every) - origin[1]) / steps["y"]) + 1
-    for device in every:
-        offsets = ((device.x - origin[0]) / steps["x"], (device.y - origin[1]) / steps["y"])
-        if any(abs(offset - round(offset)) * step > grid_nm for offset, step in zip(offsets, steps.values())):
-            result.fail("dummy", f"{device.describe()} is off the site grid of {steps['x']:.0f} by {steps['y']:.0f} nm")
-            return []
+        origin = _origin(places, pitch, grid_nm)
+        grids[axis] = (origin, pitch, max(_site(value, origin, pitch)[0] for value in places) + 1)
+    (x0, x_pitch, columns), (y0, y_pitch, rows) = grids["x"], grids["y"]
+    ring = 0 if group.dummies == NO_DUMMY else 1
+    pitches = " by ".join(f"{pitch:.0f}" if pitch else "-" for pitch in (x_pitch, y_pitch))
+
+    def name(column, row):
+        return f"site {column + 1 + ring}, {row + 1 + ring} from the lower left of {columns + 2 * ring} by {rows + 2 * ring}"
 
     def at(column, row):
-        x, y = origin[0] + column * steps["x"], origin[1] + row * steps["y"]
-        near = [device for device in devices if abs(device.x - x) <= steps["x"] / 2 and abs(device.y - y) <= steps["y"] / 2]
+        x, y = x0 + column * (x_pitch or 0), y0 + row * (y_pitch or 0)
+        window = [pitch / 2 if pitch else grid_nm for pitch in (x_pitch, y_pitch)]
+        near = [device for device in devices if abs(device.x - x) <= window[0] and abs(device.y - y) <= window[1]]
         return min(near, key=lambda device: abs(device.x - x) + abs(device.y - y)) if near else None
 
-    sample = every[0]
+    # Members off their sites
+    for device in sorted(every, key=lambda device: (device.y, device.x)):
+        (column, x), (row, y) = _site(device.x, x0, x_pitch), _site(device.y, y0, y_pitch)
+        if max(abs(device.x - x), abs(device.y - y)) > grid_nm + 1e-6:
+            result.fail("pitch", f"{_unit_name(device, members)} at x {device.x:.0f} nm, y {device.y:.0f} nm is off its "
+                                 f"{name(column, row)} by {device.x - x:+.0f} nm in x and {device.y - y:+.0f} nm in y, "
+                                 f"on a pitch of {pitches} nm")
+
     ends, found, sites = [], 0, 0
-    for column in range(-1, columns + 1):
-        for row in range(-1, rows + 1):
+    for column in range(-ring, columns + ring):
+        for row in range(-ring, rows + ring):
             device = at(column, row)
-            where = f"site {column + 2}, {row + 2} from the lower left of {columns + 2} by {rows + 2}"
-            if column in (-1, columns) or row in (-1, rows):
-                sites += 1
-                if device is None:
-                    result.fail("dummy", f"{where} on the array's edge holds no device")
-                elif not is_dummy(device, group.dummy):
-                    result.fail("dummy", f"{where} on the array's edge holds {device.describe()}, not a dummy on {group.dummy}")
-                elif not _same_size(device, sample, grid_nm):
-                    result.fail("dummy", f"{where} holds a dummy of {_size(device)}, not the members' {_size(sample)}")
-                else:
-                    ends.append(device)
-                    found += 1
-            elif device is not None and id(device) not in members and not is_dummy(device, group.dummy):
-                result.fail("stray", f"{where} holds {device.describe()}, neither a member nor a dummy on {group.dummy}")
+            edges = (column in (-1, columns), row in (-1, rows))
+            if not any(edges):
+                if device is not None and id(device) not in members and not is_dummy(device, group.dummy):
+                    result.fail("stray", f"{name(column, row)} holds {device.describe()}, neither a member nor a dummy on {group.dummy}")
+                continue
+            sites += 1
+            halves = [edge and group.dummies == HALF for edge in edges]
+            size = [side / 2 if half else side for side, half in zip(sides, halves)]
+            if device is None:
+                result.fail("dummy", f"{name(column, row)} on the array's edge holds no device")
+            elif not is_dummy(device, group.dummy):
+                result.fail("dummy", f"{name(column, row)} on the array's edge holds {device.describe()}, not a dummy on {group.dummy}")
+            elif any(abs(have - want) > grid_nm for have, want in zip(device.size, size)):
+                result.fail("dummy", f"{name(column, row)} holds a dummy of {_size(device)}, not {size[0]:.0f} by {size[1]:.0f} nm")
+            else:
+                ends.append(device)
+                found += 1
+
+                # A half-width dummy is placed by its inner edge, which is where a full one's would be
+                place = [x0 + column * x_pitch, y0 + row * y_pitch]
+                for axis, (index, half) in enumerate(zip((column, row), halves)):
+                    if half:
+                        inward = 1 if index < 0 else -1
+                        place[axis] += inward * (sides[axis] - device.size[axis]) / 2
+                offsets = (device.x - place[0], device.y - place[1])
+                if max(abs(offset) for offset in offsets) > grid_nm + 1e-6:
+                    result.fail("pitch", f"the dummy at x {device.x:.0f} nm, y {device.y:.0f} nm is off its {name(column, row)} "
+                                         f"by {offsets[0]:+.0f} nm in x and {offsets[1]:+.0f} nm in y, on a pitch of {pitches} nm")
     result.dummies = (found, sites)
     return ends
 
@@ -490,6 +603,25 @@ def _ring(result, cell, group, box):
     if group.ring == "ntap" and not (ring - cell.region("NWell.drawing")).is_empty():
         result.fail("ring", "the ntap ring is not wholly inside NWell")
 
+    # IMPLANT
+    bare = ring - cell.region(RINGS[group.ring])
+    for side, length in readback.uncovered_lengths(polygon, bare).items():
+        if length > 0:
+            result.fail("ring", f"the {side} side of the {group.ring} ring has {cell.nm(length) / 1000:.3f} um without {RINGS[group.ring]}")
+
+    # WIDTH
+    bands = readback.side_bands(polygon)
+    least = math.ceil(group.ring_width_nm / cell.scale - cell.grid_dbu - 1e-6)
+    narrowest = {}
+    for pair in ring.width_check(least, False, db.Metrics.Projection).each():
+        centre = pair.bbox().center()
+        side = min(bands, key=lambda side: _distance(bands[side][0], centre))
+        narrowest[side] = min(narrowest.get(side, math.inf), cell.nm(pair.distance()))
+    for side in SIDES:
+        if side in narrowest:
+            result.fail("ring", f"the {side} side of the {group.ring} ring is {narrowest[side] / 1000:.3f} um wide, "
+                                f"under its {group.ring_width_nm / 1000:g} um by more than one grid of {cell.nm(cell.grid_dbu):g} nm")
+
     contacts = cell.region("Cont.drawing")
     counts = readback.tap_ring(group.ring, ring, around, contacts).contacts
     stretches = {side: cell.nm(length) for side, length in readback.contact_stretches(polygon, contacts).items()}
@@ -501,6 +633,10 @@ def _ring(result, cell, group, box):
         if stretches[side] > LONGEST_STRETCH_NM:
             result.fail("contacts", f"the {side} side of the {group.ring} ring has {stretches[side] / 1000:.3f} um without a contact, "
                                     f"over {LONGEST_STRETCH_NM / 1000:g} um")
+
+
+def _distance(box, point):
+    return max(0, box.left - point.x, point.x - box.right) + max(0, box.bottom - point.y, point.y - box.top)
 
 
 # CELLS

@@ -245,26 +245,31 @@ def tap_ring(kind, ring, enclosed, contacts):
     return Ring(kind, len(polygons), holes, closed, encloses, counts)
 
 
+def side_bands(polygon):
+    """Each side of a closed ring: its band across the ring's width, corners included, the hole's extent along it,
+    and whether it runs in y."""
+    outer = polygon.bbox()
+    inner = db.Polygon(list(polygon.each_point_hole(0))).bbox()
+    return {
+        "left": (db.Box(outer.left, outer.bottom, inner.left, outer.top), (inner.bottom, inner.top), True),
+        "right": (db.Box(inner.right, outer.bottom, outer.right, outer.top), (inner.bottom, inner.top), True),
+        "bottom": (db.Box(outer.left, outer.bottom, outer.right, inner.bottom), (inner.left, inner.right), False),
+        "top": (db.Box(outer.left, inner.top, outer.right, outer.top), (inner.left, inner.right), False),
+    }
+
+
 def contact_stretches(polygon, contacts):
     """The longest stretch of each side of a closed ring, in database units, that no contact covers.
 
     A side runs along the hole's edge. Contacts anywhere across the side's band count, those in the corners too,
     and each covers its own extent along the side.
     """
-    outer = polygon.bbox()
-    inner = db.Polygon(list(polygon.each_point_hole(0))).bbox()
-    bands = {
-        "left": (db.Box(outer.left, outer.bottom, inner.left, outer.top), (inner.bottom, inner.top), True),
-        "right": (db.Box(inner.right, outer.bottom, outer.right, outer.top), (inner.bottom, inner.top), True),
-        "bottom": (db.Box(outer.left, outer.bottom, outer.right, inner.bottom), (inner.left, inner.right), False),
-        "top": (db.Box(outer.left, inner.top, outer.right, outer.top), (inner.left, inner.right), False),
-    }
     contacts = contacts.dup()
     contacts.merged_semantics = False
     inside = [shape.bbox() for shape in contacts.inside(db.Region(polygon)).each()]
 
     stretches = {}
-    for side, (band, (start, end), vertical) in bands.items():
+    for side, (band, (start, end), vertical) in side_bands(polygon).items():
         spans = sorted((box.bottom, box.top) if vertical else (box.left, box.right)
                        for box in inside if band.contains(box.center()))
         longest, reached = 0, start
@@ -275,3 +280,17 @@ def contact_stretches(polygon, contacts):
             reached = max(reached, high)
         stretches[side] = max(longest, end - reached)
     return stretches
+
+
+def uncovered_lengths(polygon, bare):
+    """The length along each side of a closed ring, in database units, over which the region bare crosses its band."""
+    lengths = {}
+    for side, (band, _, vertical) in side_bands(polygon).items():
+        pieces = [piece.bbox() for piece in (bare & db.Region(band)).each_merged()]
+        spans = sorted((box.bottom, box.top) if vertical else (box.left, box.right) for box in pieces)
+        total, reached = 0, float("-inf")
+        for low, high in spans:
+            total += max(0, high - max(low, reached))
+            reached = max(reached, high)
+        lengths[side] = total
+    return lengths

@@ -270,7 +270,7 @@ member a ga 2
 member b gb 2
 dummy b
 pattern rows common-centroid
-ring ptap b
+ring ptap b 0.36
 """
 
 MIM_INTENT = """group caps
@@ -279,13 +279,13 @@ member c1 c1p/c1n 2
 member c2 c2p/c2n 2
 dummy b
 pattern array common-centroid
-ring ptap b
+ring ptap b 0.36
 """
 
 
 def twin_intent(order):
     groups = {"left": "member a ga 2\nmember b gb 2\n", "right": "member c gc 2\nmember e ge 2\n"}
-    return "".join(f"group {name}\ndevice mos gate\n{groups[name]}dummy b\npattern rows common-centroid\nring ptap b\n"
+    return "".join(f"group {name}\ndevice mos gate\n{groups[name]}dummy b\npattern rows common-centroid\nring ptap b 0.36\n"
                    for name in order)
 
 
@@ -293,9 +293,9 @@ def layout_cases():
     """(sketch, intent text) of every case; a sketch of None writes only the intent, an intent of None only the GDS."""
     cases = [
         (row_case("row_good"), PAIR_INTENT),
-        (row_case("centroid_on_grid", shifts={4: 10}), PAIR_INTENT),
-        (row_case("centroid_past_grid", shifts={4: 12}), PAIR_INTENT),
-        (row_case("centroid_two_grids", shifts={4: 20}), PAIR_INTENT),
+        (row_case("centroid_on_grid", shifts={1: 5, 4: 5}), PAIR_INTENT),
+        (row_case("centroid_past_grid", shifts={1: 5, 2: -1, 3: -1, 4: 5}), PAIR_INTENT),
+        (row_case("centroid_two_grids", shifts={1: 5, 2: -5, 3: -5, 4: 5}), PAIR_INTENT),
         (row_case("dummy_missing", pattern="DABBA"), PAIR_INTENT),
         (row_case("dummy_far", pattern="DABBA.D"), PAIR_INTENT),
         (row_case("dummy_size_at_grid", lengths={5: 205}), PAIR_INTENT),
@@ -316,8 +316,8 @@ def layout_cases():
         (mim_case("mim_good"), MIM_INTENT),
         (mim_case("mim_corner_missing", missing=[(3, 3)]), MIM_INTENT),
         (mim_case("mim_edge_missing", missing=[(0, 2)]), MIM_INTENT),
-        (twin_case("twin_pass_lr", right_shifts={4: 10}), twin_intent(["left", "right"])),
-        (twin_case("twin_pass_rl", right_shifts={4: 10}), twin_intent(["right", "left"])),
+        (twin_case("twin_pass_lr", right_shifts={1: 5, 4: 5}), twin_intent(["left", "right"])),
+        (twin_case("twin_pass_rl", right_shifts={1: 5, 4: 5}), twin_intent(["right", "left"])),
         (twin_case("twin_fail_lr", left="DABBA", right=".CEEC."), twin_intent(["left", "right"])),
         (twin_case("twin_fail_rl", left="DABBA", right=".CEEC."), twin_intent(["right", "left"])),
         (row_case("garbled"), PAIR_INTENT.replace("member b gb 2", "member b gb two")),
