@@ -49,6 +49,20 @@ These come from signoff run signoff/puddle.toml on the commit that adds the arra
 
 The kit's model gives a unit 1.5 fF/um2 over 100 um2 and 40 aF/um along its perimeter, counted on both pairs of sides, which is 151.6 fF at tt. The extracted unit is 0.7% above it, which is the coupling of its own plates' wiring. A test holds the simulated unit to this hand value within 1.5%.
 
+## Mismatch
+
+The kit's mismatch section scales every cap_cmim unit by a draw of its own, with a sigma of 0.01 over the square root of the unit's area in um2, so 0.1% for a 10 um unit. benches/cap.sp takes each capacitor from a copy of its own, which would mix draws of different arrays, so benches/cap_sigma.sp takes both capacitors of a ratio from one instance. A first AC run drives the first capacitor's top plate and a second run the other's, each sensed on its bottom plate. puddle.measure.cap_sigma divides the ratio error by the kit's sigma of the ratio, the unit's sigma times sqrt(1/n1 + 1/n2), with the unit and the counts read from the cell.
+
+| figure | kit sigma of the ratio | sigma of the error over 40 samples | row, 0.7 to 1.2 |
+| --- | --- | --- | --- |
+| cap_sigma_ratio_c1_cintg, C1/Cintg | 0.0434% | 0.0420% | 0.969 |
+| cap_sigma_ratio_c3, C3a/C3b | 0.100% | 0.100% | 1.003 |
+
+These come from signoff sim signoff/puddle.toml cap_sigma --corner tt_27 --samples 40 on the commit that adds the bench. The wiring's share of each capacitor carries no draw, which lowers the expected row by 0.7% for C1/Cintg and 0.6% for C3a/C3b. Forty samples estimate a sigma to about 11%.
+
+- Every unit draws apart in ngspice 45. In sample 1 of the run above, C1's 22 units lie between 0.9986 and 1.0014 of nominal, and the shift of C1 is the sum of its units' shifts. A test holds this on the schematic netlists.
+- The sigma is taken about the mean, so the systematic error of the nominal run, +0.068% for C1/Cintg, does not enter.
+
 ## Limits and hazards
 
 - A floating capacitor is drawn in one orientation. Anti-parallel halves are two capacitors of the array, such as cia and cib, whose ports the level above joins crosswise. Halves of two capacitors in one array would need a 14 um unit.
