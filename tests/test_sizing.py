@@ -8,8 +8,10 @@ from types import SimpleNamespace
 import pytest
 
 from puddle import mismatch
-from puddle.sizing import area, gmid, loop, pair_sweep, stack
-from puddle.sizing import sizer as sizing
+from puddle.sizing import area, biquad, gmid, limits, loop, matching, operating_point, pair_sweep, search, stack, tuning
+from puddle.sizing.design import design_from_sizes
+from puddle.sizing.sizer import Sizer
+from puddle.sizing.specification import SizingError, inputs, read, targets
 from tests.conftest import ROOT
 
 CASES = ROOT / "tests" / "cases"
@@ -18,22 +20,22 @@ NMOS = "sg13_lv_nmos"
 
 @pytest.fixture(scope="module")
 def sizer(tmp_path_factory):
-    return sizing.Sizer(runs=tmp_path_factory.mktemp("sizing"))
+    return Sizer(runs=tmp_path_factory.mktemp("sizing"))
 
 
 @pytest.fixture(scope="module")
 def design():
-    return sizing.design_from_sizes()
+    return design_from_sizes()
 
 
 @pytest.fixture(scope="module")
 def typical(sizer, design):
-    return sizer.evaluate("tt_27", design)
+    return biquad.evaluate(sizer, "tt_27", design)
 
 
 # TARGETS AND INPUTS
 def test_targets_come_from_the_locked_rows():
-    target = sizing.targets()
+    target = targets()
     assert target["f0_hz"] == pytest.approx(10e6)
     assert target["f0_pct"] == pytest.approx(5.0)
     assert target["q"] == pytest.approx(2.0)
@@ -56,19 +58,19 @@ def limits_with(tmp_path, old, new):
     ("min = 9.5", 'min = "9.5"', "not a number"),
 ])
 def test_bad_limits_fail(tmp_path, old, new, message):
-    with pytest.raises(sizing.SizingError, match=message):
-        sizing.targets(limits_with(tmp_path, old, new))
+    with pytest.raises(SizingError, match=message):
+        targets(limits_with(tmp_path, old, new))
 
 
 def test_missing_limits_and_inputs_fail(tmp_path):
-    with pytest.raises(sizing.SizingError, match="missing"):
-        sizing.targets(tmp_path / "none.toml")
-    with pytest.raises(sizing.SizingError, match="missing"):
-        sizing.inputs(tmp_path / "none.toml")
+    with pytest.raises(SizingError, match="missing"):
+        targets(tmp_path / "none.toml")
+    with pytest.raises(SizingError, match="missing"):
+        inputs(tmp_path / "none.toml")
     garbled = tmp_path / "garbled.toml"
     garbled.write_text("fclk_hz = = 4\n")
-    with pytest.raises(sizing.SizingError, match="can't be read"):
-        sizing.inputs(garbled)
+    with pytest.raises(SizingError, match="can't be read"):
+        inputs(garbled)
 
 
 @pytest.mark.parametrize("old, new", [("margin_v = 0.05", "margin_v = \"0.05\""), ("master_units = 2\n", ""),
@@ -78,8 +80,8 @@ def test_bad_inputs_fail(tmp_path, old, new):
     assert old in text
     path = tmp_path / "inputs.toml"
     path.write_text(text.replace(old, new, 1))
-    with pytest.raises(sizing.SizingError):
-        sizing.inputs(path)
+    with pytest.raises(SizingError):
+        inputs(path)
 
 
 def test_a_missing_table_fails(tmp_path):
@@ -87,28 +89,28 @@ def test_a_missing_table_fails(tmp_path):
         if "ss_125" not in path.name:
             (tmp_path / path.name).write_text(path.read_text())
     with pytest.raises(gmid.TableError, match="no table"):
-        sizing.Sizer(tables=tmp_path, runs=tmp_path / "runs")
+        Sizer(tables=tmp_path, runs=tmp_path / "runs")
 
 
 def test_a_garbled_sizes_file_fails(tmp_path):
     path = tmp_path / "sizes.toml"
     path.write_text((ROOT / "sizing" / "sizes.toml").read_text().replace("[bias]", "[biases]"))
-    with pytest.raises(sizing.SizingError, match="can't be read"):
-        sizing.design_from_sizes(path)
+    with pytest.raises(SizingError, match="can't be read"):
+        design_from_sizes(path)
 
 
 # AGAINST THE PAIR BENCH
 def test_gm_against_the_extracted_pair_bench():
     # cc_pair_master: two units of 0.6 um by 1 um a side at 6.5 uA a unit, gates at 0.75 V, drains at 0.5 V
     measured = float(re.search(r"pair_gm_id_master = (\S+)", (CASES / "pair_run_tt_27.txt").read_text())[1])
-    point, _ = sizing.pair_point(gmid.load(NMOS, "tt_27"), 1.2, 1.0, 13e-6, 0.75, 0.5)
+    point, _ = operating_point.pair_point(gmid.load(NMOS, "tt_27"), 1.2, 1.0, 13e-6, 0.75, 0.5)
     assert point["gm_id"] == pytest.approx(measured, rel=0.05)
 
 
 def test_offset_sigma_against_the_pair_monte_carlo():
     offsets = [float(value) for value in re.findall(r"pair_offset_mv_master = (\S+)", (CASES / "pair_mc_tt_27.txt").read_text())]
     assert len(offsets) == 40
-    point, _ = sizing.pair_point(gmid.load(NMOS, "tt_27"), 1.2, 1.0, 13e-6, 0.75, 0.5)
+    point, _ = operating_point.pair_point(gmid.load(NMOS, "tt_27"), 1.2, 1.0, 13e-6, 0.75, 0.5)
     predicted = mismatch.pair_sigma_mv(0.6, 1.0, 2, point["gm_id"], mismatch.kit_parameters())
     assert 0.7 < statistics.stdev(offsets) / predicted < 1.3
 
@@ -136,7 +138,7 @@ def test_m3_doubled_in_width_leaves_the_q_row(sizer, typical):
 
 def test_telescopic_cascode_is_short_at_the_design_corner(sizer, design):
     corner = sizer.rules["design_corner"]
-    current = sizer.evaluate(corner, design).current
+    current = biquad.evaluate(sizer, corner, design).current
     telescopic = stack.telescopic(sizer.tables[corner][NMOS], sizer.tables[corner]["sg13_lv_pmos"], design.sizes, current,
                                   design.vcm, sizer.swing(), sizer.vdd(corner), sizer.rules["margin_v"])
     assert telescopic.pair_and_cascode < 0
@@ -150,10 +152,10 @@ def test_one_array_against_a_hand_count(sizer):
 
 
 def test_lock_time_against_the_numpy_loop(sizer, design, typical):
-    table = sizing.read(ROOT / "sizing" / "sizes.toml")
+    table = read(ROOT / "sizing" / "sizes.toml")
     choice = loop.Choice(table["loop"]["error_amplifier_units"], table["loop"]["window_periods"],
                          table["capacitors"]["loop_filter_units"] * loop.MIM_UNIT)
-    corners, _ = sizer.loop_corners(design, {"tt_27": typical})
+    corners, _ = tuning.loop_corners(sizer, design, {"tt_27": typical})
     predicted = loop.lock_time(corners[0], choice)
     checked = loop.lock_time(corners[0], choice, check=True)
     assert predicted.cycles == checked.cycles
@@ -194,15 +196,15 @@ def test_a_swapped_sense_or_an_unswept_vref_fails():
 # LIMITS
 def test_a_vcm_that_leaves_the_tail_short_is_refused(sizer, design):
     corner = sizer.rules["design_corner"]
-    current = sizer.evaluate(corner, design).current
-    least, _ = sizer.window(corner, design, current)
+    current = biquad.evaluate(sizer, corner, design).current
+    least, _ = operating_point.window(sizer, corner, design, current)
     margin = sizer.rules["margin_v"]
     nmos, pmos = sizer.tables[corner][NMOS], sizer.tables[corner]["sg13_lv_pmos"]
     low = stack.folded(nmos, pmos, design.sizes, current, least - 0.010, sizer.swing(), sizer.vdd(corner))
-    assert [device.role for device in sizing.short(low, margin)] == ["tail"]
+    assert [device.role for device in operating_point.short(low, margin)] == ["tail"]
     assert low.device("tail").margin == pytest.approx(margin - 0.010, abs=0.003)
     inside = stack.folded(nmos, pmos, design.sizes, current, least + 0.001, sizer.swing(), sizer.vdd(corner))
-    assert sizing.short(inside, margin) == []
+    assert operating_point.short(inside, margin) == []
 
 
 def fake(**changes):
@@ -219,7 +221,7 @@ def fake(**changes):
 
 
 def test_a_fitting_fake_has_no_miss(sizer):
-    assert sizing.misses(sizer, fake()) == []
+    assert limits.misses(sizer, fake()) == []
 
 
 @pytest.mark.parametrize("change, inside, outside", [
@@ -237,29 +239,29 @@ def test_just_past_each_limit_is_a_miss(sizer, change, inside, outside):
             changed.area.miss = value > changed.area.limit_um2
         return changed
 
-    assert sizing.misses(sizer, result(inside)) == []
-    assert len(sizing.misses(sizer, result(outside))) == 1
+    assert limits.misses(sizer, result(inside)) == []
+    assert len(limits.misses(sizer, result(outside))) == 1
 
 
 @pytest.mark.parametrize("residual, missed", [(0.29, 0), (0.31, 2)])
 def test_offset_just_past_one_millivolt_is_a_miss(sizer, residual, missed):
     # 3 sigma plus the 0.1 mV allowance for injection
     result = fake(offset={"residual": residual, "loop": residual})
-    assert len(sizing.misses(sizer, result)) == missed
+    assert len(limits.misses(sizer, result)) == missed
 
 
 def test_a_q_outside_the_row_is_a_miss(sizer):
-    assert len(sizing.misses(sizer, fake(q=1.79, q_range=(1.81, 1.85)))) == 1
-    assert len(sizing.misses(sizer, fake(q=2.0, q_range=(1.79, 2.1)))) == 1
+    assert len(limits.misses(sizer, fake(q=1.79, q_range=(1.81, 1.85)))) == 1
+    assert len(limits.misses(sizer, fake(q=2.0, q_range=(1.79, 2.1)))) == 1
 
 
 # PICKING
 def test_the_greatest_is_picked_in_both_orders():
-    assert sizing.greatest({"tt_27": 1.0, "ss_125": 2.0}) == "ss_125"
-    assert sizing.greatest({"ss_125": 2.0, "tt_27": 1.0}) == "ss_125"
-    assert sizing.greatest({"a": 1.0, "b": 1.0}) == "a"
-    with pytest.raises(sizing.SizingError):
-        sizing.greatest({})
+    assert search.greatest({"tt_27": 1.0, "ss_125": 2.0}) == "ss_125"
+    assert search.greatest({"ss_125": 2.0, "tt_27": 1.0}) == "ss_125"
+    assert search.greatest({"a": 1.0, "b": 1.0}) == "a"
+    with pytest.raises(SizingError):
+        search.greatest({})
 
 
 def candidate(units, worst, supply):
@@ -268,13 +270,13 @@ def candidate(units, worst, supply):
 
 def test_the_least_fitting_count_is_picked_in_both_orders(sizer):
     fits, misses = candidate(12, 4.0, 0.8e-3), candidate(8, 5.2, 0.6e-3)
-    assert sizer.pick([misses, fits])[0] == 12
-    assert sizer.pick([fits, misses])[0] == 12
+    assert search.pick(sizer, [misses, fits])[0] == 12
+    assert search.pick(sizer, [fits, misses])[0] == 12
     smaller, larger = candidate(12, 4.0, 0.8e-3), candidate(16, 3.0, 1.0e-3)
-    assert sizer.pick([larger, smaller])[0] == 12
-    assert sizer.pick([smaller, larger])[0] == 12
-    with pytest.raises(sizing.SizingError):
-        sizer.pick([(8, None, None)])
+    assert search.pick(sizer, [larger, smaller])[0] == 12
+    assert search.pick(sizer, [smaller, larger])[0] == 12
+    with pytest.raises(SizingError):
+        search.pick(sizer, [(8, None, None)])
 
 
 def test_the_supply_miss_names_the_greatest_corner_in_both_orders(sizer):
@@ -284,7 +286,7 @@ def test_the_supply_miss_names_the_greatest_corner_in_both_orders(sizer):
         result.figures = {name: replace_namespace(base, name=name, supply=1.6e-3 if name == "ss_125" else 0.5e-3)
                           for name in order}
         result.loop.corners = {name: result.loop.corners["tt_27"] for name in order}
-        assert sizing.misses(sizer, result) == ["supply current at ss_125: 1.600 mA, over 1.5 mA"]
+        assert limits.misses(sizer, result) == ["supply current at ss_125: 1.600 mA, over 1.5 mA"]
 
 
 def replace_namespace(namespace, **changes):
@@ -293,9 +295,9 @@ def replace_namespace(namespace, **changes):
 
 # GENERATED FILES
 def test_the_sized_cells_keep_their_margins_and_gain(sizer, design):
-    figures = {corner: sizer.evaluate(corner, design) for corner in ("ss_125", "ff_m40")}
+    figures = {corner: biquad.evaluate(sizer, corner, design) for corner in ("ss_125", "ff_m40")}
     for each in figures.values():
-        assert sizing.short(each.stack, sizer.rules["margin_v"]) == []
+        assert operating_point.short(each.stack, sizer.rules["margin_v"]) == []
         assert each.node_gain >= sizer.rules["gain_least"]
 
 
@@ -330,9 +332,9 @@ def test_matching_sigma_against_a_hand_sum(sizer, design, typical):
     # A cell of k master units has k times the tail area and k times the pair units
     nmos = mismatch.kit_parameters()
     tail = typical.stack.device("tail")
-    tail_sigma = sizing.current_sigma(tail.width_um, tail.length_um, tail.gm / tail.current, nmos)
-    pair_sigma = sizing.beta_sigma(design.unit_width_um, 1.0, nmos)
+    tail_sigma = matching.current_sigma(tail.width_um, tail.length_um, tail.gm / tail.current, nmos)
+    pair_sigma = matching.beta_sigma(design.unit_width_um, 1.0, nmos)
     alpha = typical.alpha
     master = math.hypot(alpha * tail_sigma, (1 - alpha) * pair_sigma / math.sqrt(4))
     slave = math.hypot(alpha * tail_sigma / math.sqrt(2), (1 - alpha) * pair_sigma / math.sqrt(8))
-    assert sizer.matching(typical, design)["gm"] == pytest.approx(math.sqrt(slave ** 2 / 2 + master ** 2), rel=1e-9)
+    assert matching.master_to_slave(sizer, typical, design)["gm"] == pytest.approx(math.sqrt(slave ** 2 / 2 + master ** 2), rel=1e-9)

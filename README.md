@@ -64,7 +64,7 @@ Figures in these tables come from signoff run signoff/puddle.toml, signoff 1.6c,
 | part | what it is | made by |
 | --- | --- | --- |
 | sizing/gmid | gm/Id, Id/W, gm/gds, Vdsat, Cgg and Cdd of sg13_lv_nmos and sg13_lv_pmos at L 0.5, 1 and 2 um, five locked corners | `make tables` (puddle.sizing.gmid) |
-| doc/sizing.md, sizing/sizes.toml, sizing/predictions.csv, doc/sizing.png | chosen sizes and the predictions at every corner, with every f0 term | `make sizing` (puddle.sizing) from sizing/inputs.toml |
+| doc/sizing.md, sizing/sizes.toml, sizing/predictions.csv, doc/sizing.png | chosen sizes and the predictions at every corner, with every f0 term | `make sizing` (puddle.sizing, whose top is puddle.sizing.sizer) from sizing/inputs.toml |
 
 The cells of the filter read their sizes from sizing/sizes.toml. The primitives above predate it and are not resized. From doc/sizing.md as `make sizing` wrote it at the commit that adds it:
 
@@ -123,7 +123,7 @@ Netlists are written by Hdl21 7.0.0 with ihp-hdl21 7.0.0, in a venv of their own
 
 | path | holds |
 | --- | --- |
-| puddle/ | the generators and their helpers (kit access, parameters, device records, drawing, transistor unit, guard ring, pair, mirror, string, MIM array, mismatch, rppd model, post steps of the pair, mirror, string and cap benches, read-back, layout check, KLayout LVS runner), and the sizing code (gm/Id tables, folded-cascode stack, pair sweep, tuning loop, area count, report) |
+| puddle/ | the generators and their helpers (kit access, parameters, device records, drawing, transistor unit, guard ring, pair, mirror, string, MIM array, mismatch, rppd model, post steps of the pair, mirror, string and cap benches, read-back, layout check, KLayout LVS runner), and the sizing code in puddle/sizing (the top sizer, specification, design, operating_point, biquad with the f0 and Q terms, matching, tuning with the loop's corners, search, limits, area, gmid for the gm/Id tables, stack, pair_sweep, loop and report) |
 | sizing/ | inputs.toml with the plan's choices, the gm/Id tables in gmid/ and the generated sizes.toml |
 | cells/ | one parameter file and one matching-intent file a cell |
 | benches/ | ngspice testbenches that signoff runs, and the plot scripts of the mirror, string and cap benches |
