@@ -48,6 +48,7 @@ plots: $(VENV)/done
 	$(PYTHON) benches/plot_mirror.py
 	$(PYTHON) benches/plot_string.py
 	$(PYTHON) benches/plot_cap.py
+	$(PYTHON) benches/plot_mos_cap.py
 
 # The gm/Id tables in sizing/gmid are committed, so they are rebuilt on request only
 tables: $(VENV)/done

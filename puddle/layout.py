@@ -4,8 +4,10 @@ from pathlib import Path
 
 from . import params
 from .primitives import cap_array_layout, cc_pair_layout, mirror_layout, rstring_layout
+from .primitives import mos_cap_layout
 
 GENERATORS = {"cc_pair": cc_pair_layout, "mirror": mirror_layout, "rstring": rstring_layout, "cap_array": cap_array_layout}
+GENERATORS["mos_cap"] = mos_cap_layout
 
 
 def generator(table):
