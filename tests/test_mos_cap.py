@@ -225,9 +225,9 @@ def test_kit_oxide_capacitance_matches_the_hand_value():
 
 
 def test_simulated_capacitance_against_the_oxide():
-    # In inversion the charge sits about a nanometre below the oxide and the poly gate depletes, which together
-    # act as roughly 0.6 nm more oxide, so C/(Cox W L) near 0.8 is expected. At vcm the channel is some
-    # 0.44 V over its threshold, still short of strong inversion, and the overlaps and wiring add a few percent.
+    # In inversion the charge sits below the oxide and the poly gate depletes, which together act as about half a
+    # nanometre more oxide on the 2.24 nm, so C/(Cox W L) near 0.8 is expected. At vcm the channel is some 0.44 V
+    # over its threshold, short of strong inversion, and the overlaps and wiring add a few percent.
     found = dict(mos_cap_cv.report(RUN.read_text(), CELLS))
     simulated = found["mos_cap_value_ratio_cm"] * GOOD["capacitance_ff"]
     ratio = simulated / found["mos_cap_kit_cox_ff_cm"]

@@ -55,3 +55,59 @@ The kit's model gives a unit 1.5 fF/um2 over 100 um2 and 40 aF/um along its peri
 - Capacitors of one array couple to each other by a few percent, since every unit carries every line. Keep a switched capacitor and a continuous-time one apart, or measure the feedthrough on the shared array.
 - The plates' parasitics are not equal. The bottom plate carries about twice the top plate's, and a small capacitor carries a larger share, since every line runs the full array.
 - The arrays take 1.6 to 2.2 times the area per unit that the plan assumed, mostly in the dummy ring and the buses.
+
+## MOS capacitor
+
+The integrators' CMFB loops need a small grounded load on each output. It sets no ratio, so we draw it as the gate capacitance of sg13_lv_nmos, at about 12 fF/um2 in inversion against 1.5 fF/um2 for a MIM unit. The mos_cap generator takes the value asked at one gate voltage and the finger size.
+
+```
+generator = "mos_cap"
+capacitance_ff = 303.2
+vg_v = 0.657
+unit_w_um = 6.4
+unit_l_um = 2.0
+```
+
+- The generator reads Cgg per um of width from the committed gm/Id tables at tt_27, vsb 0, the lowest vds of 0.05 V, vg_v and the finger's length, which must be one of the table's lengths. It draws the least count of fingers whose capacitance reaches the value.
+- Each finger is one finger of the kit's nmos PCell. Source, drain and bulk of every finger are on b and every gate on g. There are no dummies.
+- Fingers stand in rows of up to 8 at the diffusion's width plus 0.3 um. Rows fill bottom up, and only the top one may be short. Eight rows hold the largest count, 64 fingers.
+- A Metal1 bulk bar runs under each row and into the ring on both sides, and the source and drain stripes drop into it. The gate heads join a Metal2 bar through Via1, and a Metal2 strap over the first column joins the rows' bars.
+- A closed ptap guard ring, 0.36 um wide and 0.5 um clear of everything inside it, is labelled b. A row of 8 fingers of the longest table length is about 25 um wide, so every point stays within LU.b of the ring at any count of rows.
+- A value that needs no finger (zero, or under half of one), a negative or non-finite value, a finger off the 10 nm grid, under 0.3 um wide or under the kit's least length, a length the tables don't hold, a vg_v outside the tables and a count over 64 are refused before anything is written.
+
+| port | layer | what it is |
+| --- | --- | --- |
+| g | Metal2 | every gate |
+| b | Metal1 | every source, drain and bulk, and the guard ring |
+
+### Cell
+
+mos_cap_cm is the common-mode load that the sizing gives as 2 MIM units a side, 303.2 fF at vcm. We take L = 2 um, the longest table length, since a finger's stripes and gap cost the same area at any length, and series resistance is of no concern at 10 MHz. One finger would need 12.7 um of width, over the kit's 10 um, so we use two fingers of 6.4 um. The table gives them 304.7 fF at tt_27, 0.5% over the value.
+
+| cell | fingers | outline (um) | area (um2) | area per fF asked (um2) | wiring (fF) |
+| --- | --- | --- | --- | --- | --- |
+| mos_cap_cm | 2 of 6.4 um by 2 um, one row | 7.48 by 9.21 | 68.89 | 0.227 | 4.65 |
+
+An integrator's two loads, one on each output, take 138 um2, where the area count of the sizing (Sizing, section Area) holds a 3,809 um2 MIM array for them. The cell passes DRC, LVS and PEX in signoff run signoff/puddle.toml --only drc,lvs,pex, and the kit's KLayout LVS.
+
+### Testbench
+
+benches/mos_cap.sp drives the extracted cell's gate with b at 0 V. At each DC gate voltage from 0 to 1.2 V in 25 mV steps it runs an AC point at 1 MHz and takes the capacitance from the gate current, then runs one more at vcm. It prints the capacitance at 0 V, 0.3 V, vcm and 1.2 V, and writes the curve to mos_cap_cv_cm.txt in the run's folder. puddle.measure.mos_cap_cv prints the capacitance at vcm over the value asked, which the row mos_cap_value holds within 0.8 to 1.2 at every corner.
+
+| corner | C at 0 V (fF) | C at 0.3 V (fF) | C at vcm (fF) | C at 1.2 V (fF) | C at vcm over the value |
+| --- | --- | --- | --- | --- | --- |
+| tt_27 | 53.9 | 229.2 | 305.5 | 325.7 | 1.008 |
+| ss_125 | 58.3 | 225.3 | 288.4 | 310.2 | 0.951 |
+| ff_m40 | 53.4 | 248.1 | 323.6 | 341.1 | 1.067 |
+| sf_27 | 53.5 | 212.8 | 299.3 | 320.0 | 0.987 |
+| fs_27 | 54.3 | 243.4 | 311.9 | 331.5 | 1.029 |
+
+These come from signoff sim signoff/puddle.toml mos_cap on the commit that adds the MOS capacitor, and doc/mos_cap.png draws the five curves from the same runs. No full sign-off has run on that commit, so the plot was drawn with --runs from those runs, and `make plots` redraws it from the next full sign-off.
+
+The kit's oxide thickness of 2.2404 nm gives 15.41 fF/um2, so the 25.6 um2 of drawn gate would be 394.6 fF. The simulated 305.5 fF at tt_27 is 0.77 of that, and 325.7 fF at 1.2 V is 0.83. The inversion charge's depth and the poly gate's depletion act as about half a nanometre more oxide, and at vcm the channel is only some 0.44 V over its threshold. A test holds the ratio at vcm within 0.7 to 0.9.
+
+### Limits and hazards
+
+- The capacitance follows the gate voltage. At tt_27 it is 3.2% lower 0.1 V below vcm and 1.9% higher 0.1 V above it, and it falls to under a fifth of it at 0 V. Keep the load's node near vcm.
+- The value spreads from 0.95 to 1.07 of the asked value over the corners, less than a MIM unit's spread over the same corners in the arrays' Testbench section.
+- b is the substrate through the ring, so the load is grounded. It can't be used as a floating capacitor.
