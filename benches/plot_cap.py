@@ -31,12 +31,13 @@ def plot(found, path):
     ratios = sorted(name for name in found[corners[0]] if name.startswith("cap_ratio_error_pct_"))
     plates = sorted(name for name in found[corners[0]] if name.startswith("cap_plate_pct_"))
 
-    figure, (ratio, plate) = plt.subplots(1, 2, figsize=(8, 3), dpi=100)
+    figure, (ratio, plate) = plt.subplots(1, 2, figsize=(10, 3.4), dpi=100, gridspec_kw={"width_ratios": [2, 3]})
 
     # RATIO ERROR AT EVERY CORNER
-    for name in ratios:
+    # Arrays of one ratio fall on each other, so each line has its own dashes
+    for k, name in enumerate(ratios):
         ratio.plot(corners, [found[corner][name] for corner in corners], marker="o", markersize=3,
-                   label=name.removeprefix("cap_ratio_error_pct_"))
+                   linestyle=("-", "--", ":")[k % 3], label=name.removeprefix("cap_ratio_error_pct_"))
     for sign in (1, -1):
         ratio.axhline(sign * LIMIT_PCT, color="k", linestyle="--", linewidth=1)
     ratio.set_title("ratio error against unit counts")
@@ -50,7 +51,7 @@ def plot(found, path):
     plate.bar(names, [found[typical][name] for name in plates], color="0.5")
     plate.set_title(f"plate to every other net, {typical}")
     plate.set_ylabel("% of its capacitor")
-    plate.tick_params(axis="x", labelsize=7, rotation=45)
+    plate.tick_params(axis="x", labelsize=6, rotation=60)
 
     figure.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)

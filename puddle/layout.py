@@ -4,8 +4,10 @@ from pathlib import Path
 
 from . import params
 from .primitives import cap_array_layout, cc_pair_layout, mirror_layout, rstring_layout
+from .primitives import mim_pair_layout, mim_plain_layout
 
-GENERATORS = {"cc_pair": cc_pair_layout, "mirror": mirror_layout, "rstring": rstring_layout, "cap_array": cap_array_layout}
+GENERATORS = {"cc_pair": cc_pair_layout, "mirror": mirror_layout, "rstring": rstring_layout, "cap_array": cap_array_layout,
+              "mim_plain": mim_plain_layout, "mim_pair": mim_pair_layout}
 
 
 def generator(table):

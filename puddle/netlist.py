@@ -11,8 +11,10 @@ from hdl21.primitives import MosFamily
 from . import params
 from .devices import Capacitor, Mos, Resistor
 from .primitives import cap_array, cc_pair, mirror, rstring
+from .primitives import mim_pair, mim_plain
 
-NETLISTERS = {"cc_pair": cc_pair, "mirror": mirror, "rstring": rstring, "cap_array": cap_array}
+NETLISTERS = {"cc_pair": cc_pair, "mirror": mirror, "rstring": rstring, "cap_array": cap_array,
+              "mim_plain": mim_plain, "mim_pair": mim_pair}
 MOS = {"nmos": h.Nmos, "pmos": h.Pmos}
 RESISTORS = ("rppd",)
 CAPACITORS = ("cap_cmim",)

@@ -82,6 +82,8 @@ def test_good_table():
     (changed(capacitors=[{"name": "c1", "units": 2}, {"name": "c1", "units": 2}]), ["name one twice"]),
     (changed(capacitors=[{"name": "a", "units": 2}, {"name": "b2", "units": 2}, {"name": "c", "units": 2}]), ["at most 2 capacitors"]),
     (changed(halves=True), ["halves is not a parameter"]),
+    (changed(dummy_ring="quarter"), ["dummy_ring = 'quarter'", "none of full, half"]),
+    (changed(dummy_ring="half", unit_um=10.005), ["half of unit_um = 10.005 um", "off the 5 nm grid"]),
 ])
 def test_refused(tmp_path, capsys, table, words):
     helpers.assert_refused(tmp_path, table, capsys, "array", words)
@@ -117,3 +119,41 @@ def test_units_sit_on_one_pitch(tmp_path, capsys):
     texts = {shape.text_string for shape in top.each_shape(layout.layer(*kit.layer("TopMetal1.pin"))) if shape.is_text()}
     texts |= {shape.text_string for shape in top.each_shape(layout.layer(*kit.layer("Metal5.pin"))) if shape.is_text()}
     assert texts == {"ap", "an", "cp", "cn", "b"}
+
+
+# HALF DUMMY RING
+def test_half_ring_sizes_in_the_netlist():
+    table = params.read(ROOT / "cells" / "cap_c1_cintg_half.toml")
+    found = Counter((device.top, device.width_nm, device.length_nm) for device in cap_array.netlist_devices(table))
+    assert found == {("c1p", 10000, 10000): 22, ("cintgp", 10000, 10000): 7, ("b", 10000, 10000): 6,
+                     ("b", 5000, 5000): 4, ("b", 5000, 10000): 2 * 5, ("b", 10000, 5000): 2 * 7}
+
+
+def test_full_ring_is_the_default():
+    assert cap_array.ring(GOOD) == "full"
+    assert {(device.width_nm, device.length_nm) for device in cap_array.netlist_devices(GOOD)} == {(10000, 10000)}
+
+
+def mim_boxes(cell):
+    path = ROOT / "build" / "gds" / f"{cell}.gds"
+    assert path.is_file(), f"{path} is not built; run make all"
+    layout = db.Layout()
+    layout.read(str(path))
+    mim = db.Region(layout.top_cell().begin_shapes_rec(layout.layer(*kit.layer("MIM.drawing")))).merged()
+    return sorted((box.left, box.bottom, box.right, box.top) for box in (polygon.bbox() for polygon in mim.each()))
+
+
+def test_half_dummies_are_the_inner_halves_of_the_full_ones():
+    # The half-ring array is the full one less the outer half of each ring unit, moved down and left by that half
+    full, half = mim_boxes("cap_c1_cintg"), mim_boxes("cap_c1_cintg_half")
+    left, bottom = min(box[0] for box in full), min(box[1] for box in full)
+    right, top = max(box[2] for box in full), max(box[3] for box in full)
+    expected = []
+    for x0, y0, x1, y1 in full:
+        x0, x1 = x0 + 5000 * (x0 == left), x1 - 5000 * (x1 == right)
+        y0, y1 = y0 + 5000 * (y0 == bottom), y1 - 5000 * (y1 == top)
+        expected.append((x0 - 5000, y0 - 5000, x1 - 5000, y1 - 5000))
+    assert half == sorted(expected)
+    rows = sorted(half, key=lambda box: (box[1], box[0]))
+    gaps = {b[0] - a[2] for a, b in zip(rows, rows[1:]) if a[1] == b[1]}
+    assert gaps == {2000}

@@ -7,13 +7,13 @@ from tests.conftest import ROOT
 CELLS = ROOT / "cells"
 RUN = ROOT / "tests" / "cases" / "cap_run_tt_27.txt"
 LOG = """
-cap_ff_c3a = 304.0
-cap_ff_c3b = 300.0
-cap_plate_ff_c3ap = 30.4
-cap_plate_ff_c3an = 45.6
-cap_plate_ff_c3bp = 15.0
-cap_plate_ff_c3bn = 60.0
-cap_cross_ff_c3a_c3b = 3.0
+cap_ff_c3_c3a = 304.0
+cap_ff_c3_c3b = 300.0
+cap_plate_ff_c3_c3ap = 30.4
+cap_plate_ff_c3_c3an = 45.6
+cap_plate_ff_c3_c3bp = 15.0
+cap_plate_ff_c3_c3bn = 60.0
+cap_cross_ff_c3_c3a_c3b = 3.0
 """
 
 
@@ -35,11 +35,27 @@ def test_ratio_error_takes_the_first_over_the_second_in_both_orders():
 def test_figures_of_one_array():
     found = printed(LOG)
     assert found["cap_ratio_error_pct_c3"] == pytest.approx(100 * (304 / 300 - 1))
-    assert found["cap_unit_ff_c3a"] == pytest.approx(152.0)
-    assert found["cap_plate_pct_c3ap"] == pytest.approx(10.0)
-    assert found["cap_plate_pct_c3bn"] == pytest.approx(20.0)
-    assert found["cap_cross_pct_c3a_c3b"] == pytest.approx(1.0)
+    assert found["cap_unit_ff_c3_c3a"] == pytest.approx(152.0)
+    assert found["cap_plate_pct_c3_c3ap"] == pytest.approx(10.0)
+    assert found["cap_plate_pct_c3_c3bn"] == pytest.approx(20.0)
+    assert found["cap_cross_pct_c3_c3a_c3b"] == pytest.approx(1.0)
     assert "cap_ratio_error_pct_c1_cintg" not in found
+
+
+def test_arrays_of_the_same_capacitors_are_told_apart_by_cell():
+    # cap_c1_cintg and cap_c1_cintg_half both hold c1 and cintg
+    text = "".join(f"cap_ff_{tag}_c1 = {c1}\ncap_ff_{tag}_cintg = 100\ncap_plate_ff_{tag}_c1p = 1\ncap_plate_ff_{tag}_c1n = 1\n"
+                   f"cap_plate_ff_{tag}_cintgp = 1\ncap_plate_ff_{tag}_cintgn = 1\n"
+                   for tag, c1 in (("c1_cintg", 2200 / 7 * 1.001), ("c1_cintg_half", 2200 / 7 * 0.999)))
+    found = printed(text)
+    assert found["cap_ratio_error_pct_c1_cintg"] == pytest.approx(0.1)
+    assert found["cap_ratio_error_pct_c1_cintg_half"] == pytest.approx(-0.1)
+
+
+def test_half_ring_array_without_its_figures_is_left_out():
+    found = printed(RUN.read_text().replace("cap_ff_c1_cintg_half_", "cap_ff_other_"))
+    assert "cap_ratio_error_pct_c1_cintg" in found
+    assert "cap_ratio_error_pct_c1_cintg_half" not in found
 
 
 # HAND VALUE FROM THE KIT
@@ -52,9 +68,17 @@ def test_simulated_unit_against_the_hand_value():
     # The extracted unit carries about 1 fF of its own plates' wiring on top of the kit's value
     found = dict(cap_ratio.report(RUN.read_text(), CELLS))
     hand = 150.0 + 2 * 0.04 * 20
-    for name in ("c1", "cintg", "c3a", "c3b"):
+    for name in ("c1_cintg_c1", "c1_cintg_cintg", "c1_cintg_half_c1", "c1_cintg_half_cintg", "c3_c3a", "c3_c3b"):
         assert found[f"cap_unit_ff_{name}"] == pytest.approx(hand, rel=0.015)
     assert found["cap_ratio_error_pct_c1_cintg"] == pytest.approx(100 * (3359.2035983 / 1068.1078399 / (22 / 7) - 1))
+
+
+def test_half_ring_keeps_the_ratio_and_sheds_plate_parasitics():
+    # Every inner unit keeps its neighbours, so the capacitors barely move while the ring's own wiring shrinks
+    found = dict(cap_ratio.report(RUN.read_text(), CELLS))
+    assert found["cap_ratio_error_pct_c1_cintg_half"] == pytest.approx(found["cap_ratio_error_pct_c1_cintg"], abs=0.005)
+    for plate in ("c1p", "c1n", "cintgp", "cintgn"):
+        assert found[f"cap_plate_pct_c1_cintg_half_{plate}"] < found[f"cap_plate_pct_c1_cintg_{plate}"]
 
 
 def test_missing_kit_models_fail(tmp_path):
@@ -72,11 +96,12 @@ def test_garbled_kit_models_fail(tmp_path):
 # BROKEN LOGS
 @pytest.mark.parametrize("text, words", [
     ("", "no cap_ff figure"),
-    ("cap_ff_c3a = nan\ncap_ff_c3b = 300\n", "not a finite number"),
-    ("cap_ff_c3a = 3o4\ncap_ff_c3b = 300\n", "not a number"),
-    (LOG.replace("cap_ff_c3a = 304.0", "cap_ff_c3a = -304.0"), "not positive"),
-    (LOG.replace("cap_ff_c3b = 300.0", ""), "not c3b"),
-    (LOG.replace("cap_plate_ff_c3an = 45.6", ""), "no cap_plate_ff_c3an"),
+    ("cap_ff_c3_c3a = nan\ncap_ff_c3_c3b = 300\n", "not a finite number"),
+    ("cap_ff_c3_c3a = 3o4\ncap_ff_c3_c3b = 300\n", "not a number"),
+    (LOG.replace("cap_ff_c3_c3a = 304.0", "cap_ff_c3_c3a = -304.0"), "not positive"),
+    (LOG.replace("cap_ff_c3_c3b = 300.0", ""), "not c3b"),
+    (LOG.replace("cap_plate_ff_c3_c3an = 45.6", ""), "no cap_plate_ff_c3_c3an"),
+    ("cap_ff_c3a = 304\ncap_ff_c3b = 300\n", "no capacitor of any array"),
     ("cap_ff_other = 100\n", "no capacitor of any array"),
 ])
 def test_broken_log_fails(text, words):
@@ -95,6 +120,7 @@ def test_main_prints_every_figure(tmp_path, capsys):
     assert cap_ratio.main([str(log), "--cells", str(CELLS)]) == 0
     out = capsys.readouterr().out
     assert "cap_ratio_error_pct_c1_cintg = 0.0683" in out
+    assert "cap_ratio_error_pct_c1_cintg_half = 0.0683" in out
     assert "cap_unit_kit_ff_c3 = 151.6" in out
 
 

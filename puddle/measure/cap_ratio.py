@@ -2,13 +2,11 @@ import re
 import sys
 from pathlib import Path
 
-from .. import kit, params
-from ..primitives import cap_array
+from .. import params
+from ..primitives import cap_array, mim_plain
 from . import post
 
 FIGURE = re.compile(r"(?m)^\s*(cap_ff|cap_plate_ff|cap_cross_ff)_(\w+?)\s*=\s*(\S+)\s*$")
-CAREA = re.compile(r"(?ms)^\.LIB\s+cap_typ\s*$.*?^\.param\s+cap_carea\s*=\s*(\S+)")
-CJSW = re.compile(r"(?m)^\.model\s+cmim_core\s+C\s*\(.*\bCJSW=(\S+?)\)")
 
 
 class RatioError(ValueError):
@@ -62,50 +60,45 @@ def ratio_errors(capacitances, capacitors):
 
 def kit_unit_ff(side_um, models=None):
     """One unit's capacitance from the kit's area and perimeter terms at the typical corner."""
-    models = Path(models) if models else kit.ngspice_models()
     try:
-        corners = (models / "cornerCAP.lib").read_text()
-        devices = (models / "capacitors_mod.lib").read_text()
-    except OSError as error:
-        raise RatioError(f"the kit's capacitor models can't be read: {error}") from None
-    area, perimeter = CAREA.search(corners), CJSW.search(devices)
-    if not area or not perimeter:
-        raise RatioError(f"the kit's cap_carea or CJSW of cmim_core is not found under {models}")
-
-    # The model takes l and w as numbers in um, so CJ is per um2 and CJSW per um
-    carea, cjsw = _number("cap_carea", area.group(1)), _number("CJSW", perimeter.group(1))
-    return (carea * side_um * side_um + 2 * cjsw * (2 * side_um)) * 1e15
+        return mim_plain.value_ff(side_um, side_um, models)
+    except mim_plain.MimError as error:
+        raise RatioError(str(error)) from None
 
 
 def report(text, cells_folder, unit_of=kit_unit_ff):
-    """Printed figures of every array in the log, as (name, value) in order."""
+    """Printed figures of every array in the log, as (name, value) in order.
+
+    The log names each capacitor by its array and its own name, as cap_ff_c1_cintg_c1 for C1 of cap_c1_cintg."""
     found = figures(text)
     capacitance = found["cap_ff"]
     lines = []
     for cell, (side, capacitors) in arrays(cells_folder).items():
+        tag = suffix(cell)
         names = [name for name, _ in capacitors]
-        present = [name for name in names if name in capacitance]
+        present = [name for name in names if f"{tag}_{name}" in capacitance]
         if not present:
             continue
         if len(present) != len(names):
             missing = sorted(set(names) - set(present))
             raise RatioError(f"the log gives {cell}'s {', '.join(present)} but not {', '.join(missing)}")
+        mine = {name: capacitance[f"{tag}_{name}"] for name in names}
 
-        errors = ratio_errors(capacitance, capacitors)
+        errors = ratio_errors(mine, capacitors)
         for name, error in errors.items():
-            lines.append((f"cap_ratio_error_pct_{suffix(cell)}" if len(errors) == 1 else f"cap_ratio_error_pct_{suffix(cell)}_{name}", error))
+            lines.append((f"cap_ratio_error_pct_{tag}" if len(errors) == 1 else f"cap_ratio_error_pct_{tag}_{name}", error))
         for name, units in capacitors:
-            lines.append((f"cap_unit_ff_{name}", capacitance[name] / units))
+            lines.append((f"cap_unit_ff_{tag}_{name}", mine[name] / units))
             for plate in ("p", "n"):
-                key = f"{name}{plate}"
+                key = f"{tag}_{name}{plate}"
                 if key not in found["cap_plate_ff"]:
                     raise RatioError(f"the log gives no cap_plate_ff_{key}")
-                lines.append((f"cap_plate_pct_{key}", 100 * found["cap_plate_ff"][key] / capacitance[name]))
+                lines.append((f"cap_plate_pct_{key}", 100 * found["cap_plate_ff"][key] / mine[name]))
         for name in names[1:]:
-            key = f"{names[0]}_{name}"
+            key = f"{tag}_{names[0]}_{name}"
             if key in found["cap_cross_ff"]:
-                lines.append((f"cap_cross_pct_{key}", 100 * found["cap_cross_ff"][key] / capacitance[name]))
-        lines.append((f"cap_unit_kit_ff_{suffix(cell)}", unit_of(side / 1000)))
+                lines.append((f"cap_cross_pct_{key}", 100 * found["cap_cross_ff"][key] / mine[name]))
+        lines.append((f"cap_unit_kit_ff_{tag}", unit_of(side / 1000)))
     if not lines:
         raise RatioError("the log gives no capacitor of any array in the cells folder")
     return lines

@@ -5,7 +5,8 @@ from .. import kit, params
 from ..devices import Capacitor
 
 MODEL = "cap_cmim"
-KEYS = ("generator", "name", "unit_um", "capacitors")
+KEYS = ("generator", "name", "unit_um", "capacitors", "dummy_ring")
+RINGS = ("full", "half")
 DUMMY = "b"
 NAME = re.compile(r"[a-z][a-z0-9]*")
 LONGEST_SIDE = 2
@@ -55,7 +56,30 @@ def check(table):
         raise ArrayError(f"{where}: a unit of {side / 1000:g} um carries at most {(side + LINE_SPACE) // (LINE + LINE_SPACE) - 1} "
                          f"capacitors, since every unit has a {LINE / 1000:g} um line of each plate net and the dummies' over it")
     pattern([units for _, units in found], where)
+    ring(table, side, where)
     return side, found
+
+
+def ring(table, side=None, where="cap_array"):
+    """The dummy ring's kind, full or half. A half dummy is half a unit wide across the ring and a unit long along it."""
+    kind = table.get("dummy_ring", "full")
+    if kind not in RINGS:
+        raise ArrayError(f"{where}: dummy_ring = {kind!r} is none of {', '.join(RINGS)}")
+    if kind == "half" and side is not None:
+        grid = round(kit.rule("grid") * 1000)
+        least = round(kit.rule("cmim_minLW") * 1000)
+        if side % (2 * grid):
+            raise ArrayError(f"{where}: half of unit_um = {side / 1000:g} um is off the {grid} nm grid, so it can't have a half dummy ring")
+        if side // 2 < least:
+            raise ArrayError(f"{where}: half of unit_um = {side / 1000:g} um is under the kit's least {least / 1000:g} um")
+    return kind
+
+
+def site_sizes(rows, columns, side, kind):
+    """(width, height) in nm of the unit at each site, by row and column."""
+    def size(index, count):
+        return side // 2 if kind == "half" and index in (0, count - 1) else side
+    return [[(size(c, columns), size(r, rows)) for c in range(columns)] for r in range(rows)]
 
 
 def pattern(counts, where="cap_array"):
@@ -117,12 +141,15 @@ def ports(table):
 def netlist_devices(table):
     """Every unit in drawing order, bottom row first; the top plate comes first."""
     side, found = check(table)
+    sites = pattern([units for _, units in found])
+    sizes = site_sizes(len(sites), len(sites[0]), side, ring(table))
     devices = []
-    for r, row in enumerate(pattern([units for _, units in found])):
+    for r, row in enumerate(sites):
         for c, k in enumerate(row):
+            width, height = sizes[r][c]
             if k is None:
-                devices.append(Capacitor(f"dummy_{r}_{c}", DUMMY, DUMMY, MODEL, side, side))
+                devices.append(Capacitor(f"dummy_{r}_{c}", DUMMY, DUMMY, MODEL, width, height))
             else:
                 name = found[k][0]
-                devices.append(Capacitor(f"{name}_{r}_{c}", f"{name}p", f"{name}n", MODEL, side, side))
+                devices.append(Capacitor(f"{name}_{r}_{c}", f"{name}p", f"{name}n", MODEL, width, height))
     return devices

@@ -3,7 +3,7 @@ import klayout.db as db
 from .. import kit
 from ..draw import Canvas, nm, rule_nm, snap, via, via1, via2
 from . import guard_ring
-from .cap_array import DUMMY, LINE, LINE_SPACE, ArrayError, check, pattern
+from .cap_array import DUMMY, LINE, LINE_SPACE, ArrayError, check, pattern, ring, site_sizes
 
 # SPACING OF THE DRAWING, nm
 BUS = 2000
@@ -15,9 +15,9 @@ LABEL = 1000
 class Unit:
     """Where the kit's cap_cmim PCell puts its MIM, its Metal5 bottom plate and its TopMetal1 top plate."""
 
-    def __init__(self, canvas, side):
-        size = f"{side / 1000:g}u"
-        self.cell = canvas.layout.create_cell("cmim", kit.LIBRARY, {"w": size, "l": size})
+    def __init__(self, canvas, side, height=None):
+        height = height or side
+        self.cell = canvas.layout.create_cell("cmim", kit.LIBRARY, {"w": f"{side / 1000:g}u", "l": f"{height / 1000:g}u"})
         if self.cell is None:
             raise kit.KitError("the kit's cmim PCell could not be made")
 
@@ -31,20 +31,24 @@ class Unit:
         self.mim = box("MIM.drawing")
         self.bottom = box("Metal5.drawing")
         self.top = box("TopMetal1.drawing")
-        if (self.mim.width(), self.mim.height()) != (side, side):
-            raise kit.KitError(f"the kit's cap_cmim PCell drew a MIM of {self.mim.width()} by {self.mim.height()} nm for {side} nm")
+        if (self.mim.width(), self.mim.height()) != (side, height):
+            raise kit.KitError(f"the kit's cap_cmim PCell drew a MIM of {self.mim.width()} by {self.mim.height()} nm "
+                               f"for {side} by {height} nm")
+
+
+def gap(unit):
+    """The widest of the MIM, Metal5 and TopMetal1 spaces between neighbouring units."""
+    overhang_top = max(unit.mim.left - unit.top.left, unit.top.right - unit.mim.right, 0)
+    overhang_bottom = unit.mim.left - unit.bottom.left
+    return max(rule_nm("Mim_b"),
+               2 * overhang_bottom + nm(0.21),
+               2 * overhang_top + rule_nm("TM1_b"),
+               overhang_top + rule_nm("Mim_e"))
 
 
 def pitch(unit):
-    """Side plus the widest of the MIM, Metal5, TopMetal1 and TopMetal2 spaces between neighbours."""
-    overhang_top = max(unit.mim.left - unit.top.left, unit.top.right - unit.mim.right, 0)
-    overhang_bottom = unit.mim.left - unit.bottom.left
-    gap = max(rule_nm("Mim_b"),
-              2 * overhang_bottom + nm(0.21),
-              2 * overhang_top + rule_nm("TM1_b"),
-              overhang_top + rule_nm("Mim_e"),
-              LINE_SPACE)
-    return unit.mim.width() + snap(gap, up=True)
+    """Side plus the unit gap, or the TopMetal2 space between lines where that is wider."""
+    return unit.mim.width() + snap(max(gap(unit), LINE_SPACE), up=True)
 
 
 def via3(canvas, x0, y0, x1, y1):
@@ -72,15 +76,29 @@ def top_via1(canvas, x0, y0, x1, y1):
     return canvas.cut_array("TopVia1.drawing", x0, y0, x1, y1, rule_nm("TV1_a"), rule_nm("TV1_b"), margin, margin)
 
 
+def spans(count, side, step, kind):
+    """(start, size) of each site along one axis. A half dummy is the inner half of a full one, so every
+    inner unit keeps one gap to its neighbours, and the array starts at the half dummy's outer edge."""
+    if kind == "full":
+        return [(k * step, side) for k in range(count)]
+    half = side // 2
+    return [(0, half)] + [(k * step - half, side) for k in range(1, count - 1)] + [((count - 1) * step - half, half)]
+
+
 def build(table):
     side, found = check(table)
     sites = pattern([units for _, units in found])
+    kind = ring(table)
     canvas = Canvas(table["name"])
     unit = Unit(canvas, side)
     step = pitch(unit)
     rows, columns = len(sites), len(sites[0])
-    width = (columns - 1) * step + side
-    height = (rows - 1) * step + side
+    sizes = site_sizes(rows, columns, side, kind)
+    units = {size: unit if size == (side, side) else Unit(canvas, *size) for row in sizes for size in row}
+    xs = spans(columns, side, step, kind)
+    ys = spans(rows, side, step, kind)
+    width = xs[-1][0] + xs[-1][1]
+    height = ys[-1][0] + ys[-1][1]
     top_nets = [f"{name}p" for name, _ in found] + [DUMMY]
     bottom_nets = [f"{name}n" for name, _ in found] + [DUMMY]
     line_step = LINE + LINE_SPACE
@@ -114,29 +132,37 @@ def build(table):
     def carried(index, count):
         return range(len(found) + 1) if 0 < index < count - 1 else [len(found)]
 
+    # A half dummy's line runs along its middle
+    def place(i, index, spans_along):
+        start, size = spans_along[index]
+        if size != side:
+            return start + snap((size - LINE) // 2)
+        return start + offset(i, index % 2)
+
     for c in range(columns):
         for i in carried(c, columns):
             y0, y1 = top_bus[i]
-            x = c * step + offset(i, c % 2)
+            x = place(i, c, xs)
             canvas.box("TopMetal2.drawing", x, 0, x + LINE, y1)
             top_via2(canvas, x, y0, x + LINE, y1)
     for r in range(rows):
         for i in carried(r, rows):
             x0, x1 = left_bus[i]
-            y = r * step + offset(i, r % 2)
+            y = place(i, r, ys)
             canvas.box("Metal4.drawing", x0, y, width, y + LINE)
             via4(canvas, x0, y, x1, y + LINE)
 
     # UNITS
     for r, row in enumerate(sites):
         for c, k in enumerate(row):
-            x, y = c * step, r * step
-            canvas.top.insert(db.CellInstArray(unit.cell.cell_index(), db.Trans(x - unit.mim.left, y - unit.mim.bottom)))
+            (x, across), (y, _) = xs[c], ys[r]
+            here = units[sizes[r][c]]
+            canvas.top.insert(db.CellInstArray(here.cell.cell_index(), db.Trans(x - here.mim.left, y - here.mim.bottom)))
             i = len(found) if k is None else k
-            line = x + offset(i, c % 2)
-            top_via2(canvas, line, y + unit.top.bottom - unit.mim.bottom, line + LINE, y + unit.top.top - unit.mim.bottom)
-            line = y + offset(i, r % 2)
-            via4(canvas, x, line, x + side, line + LINE)
+            line = place(i, c, xs)
+            top_via2(canvas, line, y + here.top.bottom - here.mim.bottom, line + LINE, y + here.top.top - here.mim.bottom)
+            line = place(i, r, ys)
+            via4(canvas, x, line, x + across, line + LINE)
 
     # DUMMY PLATES JOINED
     (x0, x1), (y0, y1) = left_bus[-1], top_bus[-1]

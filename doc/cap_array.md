@@ -16,6 +16,7 @@ capacitors = [{name = "c1", units = 22}, {name = "cintg", units = 7}]
 - Every unit inside the ring has a TopMetal2 line of each top-plate net over it and a Metal4 line of each bottom-plate net under it. A unit reaches its own two lines through TopVia2 and Via4, so every unit of a capacitor sees the same wiring. The dummies' line runs between the capacitors' lines, and every other column and row is mirrored, so that no two capacitors' lines are neighbours.
 - The ring's own rows and columns carry only the dummies' line. A capacitor's line along the array's edge coupled to its other plate's wiring beyond the edge and moved C3a against C3b by 0.17% before we took it away.
 - Top-plate lines end on TopMetal1 buses above the array, bottom-plate lines on Metal5 buses to its left. The dummies' two buses are joined by TopVia1 and reach the guard ring through a via stack.
+- With `dummy_ring = "half"` each dummy of the ring is the inner half of a full one: half a unit wide in the left and right columns, half a unit tall in the bottom and top rows, half in both at the corners. Its inner edge stays one gap (pitch less side) from the inner units, so every inner unit keeps the neighbourhood it has in the full ring. The dummies' line runs along the middle of each half dummy, and the lines and buses follow the smaller array. The default is `"full"`, and a unit whose half is off the 5 nm grid is refused.
 
 | port | layer | what it is |
 | --- | --- | --- |
@@ -31,23 +32,99 @@ A 10 um unit carries the lines of two capacitors and the dummies. Three capacito
 | --- | --- | --- | --- |
 | cap_c1_cintg | C1 22 units, Cintg 7 units, a 5 by 7 grid with 6 inner dummies | 63 | 11,887 |
 | cap_c3 | C3a 2 units, C3b 2 units, cross-coupled | 16 | 3,809 |
+| cap_c1_cintg_half | as cap_c1_cintg, with the half dummy ring | 63 | 9,793 |
 
 ## Testbench
 
-benches/cap.sp runs an AC analysis at 1 MHz on the extracted arrays. Each capacitor is measured in a copy of its array of its own, driven on its top plate with its bottom plate held at 0 V by a sense source, so no other capacitor's coupling reaches the sense source. Both plates of a capacitor driven together give each plate's capacitance to every other net. puddle.measure.cap_ratio turns these into the printed figures.
+benches/cap.sp runs an AC analysis at 1 MHz on the extracted arrays. Each capacitor is measured in a copy of its array of its own, driven on its top plate with its bottom plate held at 0 V by a sense source, so no other capacitor's coupling reaches the sense source. Both plates of a capacitor driven together give each plate's capacitance to every other net. puddle.measure.cap_ratio turns these into the printed figures. cap_c1_cintg and cap_c1_cintg_half hold capacitors of the same names, so the log and the figures name each capacitor by its array and its own name, as cap_ff_c1_cintg_c1.
 
 | figure | tt_27 | other corners |
 | --- | --- | --- |
 | cap_ratio_error_pct_c1_cintg, C1/Cintg against 22/7 | +0.068% | +0.076% at ff_m40 |
+| cap_ratio_error_pct_c1_cintg_half, the same with the half ring | +0.068% | +0.076% at ff_m40 |
 | cap_ratio_error_pct_c3, C3a/C3b against 1 | +0.012% | +0.013% at ff_m40 |
-| cap_unit_ff_c1, one unit of C1 | 152.69 fF | 137.66 fF at ff_m40, 167.75 fF at ss_125 |
+| cap_unit_ff_c1_cintg_c1, one unit of C1 | 152.69 fF | 137.66 fF at ff_m40, 167.75 fF at ss_125 |
 | top plate of C1, of Cintg, to every other net | 3.7%, 10.1% | |
 | bottom plate of C1, of Cintg | 7.1%, 17.6% | |
 | C1's top plate into Cintg's plates, over Cintg | 3.5% | 3.8% at ff_m40 |
 
-These come from signoff run signoff/puddle.toml on the commit that adds the arrays. Both ratio rows hold the error to 0.2%. doc/cap.png shows the ratio errors at every corner and the plate figures at tt_27.
+These come from `signoff sim signoff/puddle.toml cap` (signoff 1.6c) at every corner on the commit that adds the half ring. Its full-ring figures are those that signoff run signoff/puddle.toml gave on the commit that adds the arrays. The three ratio rows hold the error to 0.2%. doc/cap.png shows the ratio errors at every corner and the plate figures at tt_27.
 
-The kit's model gives a unit 1.5 fF/um2 over 100 um2 and 40 aF/um along its perimeter, counted on both pairs of sides, which is 151.6 fF at tt. The extracted unit is 0.7% above it, which is the coupling of its own plates' wiring. A test holds the simulated unit to this hand value within 1.5%.
+The kit's model gives a unit 1.5 fF/um2 over 100 um2 and 40 aF/um along its perimeter, which is 151.6 fF at tt. The extracted unit is 0.7% above it, which is the coupling of its own plates' wiring. A test holds the simulated unit to this hand value within 1.5%.
+
+## Full and half dummy ring
+
+The half ring leaves C1 and Cintg where they are, within 0.001 fF at tt, since every inner unit keeps its neighbours. It takes 18% off the cell's area, and 5 to 8% off each plate's capacitance to every other net, since every capacitor's lines cross the ring and are shorter over the half one.
+
+| figure at tt_27 | full ring | half ring |
+| --- | --- | --- |
+| area (um2) | 11,887 | 9,793 |
+| C1/Cintg against 22/7 | +0.0683% | +0.0683% |
+| top plate of C1, of Cintg, to every other net | 3.75%, 10.12% | 3.50%, 9.34% |
+| bottom plate of C1, of Cintg | 7.14%, 17.62% | 6.75%, 16.38% |
+| C1's top plate into Cintg's plates, over Cintg | 3.47% | 3.40% |
+
+Across the corners the plate figures move with the unit's value, from 0.91 of these at ss_125 to 1.11 at ff_m40, in both rings. The figures come from the same runs as those of the testbench.
+
+## Capacitors without dummies
+
+Only Cintg and C1 set f0 through a ratio. C2 sets a loop pole, C3a and C3b turn common-mode injection into a small differential error and the loop filter sets the loop gain, so these are drawn without dummies. Each takes its value in fF at tt, and the generator draws the square cap_cmim nearest that value on the kit's 5 nm grid, from the kit's area and perimeter terms.
+
+```
+generator = "mim_plain"
+capacitance_ff = 909.6
+```
+
+- mim_plain draws one square unit in a ptap guard ring 1 um clear of its metal. The top plate is labelled on its TopMetal1 and the bottom plate on the bare Metal5 rim left of the MIM.
+- mim_pair draws two equal capacitors, each two units of half its value, in a 2 by 2 square with A on one diagonal and B on the other, in a ptap guard ring. Units stand as close as MIM, Metal5 and TopMetal1 allow, 1.72 um for 10 um units.
+- The pair's wiring is one corner turned four times. Over and under the bottom-left unit, which is A's, runs B's corner: a TopMetal2 track and a Metal4 track up the left edge to B's unit above, and a second pair along the bottom, one track further in, to B's unit on the right. A's own tracks from its other units end on this unit through TopVia2 and Via4 beyond B's, so A's plates carry A across B's corner. The cell is this corner turned by 0, 90, 180 and 270 degrees about its middle, each turn swapping A and B, so each capacitor sees the other's wiring exactly as the other sees its own.
+- The tracks are 2 um wide at 2 um space. A pad's TopMetal1 is filled out to the MIM's edge where the kit's plate stops short of it.
+
+A value is refused before anything is written when it is negative or not finite, when a unit would be under the kit's cmim_minC or its side under cmim_minLW, or when a unit is over cmim_maxC. A unit must also be at least 2.4 um square, about 9 fF, since below that the kit's PCell holds one row of Vmim and draws its TopMetal1 narrower than TM1.a. The pair's unit must be at least 9.9 um square to carry two tracks, two spaces and a pad, so a pair capacitor is at least about 297 fF.
+
+| port | layer | what it is |
+| --- | --- | --- |
+| p, n | TopMetal1, Metal5 | mim_plain's top and bottom plate |
+| ap, an | TopMetal2, Metal4 | top and bottom plates of A, on its tracks along the top edge |
+| bp, bn | TopMetal2, Metal4 | top and bottom plates of B, on its tracks up the left edge |
+| b | Metal1 | the guard ring |
+
+| cell | capacitors | drawn | area (um2) |
+| --- | --- | --- | --- |
+| mim_c2 | C2, 909.6 fF, 6 units of the plan | 24.57 um square, 909.46 fF at tt | 817 |
+| mim_lf | loop filter, 454.8 fF, 3 units | 17.36 um square, 454.83 fF | 457 |
+| mim_c3 | C3a and C3b, 303.2 fF each, 2 units each | four 10 um units | 663 |
+
+benches/mim.sp measures each capacitor as benches/cap.sp does, and places next to it a bare kit cap_cmim of its drawn size, or two for a pair, so that ngspice gives the model's value at the same corner. puddle.measure.mim_value prints the extracted value over that reference, whose excess over 1 is the wiring's share. Rows hold it between 0.98 and 1.02, and C3a/C3b to 0.2%. A test holds the simulated bare units to the hand value from the kit's terms within 0.1%.
+
+| figure | tt_27 | ff_m40 | ss_125 |
+| --- | --- | --- | --- |
+| mim_value_c2, extracted C2 over the bare unit | 1.0018 | 1.0020 | 1.0016 |
+| mim_value_lf | 1.0021 | 1.0024 | 1.0019 |
+| mim_value_c3a, mim_value_c3b | 1.0060 | 1.0067 | 1.0055 |
+| mim_ratio_error_pct_c3, C3a/C3b against 1 | 0 | 0 | 0 |
+| top and bottom plate of C2 to every other net | 0.38%, 0.89% | 0.42%, 0.99% | 0.34%, 0.81% |
+| top and bottom plate of the loop filter | 0.52%, 1.08% | 0.58%, 1.20% | 0.47%, 0.98% |
+| top and bottom plate of C3a, and of C3b | 4.20%, 7.91% | 4.66%, 8.77% | 3.82%, 7.20% |
+| C3a's top plate into C3b's plates, over C3b | 3.25% | 3.61% | 2.96% |
+
+sf_27 and fs_27 give the tt_27 figures. They come from `signoff sim signoff/puddle.toml mim` (signoff 1.6c) at every corner on the commit that adds the cells. The turned wiring makes the extracted C3a and C3b equal to the last digit that ngspice prints.
+
+## Area
+
+Area is the cell's own, ring and guard ring included, over the capacitance it holds at tt.
+
+| cell kind | cell | um2 per fF | um2 per 151.6 fF |
+| --- | --- | --- | --- |
+| bare cap_cmim, 10 um | | 0.66 | 100 |
+| array, full dummy ring | cap_c1_cintg | 2.70 | 410 |
+| array, half dummy ring | cap_c1_cintg_half | 2.23 | 338 |
+| array, 2 by 2 in a full ring | cap_c3 | 6.28 | 952 |
+| pair without dummies | mim_c3 | 1.09 | 166 |
+| one capacitor | mim_c2 | 0.90 | 136 |
+| one capacitor | mim_lf | 1.01 | 152 |
+
+The cell areas are signoff's CELL.area_um2 from `signoff run signoff/puddle.toml --only drc,lvs,pex` on the commit that adds the cells.
 
 ## Limits and hazards
 
@@ -55,3 +132,6 @@ The kit's model gives a unit 1.5 fF/um2 over 100 um2 and 40 aF/um along its peri
 - Capacitors of one array couple to each other by a few percent, since every unit carries every line. Keep a switched capacitor and a continuous-time one apart, or measure the feedthrough on the shared array.
 - The plates' parasitics are not equal. The bottom plate carries about twice the top plate's, and a small capacitor carries a larger share, since every line runs the full array.
 - The arrays take 1.6 to 2.2 times the area per unit that the plan assumed, mostly in the dummy ring and the buses.
+- Only 10 um array units have been through DRC. At 6 and 14 um the kit's plate stops more than 50 nm inside the MIM, and the TopVia2 of a line at the unit's edge fails TV2.c, in the full ring and the half one alike. We found this in scratch probes of 6 um and 14 um arrays.
+- The pair's tracks run over and under the other capacitor's plates, so C3a and C3b couple by 3.3%, against 2.9% in cap_c3.
+- The guard ring spreads its contacts from its own corners, so its contacts are the one layer of mim_c3 that a quarter turn does not map onto itself. They carry b only.
