@@ -4,10 +4,10 @@ from pathlib import Path
 
 from . import params
 from .primitives import cap_array_layout, cc_pair_layout, mirror_layout, rstring_layout
-from .primitives import mos_cap_layout
+from .primitives import mim_pair_layout, mim_plain_layout, mos_cap_layout
 
-GENERATORS = {"cc_pair": cc_pair_layout, "mirror": mirror_layout, "rstring": rstring_layout, "cap_array": cap_array_layout}
-GENERATORS["mos_cap"] = mos_cap_layout
+GENERATORS = {"cc_pair": cc_pair_layout, "mirror": mirror_layout, "rstring": rstring_layout, "cap_array": cap_array_layout,
+              "mim_plain": mim_plain_layout, "mim_pair": mim_pair_layout, "mos_cap": mos_cap_layout}
 
 
 def generator(table):
