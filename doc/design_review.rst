@@ -205,6 +205,83 @@ Each gets a rule for the part that will carry it and a row on signoff/pending un
        With the sized devices the telescopic cell's input device and NMOS cascode are 131 mV short at ss_125, and test_telescopic_cascode_is_short_at_the_design_corner holds that.
        The folded cell keeps every margin, and its three-cell gain is 129 to 310.
 
+Cases from the third review and the budget review
+-------------------------------------------------
+
+The sizing code's first full run, its own operating-point deck, mismatch seeds of the drawn primitives and planted GDS cases raised six more cases (17 to 22).
+A review of the changed budget raised five more (23 to 27).
+Each gets a rule for the part that will carry it and a row on signoff/pending until that part is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 32 35 30
+
+   * - No.
+     - Case
+     - Rule for the part
+     - Status
+   * - 17
+     - Eleven MIM arrays, each with its own ring of dummy units, buses and guard ring, take 57,636 um2 of the 70,136 um2 that the sizing counts before routing.
+     - Only Cintg and C1, which set f0 through their ratio, are dummy-ringed arrays, and their ring may use half-width dummies.
+       C2, C3a and C3b and the loop filter are plain MIM capacitors without dummies, and the common-mode loads are MOS gate capacitors.
+     - Parts built, sizing not yet counting them.
+       The generators mim_plain, mim_pair and mos_cap and the half-width ring option draw the cells mim_c2, mim_lf, mim_c3, mos_cap_cm and cap_c1_cintg_half (doc/cap_array.md gives their areas).
+       tests/test_mim.py, tests/test_mos_cap.py and tests/test_cap_array.py hold their refusals and sizes, and the rows mim_*, mos_cap_value and cap_ratio_c1_cintg_half hold the extracted cells.
+       The sizing code still counts every capacitor as a full array, so the area miss stays on pending under unbuilt:sizing.
+   * - 18
+     - The transistors' drawn area is not budgeted, and the block would reach 40,000 um2 from transistors and capacitors before routing.
+     - Every part is counted from its generator's drawn outline, and pairs that drive one node share one folded stack.
+     - Not built yet.
+       Pending row unbuilt:sizing.
+   * - 19
+     - Master-to-slave matching is 1.25 to 3.1% at 3 sigma with tails of L 2 um, so the worst f0 error is 4.03% at ff_m40 before extraction.
+     - Tails of L 4 to 8 um at the same W/L with gm/Id tables that reach those lengths, and vref chosen from 20 to 40 mV.
+     - Not built yet.
+       Pending row unbuilt:sizing.
+   * - 20
+     - At ss_125 every device keeps 50 mV of margin only while vcm stays within 25 mV of 0.657 V.
+     - The vcm string, its buffer and every CMFB loop carry an accuracy budget against that window, and the Gm cell's saturation test runs at the window's ends.
+     - Not built yet.
+       Pending rows unbuilt:cell:bias:vcm_vref and unbuilt:cell:gm_cell.
+   * - 21
+     - The layout check passed a guard ring with 2 um of its length out of the implant, a ring thinned from inside to a legal 0.3 um and a unit of an eight-unit row 40 nm off its pitch.
+       One MIM unit moved by 100 nm failed with 1,442 lines, none of which named the unit.
+     - The implant covers the whole ring, the ring keeps the width its intent gives, every unit stands on its row or array pitch within one grid, and a misplaced unit is named in one line.
+     - Built.
+       test_fault_planted_in_a_built_cell in tests/test_layout_check.py plants each case in a copy of a built cell (implant_cut, ring_thinned, row_unit_moved, mim_unit_moved) with the cases one grid inside and one grid past each limit, and each fails with one line that names the side or the unit.
+       test_moved_unit_moves_no_other_site holds that the moved MIM unit is the only failure.
+   * - 22
+     - The sizing code's node gain is 16 to 29% below a simulation of the same devices, since it takes the two stacks at opposite ends of the swing and leaves out the cascodes' body effect.
+     - The gain stays a lower bound, and the sizing report says so.
+     - Not built yet.
+       The Gm cell bench that would compare them does not exist (unbuilt:cell:gm_cell).
+   * - 23
+     - The folding node's pole near 95 MHz lags each integrator by 5.5 to 6.7 degrees at 10 MHz, which takes Q to 3.2 to 4.0.
+     - Short cascodes and folding devices at high current density, and a phase lead from a triode MOS in series with each Cintg half where the pole can't pass about 1 GHz.
+       The sizing code carries the pole and the lead in Q and f0.
+     - Not built yet.
+       Pending rows unbuilt:sizing and unbuilt:cell:gm_cell.
+   * - 24
+     - One replica cell as error amplifier has a gain of 310 at ss_125, so holding vtune needs 1.7 mV at its input, 8.5% of f0 at vref of 20 mV, and an auto-zero that resets its output dumps its charge onto the loop state.
+     - The error amplifier is its own amplifier with at least 80 dB at every corner, auto-zeroed on the input side, and the sizing code carries vtune/(A vref) and the switches' charge.
+     - Not built yet.
+       Pending rows unbuilt:cell:error_amp and unbuilt:sizing.
+   * - 25
+     - vcm as I R from the reference current spreads 20% or more over corners, against a window of 0.633 to 0.682 V at ss_125.
+     - The string runs across the supply, so vcm and vref are ratios of VDD.
+     - Not built yet.
+       Pending row unbuilt:cell:bias:vcm_vref.
+   * - 26
+     - The capacitor targets do not hold: at N = 4 C1 is 43 units, and the caps come to 20,000 to 24,500 um2 against 14,300.
+     - N = 2 as a sizing choice with a 0.25 ns edge budget, C1 with one fractional unit, and targets from drawn figures.
+     - Not built yet.
+       Pending row unbuilt:sizing.
+   * - 27
+     - The transistor targets do not hold: the block comes to about 48,000 um2 at Cintg 12 and 37,500 um2 at Cintg 8.
+     - Each group's length is a sizing choice by drawn area, with long L only for the tails that set f0.
+     - Not built yet.
+       Pending row unbuilt:sizing.
+
 Checks that extraction can't make
 ---------------------------------
 

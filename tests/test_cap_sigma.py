@@ -8,14 +8,14 @@ import pytest
 
 from puddle import kit, params
 from puddle.measure import cap_ratio, cap_sigma
-from puddle.primitives import cap_array
+from puddle.primitives import cap_array, mim_pair
 from tests import helpers
 from tests.conftest import ROOT
 
 CELLS = ROOT / "cells"
 CASES = ROOT / "tests" / "cases"
 BENCH = ROOT / "benches" / "cap_sigma.sp"
-NETLISTS = [ROOT / "build" / "netlist" / f"{cell}.spice" for cell in ("cap_c1_cintg", "cap_c3")]
+NETLISTS = [ROOT / "build" / "netlist" / f"{cell}.spice" for cell in ("cap_c1_cintg", "cap_c1_cintg_half", "cap_c3", "mim_c3")]
 LOG = """
 cap_sigma_ff_c1_cintg_c1 = 3300.0
 cap_sigma_ff_c3_c3a = 304.0
@@ -124,6 +124,23 @@ def test_added_array_needs_only_its_lines(tmp_path):
     assert found["cap_sigma_ratio_mim_three_y"] == pytest.approx(100 * (200 / 202 - 1) / unit)
     assert found["cap_sigma_ratio_mim_three_z"] == pytest.approx(0.0)
     assert "cap_sigma_ratio_mim_three" not in found
+
+
+@pytest.mark.parametrize("a, b", [(304.0, 300.0), (300.0, 304.0)])
+def test_cross_coupled_pair_takes_a_over_b(tmp_path, a, b):
+    write_cell(tmp_path, "cap_c3", [{"name": "c3a", "units": 2}, {"name": "c3b", "units": 2}])
+    (tmp_path / "mim_c3.toml").write_text(helpers.toml_text({"generator": "mim_pair", "capacitance_ff": 303.2}))
+    found = printed(f"cap_sigma_ff_mim_c3_a = {a}\ncap_sigma_ff_mim_c3_b = {b}\n", tmp_path)
+    side = mim_pair.check({"capacitance_ff": 303.2}) / 1000
+    assert found["cap_sigma_kit_pct_mim_c3"] == pytest.approx(0.1 * 10 / side)
+    assert found["cap_sigma_ratio_mim_c3"] == pytest.approx(100 * (a / b - 1) / (0.1 * 10 / side))
+
+
+def test_cross_coupled_pair_missing_a_line_fails(tmp_path):
+    write_cell(tmp_path, "cap_c3", [{"name": "c3a", "units": 2}, {"name": "c3b", "units": 2}])
+    (tmp_path / "mim_c3.toml").write_text(helpers.toml_text({"generator": "mim_pair", "capacitance_ff": 303.2}))
+    with pytest.raises(cap_sigma.SigmaError, match="mim_c3's a but not b"):
+        printed("cap_sigma_ff_mim_c3_a = 304.0\n", tmp_path)
 
 
 def test_least_positive_capacitance_is_taken():

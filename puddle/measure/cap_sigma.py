@@ -3,7 +3,8 @@ import re
 import sys
 from pathlib import Path
 
-from .. import kit
+from .. import kit, params
+from ..primitives import mim_pair
 from . import cap_ratio, post
 
 FIGURE = re.compile(r"(?m)^\s*cap_sigma_ff_(\w+)\s*=\s*(\S+)\s*$")
@@ -86,12 +87,25 @@ def ratio_sigma_pct(unit_sigma, first_units, units):
     return unit_sigma * math.sqrt(1 / first_units + 1 / units)
 
 
+def matched(cells_folder):
+    """{cell: (unit side in nm, [(capacitor, units), ...])} of every unit array and cross-coupled pair in the cells folder."""
+    found = cap_ratio.arrays(cells_folder)
+    for path in sorted(Path(cells_folder).glob("*.toml")):
+        table = params.read(path)
+        if table.get("generator") == "mim_pair":
+            units = {}
+            for _, _, name in mim_pair.SITES:
+                units[name] = units.get(name, 0) + 1
+            found[table["name"]] = (mim_pair.check(table), sorted(units.items()))
+    return found
+
+
 def report(text, cells_folder, unit_sigma_of=unit_sigma_pct):
     """Printed figures of every array in the log, as (name, value) in order."""
     capacitance = figures(text)
     lines = []
     claimed = set()
-    for cell, (side, capacitors) in cap_ratio.arrays(cells_folder).items():
+    for cell, (side, capacitors) in matched(cells_folder).items():
         keys = {name: f"{cap_ratio.suffix(cell)}_{name}" for name, _ in capacitors}
         present = [name for name, key in keys.items() if key in capacitance]
         if not present:
