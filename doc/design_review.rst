@@ -227,6 +227,7 @@ Each gets a rule for the part that will carry it and a row on signoff/pending un
      - Parts built, sizing not yet counting them.
        The generators mim_plain, mim_pair and mos_cap and the half-width ring option draw the cells mim_c2, mim_lf, mim_c3, mos_cap_cm and cap_c1_cintg_half (doc/cap_array.md gives their areas).
        tests/test_mim.py, tests/test_mos_cap.py and tests/test_cap_array.py hold their refusals and sizes, and the rows mim_*, mos_cap_value and cap_ratio_c1_cintg_half hold the extracted cells.
+       Drawn, C2 takes 817 um2, the loop filter 457 um2, C3a with C3b 663 um2 and a common-mode load 69 um2, where a 2 plus 2 array takes 3,809 um2, and the half ring takes cap_c1_cintg from 11,887 to 9,793 um2 (signoff run signoff/puddle.toml on the commit that adds the cells' last rows).
        The sizing code still counts every capacitor as a full array, so the area miss stays on pending under unbuilt:sizing.
    * - 18
      - The transistors' drawn area is not budgeted, and the block would reach 40,000 um2 from transistors and capacitors before routing.

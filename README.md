@@ -6,7 +6,7 @@ The filter and its tuning follow EE247 Lecture 6, Filters: continuous-time filte
 
 ## Built today
 
-The primitives exist, each signed off with its testbench: the common-centroid differential pair, the ratioed current mirror with its ptap or ntap guard ring, the rppd resistor string and the MIM unit array. Every primitive also passes the layout check and the kit's KLayout LVS. The sizing code turns the specification into the sizes of the Gm cell, the capacitors and the loop from the kit's own gm/Id tables. Everything else is listed on signoff/pending, and the design review findings with their status are in doc/design_review.rst.
+The primitives exist, each signed off with its testbench: the common-centroid differential pair, the ratioed current mirror with its ptap or ntap guard ring, the rppd resistor string, the MIM unit array with a full or half-width dummy ring, and the capacitors that set no ratio (a plain MIM capacitor, a cross-coupled MIM pair and a MOS gate capacitor, none with dummies). Every primitive also passes the layout check and the kit's KLayout LVS. The sizing code turns the specification into the sizes of the Gm cell, the capacitors and the loop from the kit's own gm/Id tables. Everything else is listed on signoff/pending, and the design review findings with their status are in doc/design_review.rst.
 
 | part | what it is | area (um2) | drc, lvs, pex | rows |
 | --- | --- | --- | --- | --- |
@@ -16,8 +16,13 @@ The primitives exist, each signed off with its testbench: the common-centroid di
 | mirror_tail | NMOS mirror 1:2:2, units of 4 um by 2 um, ptap ring | 252.22 | pass | mirror_error_tail, mirror_sigma_tail_1, mirror_sigma_tail_2 |
 | mirror_load | PMOS mirror 1:4:4, units of 4 um by 2 um, ntap ring | 471.83 | pass | mirror_error_load, mirror_sigma_load_1, mirror_sigma_load_2 |
 | rstring16 | 16 rppd units of 1 um by 4 um in one row, every tap brought out | 240.49 | pass | string_worst_tap, string_sigma_middle, string_sigma_vref |
-| cap_c1_cintg | MIM array, C1 of 22 and Cintg of 7 units of 10 um, dummy ring, ptap ring | 11,887 | pass | cap_ratio_c1_cintg |
-| cap_c3 | MIM array, C3a and C3b of 2 units each, cross-coupled | 3,809 | pass | cap_ratio_c3 |
+| cap_c1_cintg | MIM array, C1 of 22 and Cintg of 7 units of 10 um, dummy ring, ptap ring | 11,887 | pass | cap_ratio_c1_cintg, cap_sigma_c1_cintg |
+| cap_c3 | MIM array, C3a and C3b of 2 units each, cross-coupled | 3,809 | pass | cap_ratio_c3, cap_sigma_c3 |
+| cap_c1_cintg_half | as cap_c1_cintg, with a ring of half-width dummy units | 9,793 | pass | cap_ratio_c1_cintg_half, cap_sigma_c1_cintg_half |
+| mim_c2 | C2, one cap_cmim of 909.6 fF, ptap ring, no dummies | 817 | pass | mim_value_c2 |
+| mim_lf | loop filter, one cap_cmim of 454.8 fF | 457 | pass | mim_value_lf |
+| mim_c3 | C3a and C3b of 303.2 fF, each two 10 um units, cross-coupled in a 2 by 2 square, no dummies | 663 | pass | mim_value_c3a, mim_value_c3b, mim_ratio_c3, cap_sigma_mim_c3 |
+| mos_cap_cm | common-mode load, sg13_lv_nmos gate of 303.2 fF at vcm, 2 fingers of 6.4 um by 2 um | 68.9 | pass | mos_cap_value |
 
 A pair unit is one 0.6 um finger. The plan's 1.2 um by 1 um device is two units, so the master pair has one plan device a side, the slave pair two and cc_pair_x4 four. The mirror units and counts are first choices for the tail tree and the loads. The sizing code now chooses 3 um units and the tail and stack sizes (sizing/sizes.toml), and these primitives are not yet redrawn at those sizes.
 
@@ -26,11 +31,14 @@ A pair unit is one 0.6 um finger. The plan's 1.2 um by 1 um device is two units,
 | benches/pair.sp | DC sweep of the three extracted pairs, then puddle.measure.pair_ratio | the six pair rows |
 | benches/mirror.sp | gate sweep of both extracted mirrors with every drain at its planned Vds, then puddle.measure.mirror_ratio | the six mirror rows |
 | benches/string.sp | operating point of the extracted string at 10 uA, then puddle.measure.string_ratio | the three string rows |
-| benches/cap.sp | AC at 1 MHz of both extracted arrays, each capacitor and each plate driven on its own, then puddle.measure.cap_ratio | the two cap rows |
+| benches/cap.sp | AC at 1 MHz of the three extracted arrays, each capacitor and each plate driven on its own, then puddle.measure.cap_ratio | the three cap_ratio rows |
+| benches/cap_sigma.sp | AC at 1 MHz of the arrays and the MIM pair, both capacitors of a ratio from one instance in two runs, then puddle.measure.cap_sigma | the four cap_sigma rows |
+| benches/mim.sp | AC at 1 MHz of the plain and pair cells beside a bare kit cap_cmim of each drawn size, then puddle.measure.mim_value | the five mim rows |
+| benches/mos_cap.sp | capacitance of the extracted MOS capacitor against gate voltage from 0 to 1.2 V, then puddle.measure.mos_cap_cv | mos_cap_value |
 
 The mirror bench holds the reference drain at the outputs' Vds (0.2 V for the tail mirror, 0.25 V source to drain for the load mirror), as the low-voltage cascode of the bias block will. A diode-connected reference would sit at its Vgs and read the devices' output conductance instead of the layout. The bench prints that conductance as the output current's change per 10 mV of its Vds.
 
-All rows are project rows in signoff/puddle.toml, with their limits there. All seventeen are met.
+All rows are project rows in signoff/puddle.toml, with their limits there. All twenty-eight are met.
 
 | row | figure | result |
 | --- | --- | --- |
@@ -49,6 +57,13 @@ All rows are project rows in signoff/puddle.toml, with their limits there. All s
 | string_sigma_vref | sigma of the error of V9 - V7 over the kit-derived sigma of 0.576%, same samples | 0.87 |
 | cap_ratio_c1_cintg | C1/Cintg against 22/7, nominal, five locked corners | +0.062 to +0.076% |
 | cap_ratio_c3 | C3a/C3b against 1, same | +0.011 to +0.013% |
+| cap_ratio_c1_cintg_half | C1/Cintg of the half-ring array against 22/7, same | +0.062 to +0.076% |
+| cap_sigma_c1_cintg, _c1_cintg_half | sigma of the C1/Cintg error over the kit-derived sigma of 0.0434%, 40 samples at tt_27 | 0.97, 1.09 |
+| cap_sigma_c3, _mim_c3 | same for C3a/C3b of the array and of the pair, over 0.100% | 0.96, 0.93 |
+| mim_value_c2, _lf | extracted capacitance over a bare kit cap_cmim of the drawn size, nominal, five locked corners | 1.0016 to 1.0020, 1.0019 to 1.0024 |
+| mim_value_c3a, _c3b | same, over two bare units | 1.0055 to 1.0067 |
+| mim_ratio_c3 | C3a/C3b of mim_c3 against 1, same | 0 to the last printed digit |
+| mos_cap_value | capacitance at vcm over the 303.2 fF asked, same | 0.951 to 1.067 |
 
 | mirror figure, printed | tt_27 | ss_125 | ff_m40 |
 | --- | --- | --- | --- |
@@ -57,7 +72,7 @@ All rows are project rows in signoff/puddle.toml, with their limits there. All s
 | gm/Id of a load unit at 2.5 uA | 10.3 | 8.4 | 12.0 |
 | load output change per 10 mV of Vsd | 0.19% | 0.28% | 0.18% |
 
-Figures in these tables come from signoff run signoff/puddle.toml, signoff 1.6c, on the commit that adds the mirror and the string, and for the arrays on the commit that adds them. The same runs give the same pair, mirror and string figures. The kit-derived sigma of a pair and of a mirror output comes from puddle/mismatch.py, and that of the string from puddle/rppd_model.py. Both read the kit's mismatch coefficients. `make plots` draws doc/mirror.png, doc/string.png and doc/cap.png from the last sign-off's runs. doc/cap_array.md gives the arrays' plate parasitics, their coupling and their limits.
+Figures in these tables come from signoff run signoff/puddle.toml, signoff 1.6c, on the commit that adds the mirror and the string, for the arrays on the commit that adds them, and for the half ring, the capacitors without dummies and the cap_sigma rows on the commit that adds their last rows. The same runs give the same pair, mirror and string figures. The kit-derived sigma of a pair and of a mirror output comes from puddle/mismatch.py, and that of the string from puddle/rppd_model.py. Both read the kit's mismatch coefficients. `make plots` draws doc/mirror.png, doc/string.png, doc/cap.png and doc/mos_cap.png from the last sign-off's runs. doc/cap_array.md gives the capacitors' plate parasitics, their coupling, their area a unit, the MOS capacitor's C-V curve and their limits.
 
 ### Sizing
 
@@ -96,7 +111,7 @@ make test
 
 - `make signoff` builds every layout and netlist from source into build/ and runs `signoff run signoff/puddle.toml`.
 - `make test` builds, then runs pytest.
-- `make klvs` runs the kit's KLayout LVS deck in deep mode on every cell, and `make layout-check` checks guard rings, dummies and centroids against cells/NAME.intent (doc/layout_check.md). CI runs both and fails when either fails.
+- `make klvs` runs the kit's KLayout LVS deck in deep mode on every cell, and `make layout-check` checks guard rings (closed, under their implant, at the width of the intent), dummies, unit pitch and centroids against cells/NAME.intent (doc/layout_check.md). CI runs both and fails when either fails.
 - `make plots` draws the bench plots in doc/ from the runs of the last sign-off.
 - `make tables` rebuilds the gm/Id tables. `make sizing` rewrites doc/sizing.md, sizing/sizes.toml and sizing/predictions.csv and draws doc/sizing.png. All are committed, and the tests fail when a fresh sizing run differs from the three text files.
 - CI runs `.ci/run`, which makes the venvs, builds, runs the tests and sign-off, and prints signoff/pending and its own run time.
@@ -123,13 +138,13 @@ Netlists are written by Hdl21 7.0.0 with ihp-hdl21 7.0.0, in a venv of their own
 
 | path | holds |
 | --- | --- |
-| puddle/ | the generators and their helpers (kit access, parameters, device records, drawing, transistor unit, guard ring, pair, mirror, string, MIM array, mismatch, rppd model, post steps of the pair, mirror, string and cap benches, read-back, layout check, KLayout LVS runner), and the sizing code in puddle/sizing (the top sizer, specification, design, operating_point, biquad with the f0 and Q terms, matching, tuning with the loop's corners, search, limits, area, gmid for the gm/Id tables, stack, pair_sweep, loop and report) |
+| puddle/ | kit access, parameters, device records, drawing, mismatch, rppd model, read-back, layout check, KLayout LVS runner and the layout and netlist commands; the generators in puddle/primitives (transistor unit, guard ring, placement of centroid patterns, pair, mirror, string, MIM array, plain MIM and MIM pair, MOS capacitor); the benches' post steps in puddle/measure; and the sizing code in puddle/sizing (the top sizer, specification, design, operating_point, biquad with the f0 and Q terms, matching, tuning with the loop's corners, search, limits, area, gmid for the gm/Id tables, stack, pair_sweep, loop and report) |
 | sizing/ | inputs.toml with the plan's choices, the gm/Id tables in gmid/ and the generated sizes.toml |
 | cells/ | one parameter file and one matching-intent file a cell |
-| benches/ | ngspice testbenches that signoff runs, and the plot scripts of the mirror, string and cap benches |
+| benches/ | ngspice testbenches that signoff runs, and the plot scripts of the mirror, string, cap, MOS capacitor and sizing figures |
 | signoff/ | puddle.toml, the locked puddle.limits.toml, and pending with the open work |
 | tests/ | pytest, with cases/, fixtures/ and faults/ (the patches of the planted faults) |
-| doc/ | design_review.rst, layout_check.md, cap_array.md, sizing.md, mirror.png, string.png, cap.png, sizing.png |
+| doc/ | design_review.rst, layout_check.md, cap_array.md, sizing.md, mirror.png, string.png, cap.png, mos_cap.png, sizing.png |
 | .ci/run | the CI script |
 
 build/ is generated and not committed.
@@ -184,4 +199,6 @@ We keep the unit at 1 um by 4 um. It is about 1.1 kOhm, so 10 uA gives 11 mV a t
 
 ## How the MIM arrays are drawn
 
-doc/cap_array.md describes the array: one cap_cmim unit of 10 um, every capacitor point symmetric about the centre, a ring of dummy units, a line of every plate net over or under every unit, and a ptap guard ring. A ratio that can't be centred (two odd counts), a unit under the kit's cmim_minLW or too small for its lines, or a zero count is refused before anything is written.
+doc/cap_array.md describes the array: one cap_cmim unit of 10 um, every capacitor point symmetric about the centre, a ring of full or half-width dummy units (`dummy_ring = "half"`), a line of every plate net over or under every unit, and a ptap guard ring. A ratio that can't be centred (two odd counts), a unit under the kit's cmim_minLW or too small for its lines, or a zero count is refused before anything is written.
+
+The same note describes the capacitors that set no ratio. mim_plain draws one square cap_cmim of the value asked, mim_pair two equal capacitors of two units each on the diagonals of a 2 by 2 square, and mos_cap the least count of sg13_lv_nmos gate fingers that reaches the value asked at a gate voltage, from the gm/Id tables. None has dummies, and each stands in a ptap ring.

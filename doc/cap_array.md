@@ -133,9 +133,11 @@ The kit's mismatch section scales every cap_cmim unit by a draw of its own, with
 | figure | kit sigma of the ratio | sigma of the error over 40 samples | row, 0.7 to 1.2 |
 | --- | --- | --- | --- |
 | cap_sigma_ratio_c1_cintg, C1/Cintg | 0.0434% | 0.0420% | 0.969 |
-| cap_sigma_ratio_c3, C3a/C3b | 0.100% | 0.100% | 1.003 |
+| cap_sigma_ratio_c1_cintg_half, C1/Cintg with the half ring | 0.0434% | 0.0475% | 1.095 |
+| cap_sigma_ratio_c3, C3a/C3b of the array | 0.100% | 0.0965% | 0.965 |
+| cap_sigma_ratio_mim_c3, C3a/C3b of the pair without dummies | 0.100% | 0.0934% | 0.934 |
 
-These come from signoff sim signoff/puddle.toml cap_sigma --corner tt_27 --samples 40 on the commit that adds the bench. The wiring's share of each capacitor carries no draw, which lowers the expected row by 0.7% for C1/Cintg and 0.6% for C3a/C3b. Forty samples estimate a sigma to about 11%.
+These come from signoff run signoff/puddle.toml on the commit that adds the half-ring and pair rows. A sample's draws follow the order of the deck's instances, so adding the two cells moved the C3a/C3b figure of cap_c3 from 1.003 to 0.965 on the same seeds. The wiring's share of each capacitor carries no draw, which lowers the expected row by 0.7% for C1/Cintg and 0.6% for C3a/C3b. Forty samples estimate a sigma to about 11%.
 
 - Every unit draws apart in ngspice 45. In sample 1 of the run above, C1's 22 units lie between 0.9986 and 1.0014 of nominal, and the shift of C1 is the sum of its units' shifts. A test holds this on the schematic netlists.
 - The sigma is taken about the mean, so the systematic error of the nominal run, +0.068% for C1/Cintg, does not enter.
