@@ -259,3 +259,30 @@ def test_sampled_sigma_against_the_kit(tmp_path):
     # 200 samples estimate sigma to 5%, so these bounds sit three standard errors out
     for name, values in ratios.items():
         assert 0.85 < statistics.stdev(values) < 1.15, name
+
+
+# PLOT
+def plot(runs, out):
+    return helpers.plot("plot_cap_sigma.py", runs, out)
+
+
+def test_plot_of_the_samples(tmp_path):
+    for k in (1, 2):
+        (tmp_path / f"tt_27_sample_{k}").mkdir()
+        (tmp_path / f"tt_27_sample_{k}" / "run.log").write_text((CASES / f"cap_sigma_run_tt_27_sample_{k}.txt").read_text())
+    (tmp_path / "tt_27").mkdir()
+    (tmp_path / "tt_27" / "run.log").write_text("not read, since the nominal run is no sample\n")
+    done = plot(tmp_path, tmp_path / "cap_sigma.png")
+    assert done.returncode == 0, done.stderr
+    assert 0 < (tmp_path / "cap_sigma.png").stat().st_size < 100_000
+
+
+def test_plot_without_samples_or_with_a_bad_log_fails(tmp_path):
+    (tmp_path / "tt_27").mkdir()
+    (tmp_path / "tt_27" / "run.log").write_text((CASES / "cap_sigma_run_tt_27.txt").read_text())
+    assert plot(tmp_path, tmp_path / "empty.png").returncode == 1
+    (tmp_path / "tt_27_sample_1").mkdir()
+    (tmp_path / "tt_27_sample_1" / "run.log").write_text("cap_sigma_ff_c3_c3a = x\n")
+    done = plot(tmp_path, tmp_path / "bad.png")
+    assert done.returncode == 1 and "plot_cap_sigma failed" in done.stderr
+    assert not list(tmp_path.glob("*.png"))

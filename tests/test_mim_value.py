@@ -3,6 +3,7 @@ import tomllib
 import pytest
 
 from puddle.measure import mim_value
+from tests import helpers
 from tests.conftest import ROOT
 
 CELLS = ROOT / "cells"
@@ -145,3 +146,26 @@ def test_main_prints_every_figure(tmp_path, capsys):
     out = capsys.readouterr().out
     assert "mim_value_c2 = 1.0017" in out
     assert "mim_ratio_error_pct_c3 = 0" in out
+
+
+# PLOT
+def plot(runs, out):
+    return helpers.plot("plot_mim.py", runs, out)
+
+
+def test_plot_of_every_corner(tmp_path):
+    for name in ("tt_27", "ss_125"):
+        (tmp_path / name).mkdir()
+        (tmp_path / name / "run.log").write_text(RUN.read_text())
+    done = plot(tmp_path, tmp_path / "mim.png")
+    assert done.returncode == 0, done.stderr
+    assert 0 < (tmp_path / "mim.png").stat().st_size < 100_000
+
+
+def test_plot_without_runs_or_with_a_bad_log_fails(tmp_path):
+    assert plot(tmp_path, tmp_path / "empty.png").returncode == 1
+    (tmp_path / "tt_27").mkdir()
+    (tmp_path / "tt_27" / "run.log").write_text("mim_ff_c2 = x\n")
+    done = plot(tmp_path, tmp_path / "bad.png")
+    assert done.returncode == 1 and "plot_mim failed" in done.stderr
+    assert not list(tmp_path.glob("*.png"))

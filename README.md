@@ -72,7 +72,7 @@ All rows are project rows in signoff/puddle.toml, with their limits there. All t
 | gm/Id of a load unit at 2.5 uA | 10.3 | 8.4 | 12.0 |
 | load output change per 10 mV of Vsd | 0.19% | 0.28% | 0.18% |
 
-Figures in these tables come from signoff run signoff/puddle.toml, signoff 1.6c, on the commit that adds the mirror and the string, for the arrays on the commit that adds them, and for the half ring, the capacitors without dummies and the cap_sigma rows on the commit that adds their last rows. The same runs give the same pair, mirror and string figures. The kit-derived sigma of a pair and of a mirror output comes from puddle/mismatch.py, and that of the string from puddle/rppd_model.py. Both read the kit's mismatch coefficients. `make plots` draws doc/mirror.png, doc/string.png, doc/cap.png and doc/mos_cap.png from the last sign-off's runs. doc/cap_array.md gives the capacitors' plate parasitics, their coupling, their area a unit, the MOS capacitor's C-V curve and their limits.
+Figures in these tables come from signoff run signoff/puddle.toml, signoff 1.6c, on the commit that adds the mirror and the string, for the arrays on the commit that adds them, and for the half ring, the capacitors without dummies and the cap_sigma rows on the commit that adds their last rows. The same runs give the same pair, mirror and string figures. The kit-derived sigma of a pair and of a mirror output comes from puddle/mismatch.py, and that of the string from puddle/rppd_model.py. Both read the kit's mismatch coefficients. `make plots` draws doc/mirror.png, doc/string.png, doc/cap.png, doc/cap_sigma.png, doc/mim.png and doc/mos_cap.png from the last sign-off's runs. doc/cap_array.md gives the capacitors' plate parasitics, their coupling, their area a unit, the MOS capacitor's C-V curve and their limits.
 
 ### Sizing
 
@@ -141,10 +141,10 @@ Netlists are written by Hdl21 7.0.0 with ihp-hdl21 7.0.0, in a venv of their own
 | puddle/ | kit access, parameters, device records, drawing, mismatch, rppd model, read-back, layout check, KLayout LVS runner and the layout and netlist commands; the generators in puddle/primitives (transistor unit, guard ring, placement of centroid patterns, pair, mirror, string, MIM array, plain MIM and MIM pair, MOS capacitor); the benches' post steps in puddle/measure; and the sizing code in puddle/sizing (the top sizer, specification, design, operating_point, biquad with the f0 and Q terms, matching, tuning with the loop's corners, search, limits, area, gmid for the gm/Id tables, stack, pair_sweep, loop and report) |
 | sizing/ | inputs.toml with the plan's choices, the gm/Id tables in gmid/ and the generated sizes.toml |
 | cells/ | one parameter file and one matching-intent file a cell |
-| benches/ | ngspice testbenches that signoff runs, and the plot scripts of the mirror, string, cap, MOS capacitor and sizing figures |
+| benches/ | ngspice testbenches that signoff runs, and the plot scripts of the mirror, string, cap, cap_sigma, mim, MOS capacitor and sizing figures |
 | signoff/ | puddle.toml, the locked puddle.limits.toml, and pending with the open work |
 | tests/ | pytest, with cases/, fixtures/ and faults/ (the patches of the planted faults) |
-| doc/ | design_review.rst, layout_check.md, cap_array.md, sizing.md, mirror.png, string.png, cap.png, mos_cap.png, sizing.png |
+| doc/ | design_review.rst, layout_check.md, cap_array.md, sizing.md, mirror.png, string.png, cap.png, cap_sigma.png, mim.png, mos_cap.png, sizing.png |
 | .ci/run | the CI script |
 
 build/ is generated and not committed.

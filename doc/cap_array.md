@@ -108,7 +108,7 @@ benches/mim.sp measures each capacitor as benches/cap.sp does, and places next t
 | top and bottom plate of C3a, and of C3b | 4.20%, 7.91% | 4.66%, 8.77% | 3.82%, 7.20% |
 | C3a's top plate into C3b's plates, over C3b | 3.25% | 3.61% | 2.96% |
 
-sf_27 and fs_27 give the tt_27 figures. They come from `signoff sim signoff/puddle.toml mim` (signoff 1.6c) at every corner on the commit that adds the cells. The turned wiring makes the extracted C3a and C3b equal to the last digit that ngspice prints.
+sf_27 and fs_27 give the tt_27 figures. They come from `signoff sim signoff/puddle.toml mim` (signoff 1.6c) at every corner on the commit that adds the cells. doc/mim.png draws the value rows at every corner from the runs of signoff run signoff/puddle.toml on the commit that adds the half-ring and pair rows, which gave the same figures. The turned wiring makes the extracted C3a and C3b equal to the last digit that ngspice prints.
 
 ## Area
 
@@ -137,7 +137,7 @@ The kit's mismatch section scales every cap_cmim unit by a draw of its own, with
 | cap_sigma_ratio_c3, C3a/C3b of the array | 0.100% | 0.0965% | 0.965 |
 | cap_sigma_ratio_mim_c3, C3a/C3b of the pair without dummies | 0.100% | 0.0934% | 0.934 |
 
-These come from signoff run signoff/puddle.toml on the commit that adds the half-ring and pair rows. A sample's draws follow the order of the deck's instances, so adding the two cells moved the C3a/C3b figure of cap_c3 from 1.003 to 0.965 on the same seeds. The wiring's share of each capacitor carries no draw, which lowers the expected row by 0.7% for C1/Cintg and 0.6% for C3a/C3b. Forty samples estimate a sigma to about 11%.
+These come from signoff run signoff/puddle.toml on the commit that adds the half-ring and pair rows. doc/cap_sigma.png draws each ratio's 40 errors from the same run against the kit's sigma. A sample's draws follow the order of the deck's instances, so adding the two cells moved the C3a/C3b figure of cap_c3 from 1.003 to 0.965 on the same seeds. The wiring's share of each capacitor carries no draw, which lowers the expected row by 0.7% for C1/Cintg and 0.6% for C3a/C3b. Forty samples estimate a sigma to about 11%.
 
 - Every unit draws apart in ngspice 45. In sample 1 of the run above, C1's 22 units lie between 0.9986 and 1.0014 of nominal, and the shift of C1 is the sum of its units' shifts. A test holds this on the schematic netlists.
 - The sigma is taken about the mean, so the systematic error of the nominal run, +0.068% for C1/Cintg, does not enter.
@@ -198,7 +198,7 @@ benches/mos_cap.sp drives the extracted cell's gate with b at 0 V. At each DC ga
 | sf_27 | 53.5 | 212.8 | 299.3 | 320.0 | 0.987 |
 | fs_27 | 54.3 | 243.4 | 311.9 | 331.5 | 1.029 |
 
-These come from signoff sim signoff/puddle.toml mos_cap on the commit that adds the MOS capacitor, and doc/mos_cap.png draws the five curves from the same runs. No full sign-off has run on that commit, so the plot was drawn with --runs from those runs, and `make plots` redraws it from the next full sign-off.
+These come from signoff sim signoff/puddle.toml mos_cap on the commit that adds the MOS capacitor. doc/mos_cap.png draws the five curves. `make plots` after signoff run signoff/puddle.toml on the commit that adds the half-ring and pair rows drew the same picture.
 
 The kit's oxide thickness of 2.2404 nm gives 15.41 fF/um2, so the 25.6 um2 of drawn gate would be 394.6 fF. The simulated 305.5 fF at tt_27 is 0.77 of that, and 325.7 fF at 1.2 V is 0.83. The inversion charge's depth and the poly gate's depletion act as about half a nanometre more oxide, and at vcm the channel is only some 0.44 V over its threshold. A test holds the ratio at vcm within 0.7 to 0.9.
 
