@@ -65,6 +65,21 @@ def test_garbled_or_missing_kit_models_fail(tmp_path):
         mim_plain.kit_terms(tmp_path)
 
 
+def test_corner_area_terms_are_products_of_the_typical():
+    typical, perimeter = mim_plain.kit_terms()
+    assert mim_plain.kit_terms(corner="bcs") == pytest.approx((0.9 * typical, perimeter), rel=1e-12)
+    assert mim_plain.kit_terms(corner="wcs") == pytest.approx((1.1 * typical, perimeter), rel=1e-12)
+
+
+def test_garbled_or_missing_corner_fails(tmp_path):
+    (tmp_path / "cornerCAP.lib").write_text(".LIB cap_bcs\n.param cap_carea = 0.9*x\n")
+    (tmp_path / "capacitors_mod.lib").write_text(".model cmim_core C (CJ=cap_carea CJSW=40E-18)\n")
+    with pytest.raises(mim_plain.MimError, match="not a number"):
+        mim_plain.kit_terms(tmp_path, "bcs")
+    with pytest.raises(mim_plain.MimError, match="cap_wcs"):
+        mim_plain.kit_terms(tmp_path, "wcs")
+
+
 @pytest.mark.parametrize("cell", sorted(CELLS))
 def test_drawn_size_gives_the_asked_value(cell):
     table = params.read(ROOT / "cells" / f"{cell}.toml")

@@ -8,7 +8,7 @@ from ..devices import Capacitor
 MODEL = "cap_cmim"
 KEYS = ("generator", "name", "capacitance_ff")
 RING = "b"
-CAREA = re.compile(r"(?ms)^\.LIB\s+cap_typ\s*$.*?^\.param\s+cap_carea\s*=\s*(\S+)")
+CAREA = r"(?ms)^\.LIB\s+cap_{}\s*$.*?^\.param\s+cap_carea\s*=\s*(\S+)"
 CJSW = re.compile(r"(?m)^\.model\s+cmim_core\s+C\s*\(.*\bCJSW=(\S+?)\)")
 PREFIXES = {"a": 1e-3, "f": 1.0, "p": 1e3, "n": 1e6}
 
@@ -30,18 +30,21 @@ def _number(name, text):
     return value
 
 
-def kit_terms(models=None):
-    """The kit's area term of cap_cmim in fF/um2 and its perimeter term in fF/um, at the typical corner."""
+def kit_terms(models=None, corner="typ"):
+    """The kit's area term of cap_cmim in fF/um2 and its perimeter term in fF/um, at its capacitor corner.
+
+    A corner's area term is written as a product, such as 0.9*1.5E-15."""
     models = Path(models) if models else kit.ngspice_models()
     try:
         corners = (models / "cornerCAP.lib").read_text()
         devices = (models / "capacitors_mod.lib").read_text()
     except OSError as error:
         raise MimError(f"the kit's capacitor models can't be read: {error}") from None
-    area, perimeter = CAREA.search(corners), CJSW.search(devices)
+    area, perimeter = re.search(CAREA.format(re.escape(corner)), corners), CJSW.search(devices)
     if not area or not perimeter:
-        raise MimError(f"the kit's cap_carea or CJSW of cmim_core is not found under {models}")
-    return _number("cap_carea", area.group(1)) * 1e15, _number("CJSW", perimeter.group(1)) * 1e15
+        raise MimError(f"the kit's cap_{corner} cap_carea or CJSW of cmim_core is not found under {models}")
+    carea = math.prod(_number("cap_carea", term) for term in area.group(1).split("*"))
+    return carea * 1e15, _number("CJSW", perimeter.group(1)) * 1e15
 
 
 def value_ff(width_um, length_um, models=None):

@@ -1,8 +1,8 @@
 import math
-import re
 from pathlib import Path
 
-from .. import kit, params
+from .. import params
+from ..primitives import mim_plain
 
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "puddle.limits.toml"
@@ -96,16 +96,10 @@ def inputs(path=INPUTS):
 
 
 # KIT CAPACITORS
-CAREA = r"(?ms)^\.LIB\s+cap_{}\s*$.*?^\.param\s+cap_carea\s*=\s*(\S+)"
-
-
 def unit_cap(side_um, cap_corner, models=None):
     """One cap_cmim unit in F at the kit's capacitor corner, area and perimeter terms."""
-    models = Path(models) if models else kit.ngspice_models()
-    corners = (models / "cornerCAP.lib").read_text()
-    found = re.search(CAREA.format(cap_corner), corners)
-    perimeter = re.search(r"(?m)^\.model\s+cmim_core\s+C\s*\(.*\bCJSW=(\S+?)\)", (models / "capacitors_mod.lib").read_text())
-    if not found or not perimeter:
-        raise SizingError(f"the kit's cap_{cap_corner} cap_carea or the CJSW of cmim_core is not found under {models}")
-    carea = math.prod(float(term) for term in found.group(1).split("*"))
-    return carea * side_um ** 2 + float(perimeter.group(1)) * 4 * side_um
+    try:
+        carea, cjsw = mim_plain.kit_terms(models, cap_corner)
+    except mim_plain.MimError as error:
+        raise SizingError(str(error)) from None
+    return (carea * side_um ** 2 + cjsw * 4 * side_um) * 1e-15
