@@ -131,7 +131,7 @@ def test_reader_interface(nmos, pmos):
     assert gmid.TABLES == ROOT / "sizing" / "gmid"
     assert gmid.DEVICES == ("sg13_lv_nmos", "sg13_lv_pmos")
     assert issubclass(gmid.TableError, ValueError)
-    assert (nmos.device, nmos.corner, nmos.lengths) == (NMOS, "tt_27", (0.5, 1.0, 2.0))
+    assert (nmos.device, nmos.corner, nmos.lengths) == (NMOS, "tt_27", (0.5, 1.0, 2.0, 4.0, 8.0))
     assert pmos.device == PMOS
     found = nmos.point(1.0, 0.6, 0.6)
     assert set(found) == {"vgs", "vds", "vsb", "id_per_um", "gm_id", "gm_gds", "vdsat", "cgg_per_um", "cdd_per_um", "vth"}

@@ -24,7 +24,7 @@ QUANTITIES = COLUMNS[4:]
 
 # SWEEP
 WIDTH_UM = 5.0
-LENGTHS_UM = (0.5, 1.0, 2.0)
+LENGTHS_UM = (0.5, 1.0, 2.0, 4.0, 8.0)
 VGS_STEP = 0.025
 VGS = tuple(round(0.2 + VGS_STEP * k, 6) for k in range(41))
 VDS = (0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.4, 0.6, 0.8, 1.2)

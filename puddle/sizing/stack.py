@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass
 
 
@@ -42,7 +43,8 @@ def operate(table, role, width_um, length_um, current, vds, vsb=0.0):
 
 @dataclass(frozen=True)
 class Folded:
-    """Half of the folded cascode at one corner: every device, the node voltages and the output conductance."""
+    """Half of the folded cascode at one corner: every device, the node voltages and the output conductance.
+    folding holds every pair device whose drain meets the folding node, the main pair first."""
     devices: tuple
     vcm: float
     swing: float
@@ -50,6 +52,7 @@ class Folded:
     fold_node: float
     sink_node: float
     gout: float
+    folding: tuple = ()
 
     @property
     def least(self):
@@ -61,57 +64,81 @@ class Folded:
                 return device
         raise StackError(f"the stack has no {role}")
 
+    @property
+    def fold_capacitance(self):
+        """The folding node's capacitance: the PMOS cascode's gate and source, the folding source's drain and
+        every pair's drain. The cascode's source junction is taken as large as its drain's."""
+        cascode = self.device("pcascode")
+        return cascode.cgg + cascode.cdd + self.device("fold").cdd + sum(pair.cdd for pair in self.folding)
 
-def folded(nmos, pmos, sizes, input_current, vcm, swing, vdd, aux=False):
+    @property
+    def fold_pole_hz(self):
+        """The folding node's pole from the cascode's gm alone; its body effect would raise it."""
+        return self.device("pcascode").gm / (2 * math.pi * self.fold_capacitance)
+
+
+def folded(nmos, pmos, sizes, input_current, vcm, swing, vdd, aux=False, others=(), cascode_current=None):
     """The folded cascode with its input pair at vcm and its outputs at vcm plus and minus swing.
 
-    sizes holds the widths and lengths of pair, tail, fold, pcascode, ncascode and sink, and the cascode
-    branch's current over the input device's. The cascode gates are placed so that the free room of each
-    stack is shared equally between its two devices, which is where a bias block would put them. With aux,
-    an equal auxiliary pair folds into the same nodes and the fold sources grow with its current."""
-    cascode_current = sizes["cascode_share"] * input_current
-    fold_current = input_current + cascode_current
-    if aux:
-        grown = (fold_current + input_current) / fold_current
-        sizes = {**sizes, "fold": (sizes["fold"][0] * grown, sizes["fold"][1])}
-        fold_current += input_current
+    sizes holds the widths and lengths of pair, tail, fold, pcascode, ncascode and sink for one pair carrying
+    input_current a side, and the cascode branch's current over the input device's. The cascode gates are placed so
+    that the free room of each stack is shared equally between its two devices, which is where a bias block would
+    put them. With aux, an equal auxiliary pair folds into the same nodes. others lists (width_um, current) of
+    further pairs folding into the same node, as in a shared stack, and cascode_current sets the branch's current
+    where it is not the share of the input device's. The folding sources, cascodes and sinks grow in width with
+    their currents, so they keep the density of sizes."""
+    share = sizes["cascode_share"]
+    if cascode_current is None:
+        cascode_current = share * input_current
+    folding = [(sizes["pair"][0], input_current)] + list(others) + ([(sizes["pair"][0], input_current)] if aux else [])
+    fold_current = cascode_current + sum(current for _, current in folding)
+    fold_scale = fold_current / ((1 + share) * input_current)
+    cascode_scale = cascode_current / (share * input_current)
+
+    def width(role):
+        scale = fold_scale if role == "fold" else cascode_scale
+        return sizes[role][0] * scale, sizes[role][1]
 
     # INPUT PAIR AND TAIL
     tail_node = 0.0
     for _ in range(40):
         pair = operate(nmos, "pair", sizes["pair"][0], sizes["pair"][1], input_current, vdd / 2, tail_node)
-        tail_node = vcm - pair.vgs
+        moved = vcm - pair.vgs
+        if abs(moved - tail_node) < 1e-7:
+            tail_node = moved
+            break
+        tail_node = moved
     if tail_node <= 0:
         raise StackError(f"the pair needs vgs {pair.vgs:.3f} V, more than vcm {vcm:.3f} V")
     tail = operate(nmos, "tail", sizes["tail"][0], sizes["tail"][1], 2 * input_current, tail_node)
 
     # UPPER STACK AT THE HIGHEST OUTPUT
     high = vcm + swing
-    fold_guess = operate(pmos, "fold", sizes["fold"][0], sizes["fold"][1], fold_current, 0.2)
-    cascode_guess = operate(pmos, "pcascode", sizes["pcascode"][0], sizes["pcascode"][1], cascode_current, 0.2, 0.2)
+    fold_guess = operate(pmos, "fold", *width("fold"), fold_current, 0.2)
+    cascode_guess = operate(pmos, "pcascode", *width("pcascode"), cascode_current, 0.2, 0.2)
     room = vdd - high - fold_guess.vdsat - cascode_guess.vdsat
     fold_node = max(vdd - fold_guess.vdsat - room / 2, vdd - BODY_MOST)
-    fold = operate(pmos, "fold", sizes["fold"][0], sizes["fold"][1], fold_current, vdd - fold_node)
-    pcascode = operate(pmos, "pcascode", sizes["pcascode"][0], sizes["pcascode"][1], cascode_current,
-                       fold_node - high, vdd - fold_node)
-    pair = operate(nmos, "pair", sizes["pair"][0], sizes["pair"][1], input_current, fold_node - tail_node, tail_node)
+    fold = operate(pmos, "fold", *width("fold"), fold_current, vdd - fold_node)
+    pcascode = operate(pmos, "pcascode", *width("pcascode"), cascode_current, fold_node - high, vdd - fold_node)
+    pairs = tuple(operate(nmos, "pair", pair_width, sizes["pair"][1], current, fold_node - tail_node, tail_node)
+                  for pair_width, current in folding)
+    pair = pairs[0]
 
     # LOWER STACK AT THE LOWEST OUTPUT
     low = vcm - swing
-    sink_guess = operate(nmos, "sink", sizes["sink"][0], sizes["sink"][1], cascode_current, 0.2)
-    ncascode_guess = operate(nmos, "ncascode", sizes["ncascode"][0], sizes["ncascode"][1], cascode_current, 0.2, 0.2)
+    sink_guess = operate(nmos, "sink", *width("sink"), cascode_current, 0.2)
+    ncascode_guess = operate(nmos, "ncascode", *width("ncascode"), cascode_current, 0.2, 0.2)
     room = low - sink_guess.vdsat - ncascode_guess.vdsat
     sink_node = min(sink_guess.vdsat + room / 2, BODY_MOST)
-    sink = operate(nmos, "sink", sizes["sink"][0], sizes["sink"][1], cascode_current, sink_node)
-    ncascode = operate(nmos, "ncascode", sizes["ncascode"][0], sizes["ncascode"][1], cascode_current,
-                       low - sink_node, sink_node)
+    sink = operate(nmos, "sink", *width("sink"), cascode_current, sink_node)
+    ncascode = operate(nmos, "ncascode", *width("ncascode"), cascode_current, low - sink_node, sink_node)
 
     # OUTPUT CONDUCTANCE AT VCM
-    up_fold = 1 / (fold.gds + (2 if aux else 1) * pair.gds)
+    up_fold = 1 / (fold.gds + sum(device.gds for device in pairs))
     up = 1 / pcascode.gds + up_fold + pcascode.gm * up_fold / pcascode.gds
     down = 1 / ncascode.gds + 1 / sink.gds + ncascode.gm / (ncascode.gds * sink.gds)
     return Folded((tail, pair, fold, pcascode, ncascode, sink), vcm, swing, tail_node, fold_node, sink_node,
-                  1 / up + 1 / down)
+                  1 / up + 1 / down, pairs)
 
 
 def vcm_window(nmos, pmos, sizes, input_current, swing, vdd, margin):
@@ -127,8 +154,9 @@ def vcm_window(nmos, pmos, sizes, input_current, swing, vdd, margin):
         return min(stack.device(role).margin for role in roles) - margin
 
     def edge(roles, rising):
+        # 20 halvings leave the edge within 1 uV
         low, high = 0.2, vdd - 0.05
-        for _ in range(40):
+        for _ in range(20):
             middle = (low + high) / 2
             if (room(middle, roles) >= 0) == rising:
                 high = middle
