@@ -85,9 +85,9 @@ def test_bad_inputs_fail(tmp_path, old, new):
 
 
 def test_a_missing_table_fails(tmp_path):
-    for path in gmid.TABLES.glob("*.csv"):
+    for path in gmid.TABLES.glob("*.csv.gz"):
         if "ss_125" not in path.name:
-            (tmp_path / path.name).write_text(path.read_text())
+            (tmp_path / path.name).write_bytes(path.read_bytes())
     with pytest.raises(gmid.TableError, match="no table"):
         Sizer(tables=tmp_path, runs=tmp_path / "runs")
 

@@ -1,4 +1,5 @@
 import argparse
+import gzip
 import math
 import os
 import re
@@ -6,6 +7,7 @@ import shutil
 import subprocess
 import sys
 import tomllib
+import zlib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -20,6 +22,8 @@ LIMITS = ROOT / "signoff" / "puddle.limits.toml"
 DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
 COLUMNS = ("l_um", "vsb", "vds", "vgs", "id_per_um", "gm_id", "gm_gds", "vdsat", "cgg_per_um", "cdd_per_um", "vth")
 HEADER = ",".join(COLUMNS)
+SUFFIX = ".csv.gz"
+COMPRESSION = 9
 QUANTITIES = COLUMNS[4:]
 
 # SWEEP
@@ -218,9 +222,16 @@ def write_table(path, rows, device, corner, process, temperature, version):
             f"{temperature:g} C, with {version}; do not edit by hand",
             HEADER]
     text += [",".join(map(number, values)) for values in rows]
+    write_gzip(path, "\n".join(text) + "\n")
+
+
+def write_gzip(path, text):
+    # The header is written with mtime 0 and no file name, so two runs give the same bytes
     path.parent.mkdir(parents=True, exist_ok=True)
     partial = path.with_name(path.name + ".partial")
-    partial.write_text("\n".join(text) + "\n")
+    with open(partial, "wb") as raw:
+        with gzip.GzipFile(filename="", mode="wb", compresslevel=COMPRESSION, fileobj=raw, mtime=0) as packed:
+            packed.write(text.encode())
     partial.replace(path)
 
 
@@ -237,7 +248,7 @@ def build(names, lengths, out, work=BUILD):
         device, name = task
         process, temperature = known[name]
         rows, cpu = sweep(device, name, process, temperature, lengths, work / f"{device}_{name}")
-        path = out / f"{device}_{name}.csv"
+        path = out / f"{device}_{name}{SUFFIX}"
         write_table(path, rows, device, name, process, temperature, version)
         return path, len(rows), cpu
 
@@ -378,13 +389,24 @@ class Table:
         return self._solve(l_um, column, gm_id, vds, vsb, f"a gm/Id of {gm_id:g} /V", highest=True)
 
 
+def read_gzip(path):
+    try:
+        data = path.read_bytes()
+    except OSError as error:
+        raise TableError(f"{path} can't be read: {error}") from None
+    try:
+        return gzip.decompress(data).decode()
+    except (OSError, EOFError, zlib.error, UnicodeDecodeError) as error:
+        raise TableError(f"{path} is not a whole gzip file of text: {error}") from None
+
+
 def load(device, corner, folder=None):
     if device not in DEVICES:
         raise TableError(f"{device} is not a tabulated device; the tables are for {', '.join(DEVICES)}")
-    path = Path(folder if folder is not None else TABLES) / f"{device}_{corner}.csv"
+    path = Path(folder if folder is not None else TABLES) / f"{device}_{corner}{SUFFIX}"
     if not path.is_file():
         raise TableError(f"there is no table {path}")
-    lines = path.read_text().splitlines()
+    lines = read_gzip(path).splitlines()
     start = 0
     while start < len(lines) and lines[start].startswith("#"):
         start += 1

@@ -78,7 +78,7 @@ Figures in these tables come from signoff run signoff/puddle.toml, signoff 1.6c,
 
 | part | what it is | made by |
 | --- | --- | --- |
-| sizing/gmid | gm/Id, Id/W, gm/gds, Vdsat, Cgg and Cdd of sg13_lv_nmos and sg13_lv_pmos at L 0.5, 1 and 2 um, five locked corners | `make tables` (puddle.sizing.gmid) |
+| sizing/gmid | gm/Id, Id/W, gm/gds, Vdsat, Cgg and Cdd of sg13_lv_nmos and sg13_lv_pmos at L 0.5, 1, 2, 4 and 8 um, five locked corners, one gzip-compressed CSV file a device and corner | `make tables` (puddle.sizing.gmid) |
 | doc/sizing.md, sizing/sizes.toml, sizing/predictions.csv, doc/sizing.png | chosen sizes and the predictions at every corner, with every f0 term | `make sizing` (puddle.sizing, whose top is puddle.sizing.sizer) from sizing/inputs.toml |
 
 The cells of the filter read their sizes from sizing/sizes.toml. The primitives above predate it and are not resized. From doc/sizing.md as `make sizing` wrote it at the commit that adds it:
@@ -113,7 +113,7 @@ make test
 - `make test` builds, then runs pytest.
 - `make klvs` runs the kit's KLayout LVS deck in deep mode on every cell, and `make layout-check` checks guard rings (closed, under their implant, at the width of the intent), dummies, unit pitch and centroids against cells/NAME.intent (doc/layout_check.md). CI runs both and fails when either fails.
 - `make plots` draws the bench plots in doc/ from the runs of the last sign-off.
-- `make tables` rebuilds the gm/Id tables. `make sizing` rewrites doc/sizing.md, sizing/sizes.toml and sizing/predictions.csv and draws doc/sizing.png. All are committed, and the tests fail when a fresh sizing run differs from the three text files.
+- `make tables` rebuilds the gm/Id tables. They are written with a zero gzip time stamp, no file name and a fixed compression level, so two runs give the same bytes, and `zcat` shows one as text. `make sizing` rewrites doc/sizing.md, sizing/sizes.toml and sizing/predictions.csv and draws doc/sizing.png. All are committed, and the tests fail when a fresh sizing run differs from the three text files.
 - CI runs `.ci/run`, which makes the venvs, builds, runs the tests and sign-off, and prints signoff/pending and its own run time.
 
 Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails is on signoff/pending, which lists the open work.
@@ -139,7 +139,7 @@ Netlists are written by Hdl21 7.0.0 with ihp-hdl21 7.0.0, in a venv of their own
 | path | holds |
 | --- | --- |
 | puddle/ | kit access, parameters, device records, drawing, mismatch, rppd model, read-back, layout check, KLayout LVS runner and the layout and netlist commands; the generators in puddle/primitives (transistor unit, guard ring, placement of centroid patterns, pair, mirror, string, MIM array, plain MIM and MIM pair, MOS capacitor); the benches' post steps in puddle/measure; and the sizing code in puddle/sizing (the top sizer, specification, design, operating_point, biquad with the f0 and Q terms, matching, tuning with the loop's corners, search, limits, area, gmid for the gm/Id tables, stack, pair_sweep, loop and report) |
-| sizing/ | inputs.toml with the plan's choices, the gm/Id tables in gmid/ and the generated sizes.toml |
+| sizing/ | inputs.toml with the plan's choices, the gm/Id tables in gmid/ (.csv.gz) and the generated sizes.toml |
 | cells/ | one parameter file and one matching-intent file a cell |
 | benches/ | ngspice testbenches that signoff runs, and the plot scripts of the mirror, string, cap, cap_sigma, mim, MOS capacitor and sizing figures |
 | signoff/ | puddle.toml, the locked puddle.limits.toml, and pending with the open work |
