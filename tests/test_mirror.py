@@ -159,7 +159,7 @@ def committed(request, tmp_path_factory):
 
 
 def test_committed_cells_exist():
-    assert [path.stem for path in CELLS] == ["mirror_load", "mirror_tail"]
+    assert [path.stem for path in CELLS] == ["mirror_load", "mirror_tail", "mirror_tails"]
 
 
 def test_committed_cell_is_sound(committed):

@@ -1,3 +1,5 @@
+import argparse
+import csv
 import math
 import re
 import sys
@@ -10,6 +12,11 @@ from . import post
 CURRENT = re.compile(r"(?m)^\s*mirror_i_ua_(\w+)_(dr|d\d+)\s*=\s*(\S+)\s*$")
 GM_ID = re.compile(r"(?m)^\s*mirror_gm_id_(\w+)\s*=\s*(\S+)\s*$")
 DEVICES = {"nmos": "sg13g2_lv_nmos", "pmos": "sg13g2_lv_pmos"}
+PREDICTIONS = Path("sizing/predictions.csv")
+DESIGN_CORNER = "tt_27"
+
+# Mirrors whose output 2 over output 1 is held to a sigma the sizing code predicts, by its figure in the predictions
+SIZED = {"tails": "tail_ratio_sigma"}
 
 
 class RatioError(ValueError):
@@ -63,14 +70,51 @@ def worst(found):
     return output, found[output]
 
 
+def slave_error(currents, units):
+    """Percent error of output 2's current over output 1's, against their unit-count ratio."""
+    if len(units) < 3:
+        raise RatioError(f"a mirror of {len(units) - 1} output has no second output to set against the first")
+    return 100 * (currents["d2"] / currents["d1"] * units[1] / units[2] - 1)
+
+
+def predicted_sigma_pct(path, figure, corner=DESIGN_CORNER):
+    """The sizing code's predicted sigma in percent, from its one row corner,figure,value,% in the predictions file."""
+    path = Path(path)
+    if not path.is_file():
+        raise RatioError(f"the sizing predictions {path} are missing")
+    try:
+        text = path.read_text()
+    except UnicodeDecodeError:
+        raise RatioError(f"the sizing predictions {path} are not text") from None
+    rows = [row for row in csv.reader(text.splitlines()) if row and not row[0].startswith("#")]
+    if not rows or rows[0] != ["corner", "figure", "value", "unit"]:
+        raise RatioError(f"{path} does not begin with the header corner,figure,value,unit")
+    found = []
+    for row in rows[1:]:
+        if len(row) != 4:
+            raise RatioError(f"{path}: the row {','.join(row)!r} has {len(row)} fields, not 4")
+        if row[:2] == [corner, figure]:
+            found.append(row)
+    if len(found) != 1:
+        raise RatioError(f"{path} gives {len(found)} rows of {corner},{figure}, not one")
+    _, _, number, unit = found[0]
+    if unit != "%":
+        raise RatioError(f"{path}: {corner},{figure} is in {unit!r}, not %")
+    value = _number(f"{corner},{figure}", number)
+    if value <= 0:
+        raise RatioError(f"{path}: {corner},{figure} = {number} is not positive")
+    return value
+
+
 def kit_sigma_pct(kind, width_nm, length_nm, units, output, gm_id, coefficients):
     """Sigma of one output's ratio error from the kit's mismatch terms, every unit drawn on its own."""
     unit = gm_id * mismatch.device_sigma_mv(width_nm / 1000, length_nm / 1000, gm_id, coefficients) / 10
     return unit * math.sqrt(1 / units[0] + 1 / units[output])
 
 
-def report(text, cells_folder, coefficients_of):
-    """Printed figures of every mirror in the log, as (name, value) in order."""
+def report(text, cells_folder, coefficients_of, predictions=PREDICTIONS):
+    """Printed figures of every mirror in the log, as (name, value) in order. The predictions are read only for a
+    mirror in SIZED."""
     lines = []
     for suffix, found in sorted(figures(text).items()):
         table = params.read(Path(cells_folder) / f"mirror_{suffix}.toml")
@@ -85,11 +129,21 @@ def report(text, cells_folder, coefficients_of):
             lines.append((f"mirror_error_pct_{suffix}_{g}", error))
             lines.append((f"mirror_sigma_kit_pct_{suffix}_{g}", sigma))
             lines.append((f"mirror_error_ratio_{suffix}_{g}", error / sigma))
+        if suffix in SIZED:
+            error = slave_error(found["currents"], units)
+            sigma = predicted_sigma_pct(predictions, SIZED[suffix])
+            lines.append((f"mirror_slave_error_pct_{suffix}", error))
+            lines.append((f"mirror_sigma_sizing_pct_{suffix}", sigma))
+            lines.append((f"mirror_sizing_ratio_{suffix}", error / sigma))
     return lines
 
 
 def main(argv=None):
-    return post.run("mirror_ratio", lambda text, cells: report(text, cells, mismatch.kit_parameters), argv)
+    parser = argparse.ArgumentParser(add_help=False)
+    parser.add_argument("--predictions", type=Path, default=PREDICTIONS)
+    known, rest = parser.parse_known_args(argv)
+    return post.run("mirror_ratio", lambda text, cells: report(text, cells, mismatch.kit_parameters, known.predictions),
+                    rest)
 
 
 if __name__ == "__main__":

@@ -15,6 +15,7 @@ The primitives exist, each signed off with its testbench: the common-centroid di
 | cc_pair_x4 | 8 units a side, two complementary rows | 298.58 | pass | pair_offset_x4, pair_sigma_x4 |
 | mirror_tail | NMOS mirror 1:2:2, units of 4 um by 2 um, ptap ring | 252.22 | pass | mirror_error_tail, mirror_sigma_tail_1, mirror_sigma_tail_2 |
 | mirror_load | PMOS mirror 1:4:4, units of 4 um by 2 um, ntap ring | 471.83 | pass | mirror_error_load, mirror_sigma_load_1, mirror_sigma_load_2 |
+| mirror_tails | NMOS mirror 2:4:8, reference, master tail and slave tail, units of 6.24 um by 2 um, ptap ring | 664.69 | pass | mirror_sigma_tails_sizing |
 | rstring16 | 16 rppd units of 1 um by 4 um in one row, every tap brought out | 240.49 | pass | string_worst_tap, string_sigma_middle, string_sigma_vref |
 | cap_c1_cintg | MIM array, C1 of 22 and Cintg of 7 units of 10 um, dummy ring, ptap ring | 11,887 | pass | cap_ratio_c1_cintg, cap_sigma_c1_cintg |
 | cap_c3 | MIM array, C3a and C3b of 2 units each, cross-coupled | 3,809 | pass | cap_ratio_c3, cap_sigma_c3 |
@@ -26,19 +27,21 @@ The primitives exist, each signed off with its testbench: the common-centroid di
 
 A pair unit is one 0.6 um finger. The plan's 1.2 um by 1 um device is two units, so the master pair has one plan device a side, the slave pair two and cc_pair_x4 four. The mirror units and counts are first choices for the tail tree and the loads. The sizing code now chooses 3 um units and the tail and stack sizes (sizing/sizes.toml), and these primitives are not yet redrawn at those sizes.
 
+mirror_tails is drawn at the sizing's tail instead, and tests/test_mirror_tails.py holds it there. The master tail of 24.95 um by 2 um is four units of 6.24 um, since a unit of half its width would be over the kit's largest nmos of 10 um. The slave tail is eight units and the reference two.
+
 | bench | what it runs | rows |
 | --- | --- | --- |
 | benches/pair.sp | DC sweep of the three extracted pairs, then puddle.measure.pair_ratio | the six pair rows |
-| benches/mirror.sp | gate sweep of both extracted mirrors with every drain at its planned Vds, then puddle.measure.mirror_ratio | the six mirror rows |
+| benches/mirror.sp | gate sweep of the three extracted mirrors with every drain at its planned Vds, then puddle.measure.mirror_ratio | the seven mirror rows |
 | benches/string.sp | operating point of the extracted string at 10 uA, then puddle.measure.string_ratio | the three string rows |
 | benches/cap.sp | AC at 1 MHz of the three extracted arrays, each capacitor and each plate driven on its own, then puddle.measure.cap_ratio | the three cap_ratio rows |
 | benches/cap_sigma.sp | AC at 1 MHz of the arrays and the MIM pair, both capacitors of a ratio from one instance in two runs, then puddle.measure.cap_sigma | the four cap_sigma rows |
 | benches/mim.sp | AC at 1 MHz of the plain and pair cells beside a bare kit cap_cmim of each drawn size, then puddle.measure.mim_value | the five mim rows |
 | benches/mos_cap.sp | capacitance of the extracted MOS capacitor against gate voltage from 0 to 1.2 V, then puddle.measure.mos_cap_cv | mos_cap_value |
 
-The mirror bench holds the reference drain at the outputs' Vds (0.2 V for the tail mirror, 0.25 V source to drain for the load mirror), as the low-voltage cascode of the bias block will. A diode-connected reference would sit at its Vgs and read the devices' output conductance instead of the layout. The bench prints that conductance as the output current's change per 10 mV of its Vds.
+The mirror bench holds the reference drain at the outputs' Vds (0.2 V for the tail mirror, 0.25 V source to drain for the load mirror), as the low-voltage cascode of the bias block will. The tails run at the sizing's master tail current of 17.626 uA and at its tail node of 0.32 V at tt_27. A diode-connected reference would sit at its Vgs and read the devices' output conductance instead of the layout. The bench prints that conductance as the output current's change per 10 mV of its Vds.
 
-All rows are project rows in signoff/puddle.toml, with their limits there. All twenty-eight are met.
+All rows are project rows in signoff/puddle.toml, with their limits there. All twenty-nine are met.
 
 | row | figure | result |
 | --- | --- | --- |
@@ -52,6 +55,7 @@ All rows are project rows in signoff/puddle.toml, with their limits there. All t
 | mirror_error_load | same | -0.0048 to -0.0064% |
 | mirror_sigma_tail_1, _2 | sigma of each output's ratio error over the kit-derived sigma of 2.28%, 40 samples at tt_27 | 0.95, 1.10 |
 | mirror_sigma_load_1, _2 | same, over 0.92% | 0.88, 0.93 |
+| mirror_sigma_tails_sizing | sigma of the slave tail's current over the master's, against 2, over the sizing's predicted 1.12%, 40 samples at tt_27 | 1.08 |
 | string_worst_tap | largest tap ratio error e_k, nominal, five locked corners | -2.2e-5 to -2.7e-5% |
 | string_sigma_middle | sigma of e_8 over the kit-derived sigma of 0.218%, 40 samples at tt_27 | 0.94 |
 | string_sigma_vref | sigma of the error of V9 - V7 over the kit-derived sigma of 0.576%, same samples | 0.87 |
@@ -72,7 +76,7 @@ All rows are project rows in signoff/puddle.toml, with their limits there. All t
 | gm/Id of a load unit at 2.5 uA | 10.3 | 8.4 | 12.0 |
 | load output change per 10 mV of Vsd | 0.19% | 0.28% | 0.18% |
 
-Figures in these tables come from signoff run signoff/puddle.toml, signoff 1.6c, on the commit that adds the mirror and the string, for the arrays on the commit that adds them, and for the half ring, the capacitors without dummies and the cap_sigma rows on the commit that adds their last rows. The same runs give the same pair, mirror and string figures. The kit-derived sigma of a pair and of a mirror output comes from puddle/mismatch.py, and that of the string from puddle/rppd_model.py. Both read the kit's mismatch coefficients. `make plots` draws doc/mirror.png, doc/string.png, doc/cap.png, doc/cap_sigma.png, doc/mim.png and doc/mos_cap.png from the last sign-off's runs. doc/cap_array.md gives the capacitors' plate parasitics, their coupling, their area a unit, the MOS capacitor's C-V curve and their limits.
+Figures in these tables come from signoff run signoff/puddle.toml, signoff 1.6c, on the commit that adds the mirror and the string, for the arrays on the commit that adds them, for the half ring, the capacitors without dummies and the cap_sigma rows on the commit that adds their last rows, and for mirror_tails from signoff run signoff/puddle.toml --only drc,lvs,pex,spec on the commit that adds it. The same runs give the same pair, mirror and string figures. The kit-derived sigma of a pair and of a mirror output comes from puddle/mismatch.py, and that of the string from puddle/rppd_model.py. Both read the kit's mismatch coefficients. `make plots` draws doc/mirror.png, doc/string.png, doc/cap.png, doc/cap_sigma.png, doc/mim.png and doc/mos_cap.png from the last sign-off's runs. doc/cap_array.md gives the capacitors' plate parasitics, their coupling, their area a unit, the MOS capacitor's C-V curve and their limits.
 
 ### Sizing
 
