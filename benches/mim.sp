@@ -2,7 +2,7 @@ MIM capacitors without dummies, each against the kit's bare cap_cmim of its draw
 
 * The bare references are the drawn squares that the generators choose for the cells' values.
 .param frequency=1meg
-.param side_c2=24.57u side_lf=17.36u side_c3=10u
+.param side_c2=20.055u side_lf=10u side_c3=10u
 .csparam frequency={frequency}
 
 * C2, DRIVEN ON ITS TOP PLATE, AND BOTH PLATES DRIVEN

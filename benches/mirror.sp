@@ -5,7 +5,7 @@ Current mirrors, output current against the reference with every drain at its pl
 .param vds_tail=0.2 iref_tail=5u
 .param vsd_load=0.25 iref_load=2.5u
 * The tails run at the sizing's master tail current and tail node, so the 2 reference units carry half the master's current
-.param vds_tails=0.32 iref_tails=8.813u
+.param vds_tails=0.30 iref_tails=2.715u
 .csparam iref_tail={iref_tail}
 .csparam iref_load={iref_load}
 .csparam vds_tail={vds_tail}

@@ -2,7 +2,7 @@ MOS gate capacitor, capacitance against gate voltage at 1 MHz
 
 * The gate is driven and b held at 0 V. Every point is an AC run of its own at the gate's DC voltage,
 * since ngspice sweeps no DC source under an AC analysis.
-.param vcm=0.657 frequency=1meg step=25m top=1.2
+.param vcm=0.593 frequency=1meg step=25m top=1.2
 .csparam vcm={vcm}
 .csparam frequency={frequency}
 .csparam step={step}

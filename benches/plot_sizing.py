@@ -11,7 +11,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 PARTS = (("f0_error", "nominal"), ("f0_matching_3sigma", "matching, 3 sigma"),
-         ("f0_offset_3sigma", "loop offset, 3 sigma"), ("f0_t2_edge", "T2 edge"), ("f0_worst_error", "worst"))
+         ("f0_offset_3sigma", "loop offset, 3 sigma"), ("f0_t2_edge", "T2 edge"), ("f0_worst_error", "worst"),
+         ("f0_budget", "sizing budget"))
 LIMIT_PCT = 5.0
 
 
@@ -47,7 +48,11 @@ def plot(found, path):
     axes.bar(corners, nominal, label="nominal")
     axes.bar(corners, random, bottom=nominal, label="matching and loop offset, 3 sigma")
     axes.bar(corners, edge, bottom=[low + middle for low, middle in zip(nominal, random)], label="T2 edge")
-    axes.axhline(LIMIT_PCT, color="k", linestyle="--", linewidth=1)
+    axes.axhline(LIMIT_PCT, color="k", linestyle="--", linewidth=1, label="f0 row")
+    budgets = {found[corner]["f0_budget"] for corner in corners}
+    if len(budgets) != 1:
+        raise ValueError(f"the predictions give the sizing budget as {sorted(budgets)}, not one value")
+    axes.axhline(budgets.pop(), color="k", linestyle=":", linewidth=1, label="sizing budget")
     axes.set_title("predicted worst f0 error by term")
     axes.set_ylabel("%")
     axes.legend(fontsize=7)

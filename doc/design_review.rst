@@ -32,7 +32,7 @@ Findings
        A sizing-code test of its predicted sigma against the Monte Carlo at tt.
      - Offset row not built yet.
        test_offset_sigma_against_the_pair_monte_carlo holds the sizing code's sigma for the master pair against the pair bench's 40 samples at tt_27 and passes.
-       The sizing predicts 10.3 to 10.5 mV uncancelled and 0.11 to 0.13 mV cancelled at 3 sigma, with a master node gain of 310 to 782, the 0.1 mV allowance for injection included.
+       The sizing predicts 16.4 to 17.3 mV uncancelled and 0.13 to 0.18 mV cancelled at 3 sigma, with a master node gain of 208 to 548, the 0.1 mV allowance for injection included.
    * - 2
      - high
      - The error amplifier's offset and finite gain go uncancelled.
@@ -61,13 +61,10 @@ Findings
        The sizing code counts unit sites at the DRC pitch with their rings, and the plan stays under 30,000 um2 before layout.
      - A sizing-code test of the area count against a drawn array.
        Spec row area.
-     - Missed by the sizing.
-       tests/test_area.py holds the count against both drawn arrays, which it meets exactly (11,887 and 3,809 um2), and test_one_array_against_a_hand_count against a hand count of sites.
-       The sizing counts 70,136 um2 before routing against the 30,000 um2 the plan allows.
-       The eleven cap arrays take 57,636 um2 of it, and a 2 plus 2 unit array with its ring, buses and guard ring takes 3,809 um2 on its own.
-       The plan has to change how the small capacitors are drawn (CM loads, C3a and C3b, C2 and the loop filter, seven arrays of about 3,800 to 6,500 um2 each).
-       They need no ratio matching to the integrating caps, so they can go without a dummy ring or share arrays.
-       The site pitch is 12 um, not 11.75 um, because every unit carries TopMetal2 lines at 2 um width and space.
+     - Met by the sizing, spec row not built yet.
+       The sizing draws every part with its generator and counts 28,311 um2 before routing against the 30,000 um2 the plan allows, with only Cintg and C1 drawn as dummy-ringed arrays (finding 17).
+       tests/test_area.py holds drawn() to built cells in whole nm and the formula count of a full-ring array to the drawn one.
+       The area row waits for the laid-out block (unbuilt:cell:tuned_filter).
    * - 5
      - high
      - The f0 budget misses terms.
@@ -80,11 +77,11 @@ Findings
      - Spec row f0_tuned at every corner.
        The sizing code's f0 against the simulated f0 at tt.
      - Tuned bench not built yet.
-       The sizing predicts every term at every corner and chooses C1 = 43 units for Cintg = 12, which puts f0 at tt at 9.97 MHz.
-       With the 3-sigma terms and the 0.5% allowance for the T2 edge the worst error is 2.3 to 4.0%, inside 5%.
-       The largest term is the grounded capacitance of the slave's nodes, -13.6% at tt, mostly the cascodes' drains and the CM load caps, and the C1 count takes it out.
-       Master-to-slave matching misses the plan's 1% budget at 3 sigma, at 1.25 to 3.09%, because the tail mirrors sit at gm/Id 10 to 21 for headroom.
-       test_w0_against_gm_over_twice_cintg checks the biquad's f0 against the hand formula gm1/(2 Cintg), and test_compression_lies_between_square_law_and_weak_inversion checks the compression from the pair's DC sweep against both hand limits.
+       The sizing predicts every term at every corner and chooses C1 = 7.5 units for Cintg = 4, which puts f0 at tt at 10.002 MHz.
+       With the 3-sigma terms and the 0.5% T2 edge of N = 2 the worst error is 2.5 to 3.98%, inside the 4% that keeps 1% of the row for extraction.
+       The largest term is the grounded capacitance of the slave's nodes, -16.1 to -18.3%, mostly the pairs' gates, the cascodes' drains and the CM load caps, and the C1 count takes it out at tt.
+       The slave loss is +0.03 to +0.09% with cascodes, the finite master gain +0.09 to +0.24% and the compression at 20 mV +0.32 to +1.94%.
+       test_w0_against_gm_over_twice_cintg checks the biquad's f0 against the hand formula gm1/(2 Cintg), test_compression_lies_between_square_law_and_weak_inversion checks the compression from the pair's DC sweep against both hand limits, and tests/test_sizing_checks.py holds it to a sweep on a kit tail.
    * - 6
      - high
      - CI time.
@@ -107,7 +104,7 @@ Findings
      - Spec row lock_time at every corner.
        The sizing code's lock time against the tuned bench at tt.
      - Tuned bench not built yet.
-       The sizing's loop has 68 to 81 degrees of phase margin and locks in 1.2 to 7.6 us at every corner, with one error amplifier cell, a window of one fclk period and 3 units of loop-filter cap.
+       The sizing's loop has 66 to 79 degrees of phase margin and locks in 2.8 to 9.2 us at every corner, with one error amplifier cell of current, a window of one fclk period, 1 unit of loop-filter cap and the error amplifier's 80 dB as a leak.
        test_lock_time_against_the_numpy_loop holds the nonlinear python-control model to a plain numpy loop of the same equations, and tests/test_loop.py checks the margin against a hand value.
    * - 8
      - medium
@@ -137,7 +134,7 @@ Findings
        The sizing code picks vcm from 0.75 to 0.8 V by the headroom at ss_125 and at ss, -40 C.
      - An operating-point test that every device of the Gm cell is in saturation at every corner.
      - Gm cell and its test not built yet.
-       The sizing places vcm at 0.657 V, in the window of 0.633 to 0.682 V that ss_125 leaves, and every device keeps at least 62 mV at every corner.
+       The sizing places vcm at 0.593 V, in the window of 0.561 to 0.624 V that ss_125 leaves, and every device keeps at least 66 mV at every corner.
        The folded cascode needs a lower vcm than the 0.75 to 0.8 V of this fix, since its PMOS stack takes the room above the outputs.
        test_a_vcm_that_leaves_the_tail_short_is_refused and test_the_sized_cells_keep_their_margins_and_gain cover it.
        The mirror bench prints how far a tail mirror output moves per 10 mV of its Vds, the figure this case turns on.
@@ -202,8 +199,8 @@ Each gets a rule for the part that will carry it and a row on signoff/pending un
      - The telescopic cascode does not fit 1.2 V at ss_125.
      - A folded cascode, sized from ss_125 at the current it needs, with 50 mV of margin and a three-cell gain of at least 100.
      - Sizing built, Gm cell not built yet.
-       With the sized devices the telescopic cell's input device and NMOS cascode are 131 mV short at ss_125, and test_telescopic_cascode_is_short_at_the_design_corner holds that.
-       The folded cell keeps every margin, and its three-cell gain is 129 to 310.
+       With the sized devices the telescopic cell's input device and NMOS cascode are 170 mV short at ss_125, and test_telescopic_cascode_is_short_at_the_design_corner holds that.
+       The folded cells keep every margin, and the gain of integrator 1's node with three cells is 115 to 293.
 
 Cases from the third review and the budget review
 -------------------------------------------------
@@ -224,21 +221,31 @@ Each gets a rule for the part that will carry it and a row on signoff/pending un
      - Eleven MIM arrays, each with its own ring of dummy units, buses and guard ring, take 57,636 um2 of the 70,136 um2 that the sizing counts before routing.
      - Only Cintg and C1, which set f0 through their ratio, are dummy-ringed arrays, and their ring may use half-width dummies.
        C2, C3a and C3b and the loop filter are plain MIM capacitors without dummies, and the common-mode loads are MOS gate capacitors.
-     - Parts built, sizing not yet counting them.
-       The generators mim_plain, mim_pair and mos_cap and the half-width ring option draw the cells mim_c2, mim_lf, mim_c3, mos_cap_cm and cap_c1_cintg_half (doc/cap_array.md gives their areas).
-       tests/test_mim.py, tests/test_mos_cap.py and tests/test_cap_array.py hold their refusals and sizes, and the rows mim_*, mos_cap_value and cap_ratio_c1_cintg_half hold the extracted cells.
-       Drawn, C2 takes 817 um2, the loop filter 457 um2, C3a with C3b 663 um2 and a common-mode load 69 um2, where a 2 plus 2 array takes 3,809 um2, and the half ring takes cap_c1_cintg from 11,887 to 9,793 um2 (signoff run signoff/puddle.toml on the commit that adds the cells' last rows).
-       The sizing code still counts every capacitor as a full array, so the area miss stays on pending under unbuilt:sizing.
+     - Built.
+       The sizing code draws every capacitor with its generator at the chosen size and counts the outline: Cintg and C1 as arrays with half-width rings, C2 and the loop filter with mim_plain, C3a with C3b with mim_pair and the common-mode loads with mos_cap.
+       The capacitors come to 11,432 um2 of the 28,311 um2 before routing (doc/sizing.md, Area).
+       tests/test_area.py holds drawn() to the built GDS of mirror_tail, cap_c1_cintg_half and cc_pair_slave in whole nm, and test_the_tail_group_count_against_the_drawn_tail_cell holds the sizing's count of the tails to the built mirror_tails.
+       The cells mim_c2, mim_lf and mos_cap_cm are redrawn at the new sizes and pass their rows (signoff run signoff/puddle.toml on the commit that resizes them).
    * - 18
      - The transistors' drawn area is not budgeted, and the block would reach 40,000 um2 from transistors and capacitors before routing.
      - Every part is counted from its generator's drawn outline, and pairs that drive one node share one folded stack.
-     - Not built yet.
-       Pending row unbuilt:sizing.
+     - Built.
+       Pairs are counted with cc_pair, and the tail tree, folding sources, cascodes, sinks and lead devices with the mirror generator in even counts of units no wider than 5 um, the width of the gm/Id sweep.
+       They come to 9,079 um2, and the blocks with no generator yet carry the plan's 7,800 um2.
+       The sizing compares integrator 1 with one shared stack and with one stack per cell at every corner (doc/sizing.md).
+       A shared stack's branch must carry the node's peak signal current, 2.99 times a slave side at ff_m40, so it saves no current, and its gain is 103 against 115 per cell at ss_125.
+       The chosen point has one stack per cell.
+       test_a_stack_group_is_counted_in_even_units and test_the_tail_group_count_against_the_drawn_tail_cell hold the counts.
    * - 19
      - Master-to-slave matching is 1.25 to 3.1% at 3 sigma with tails of L 2 um, so the worst f0 error is 4.03% at ff_m40 before extraction.
      - Tails of L 4 to 8 um at the same W/L with gm/Id tables that reach those lengths, and vref chosen from 20 to 40 mV.
-     - Not built yet.
-       Pending row unbuilt:sizing.
+     - Built.
+       The gm/Id tables reach L 4 and 8 um, and tests/test_gmid.py holds them to ngspice operating points at L 8 um (nmos) and L 4 um (pmos).
+       The search tries tails of L 4 and 8 um at gm/Id 10 and 12 and chooses L 4 um at gm/Id 10, in four units of 3.64 um for the master.
+       The matching term is 0.63 to 1.47% for the tails alone and 1.22 to 3.04% in f0 at 3 sigma, and the worst f0 error is 3.98% at ff_m40, within the 4% that leaves 1% of the row for extraction.
+       The row mirror_sigma_tails_sizing holds the Monte Carlo of the extracted mirror_tails at that size (40 samples at tt_27) to 0.94 of the sizing's predicted 1.02%.
+       vref is 20 mV, where compression at ff_m40 is 1.94% against 7.63% at 40 mV (doc/sizing.md, vref at ff_m40), and tests/test_sizing_checks.py holds the compression to a DC sweep of the pair on a kit tail (1.858% against 1.899%).
+       The plan's first 1% budget for matching alone is no longer a check, since the plan now counts matching in the whole f0 budget.
    * - 20
      - At ss_125 every device keeps 50 mV of margin only while vcm stays within 25 mV of 0.657 V.
      - The vcm string, its buffer and every CMFB loop carry an accuracy budget against that window, and the Gm cell's saturation test runs at the window's ends.
@@ -254,19 +261,28 @@ Each gets a rule for the part that will carry it and a row on signoff/pending un
    * - 22
      - The sizing code's node gain is 16 to 29% below a simulation of the same devices, since it takes the two stacks at opposite ends of the swing and leaves out the cascodes' body effect.
      - The gain stays a lower bound, and the sizing report says so.
-     - Not built yet.
-       The Gm cell bench that would compare them does not exist (unbuilt:cell:gm_cell).
+     - Report built, comparison not built yet.
+       doc/sizing.md says in its predictions that the node gain is a lower bound, and the choice holds that bound at 100 or more (115 at ss_125).
+       The Gm cell bench that would compare the gain with a simulation does not exist (unbuilt:cell:gm_cell).
    * - 23
      - The folding node's pole near 95 MHz lags each integrator by 5.5 to 6.7 degrees at 10 MHz, which takes Q to 3.2 to 4.0.
      - Short cascodes and folding devices at high current density, and a phase lead from a triode MOS in series with each Cintg half where the pole can't pass about 1 GHz.
        The sizing code carries the pole and the lead in Q and f0.
-     - Not built yet.
-       Pending rows unbuilt:sizing and unbuilt:cell:gm_cell.
+     - Built in the sizing, cell not built yet.
+       f0 and Q come from the roots of the biquad's characteristic polynomial with each stack's folding-node pole and the lead.
+       Folding sources and PMOS cascodes of L 0.5 um at gm/Id 8 and 12 put the pole at 232 to 293 MHz, and a triode sg13_lv_pmos of 34 um at the cascode's length and vgs cancels integrator 1's lag at tt.
+       The lag stays within -0.21 to +0.11 degrees for both integrators at every corner and Q at 3 sigma within 1.937 to 2.058.
+       With the first stack lengths the lead left 2.3 degrees at other corners and Q fell to 1.66, so the search refuses those (sizing/attempts.md).
+       test_q_with_a_pole_against_the_lecture_hand_value, test_a_lead_on_the_pole_gives_back_the_ideal_biquad, test_the_lag_against_the_arctangent and test_the_chosen_lead_holds_the_lag_at_tt hold the model, and test_fold_pole_against_an_ac_run in tests/test_sizing_checks.py puts the AC run's pole at 253 MHz against 259 MHz by hand at tt_27.
+       The integrator bench that measures the phase at f0 waits for the Gm cell (unbuilt:cell:gm_cell).
    * - 24
      - One replica cell as error amplifier has a gain of 310 at ss_125, so holding vtune needs 1.7 mV at its input, 8.5% of f0 at vref of 20 mV, and an auto-zero that resets its output dumps its charge onto the loop state.
      - The error amplifier is its own amplifier with at least 80 dB at every corner, auto-zeroed on the input side, and the sizing code carries vtune/(A vref) and the switches' charge.
-     - Not built yet.
-       Pending rows unbuilt:cell:error_amp and unbuilt:sizing.
+     - Built in the sizing, amplifier not built yet.
+       The gain of 80 dB is an input. vtune/(A vref) enters f0 as -0.05 to -0.25% over the corners, and in the loop model it leaks the loop filter so that the loop settles with that input error.
+       The auto-zero residue is the amplifier's offset after cancellation in the loop offset, and the switches' charge the plan's 0.1 mV allowance.
+       test_the_error_amplifier_term_against_a_hand_value, test_the_loop_settles_with_the_error_amplifier_input_error and test_a_finite_amplifier_gain_leaks_the_integrator hold them.
+       The amplifier itself is pending under unbuilt:cell:error_amp.
    * - 25
      - vcm as I R from the reference current spreads 20% or more over corners, against a window of 0.633 to 0.682 V at ss_125.
      - The string runs across the supply, so vcm and vref are ratios of VDD.
@@ -275,13 +291,19 @@ Each gets a rule for the part that will carry it and a row on signoff/pending un
    * - 26
      - The capacitor targets do not hold: at N = 4 C1 is 43 units, and the caps come to 20,000 to 24,500 um2 against 14,300.
      - N = 2 as a sizing choice with a 0.25 ns edge budget, C1 with one fractional unit, and targets from drawn figures.
-     - Not built yet.
-       Pending row unbuilt:sizing.
+     - Built in the sizing.
+       The search tries N of 2 and 4 and chooses 2, with a T2 edge term of 0.5%.
+       C1 is 7.5 units, the half unit a smaller square of the same MIM. Whole units alone would step f0 at tt by 12.5% and leave +5.6% there; in tenths of a unit the step is 1.33% and the residue +0.02%, which stays in every corner's nominal error.
+       Drawn, the capacitors take 11,432 um2.
+       test_c1_with_a_part_unit_against_the_kit_terms and test_the_t2_edge_against_n hold the terms.
+       The array generator does not draw the part unit yet; the area counts one more site for it, and the master's C1 array will need it (unbuilt:cell:master).
    * - 27
      - The transistor targets do not hold: the block comes to about 48,000 um2 at Cintg 12 and 37,500 um2 at Cintg 8.
      - Each group's length is a sizing choice by drawn area, with long L only for the tails that set f0.
-     - Not built yet.
-       Pending row unbuilt:sizing.
+     - Built in the sizing.
+       Each stack group has its own length and gm/Id at ss_125, and the search tries the sets of sizing/inputs.toml. Only the tails are long.
+       Cintg 4 at N 2 with tails of L 4 um meets every check at 28,311 um2; tails of L 8 um take 31,982 um2 or more, and Cintg 8 takes 34,982 um2 or more (doc/sizing.md, Candidates).
+       The tests of findings 17 and 18 hold the counts.
 
 Checks that extraction can't make
 ---------------------------------

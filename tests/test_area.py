@@ -224,7 +224,9 @@ def test_missing_kit_fails_and_is_not_kept(monkeypatch):
 def test_callers_draw_their_generators():
     assert plain_cap(909.6) == drawn({"generator": "mim_plain", "capacitance_ff": 909.6})
     assert cap_pair(303.2) == drawn({"generator": "mim_pair", "capacitance_ff": 303.2})
-    assert gate_cap(303.2, 0.657, 6.4, 2.0) == drawn(dict(intent("mos_cap_cm"), name="scratch"))
+    cell = intent("mos_cap_cm")
+    assert gate_cap(cell["capacitance_ff"], cell["vg_v"], cell["unit_w_um"], cell["unit_l_um"]) == drawn(
+        dict(cell, name="scratch"))
     assert device_group("pmos", 4.0, 2.0, (1, 4, 4)) == drawn(intent("mirror_load"))
 
 

@@ -193,8 +193,8 @@ def test_pair_ports_and_devices():
 
 
 @pytest.mark.parametrize("cell, expected", [
-    ("mim_c2", {("p", "n", "cap_cmim", "24.57u", "24.57u", "1"): 1}),
-    ("mim_lf", {("p", "n", "cap_cmim", "17.36u", "17.36u", "1"): 1}),
+    ("mim_c2", {("p", "n", "cap_cmim", "20.055u", "20.055u", "1"): 1}),
+    ("mim_lf", {("p", "n", "cap_cmim", "10u", "10u", "1"): 1}),
     ("mim_c3", {("ap", "an", "cap_cmim", "10u", "10u", "1"): 2, ("bp", "bn", "cap_cmim", "10u", "10u", "1"): 2}),
 ])
 def test_built_netlists(cell, expected):
@@ -207,7 +207,7 @@ def test_built_netlists(cell, expected):
 def test_plain_cell_is_one_square_in_a_ring():
     found, top = read_gds("mim_c2")
     mim = region(found, top, "MIM.drawing")
-    assert [(box.width(), box.height()) for box in (polygon.bbox() for polygon in mim.each())] == [(24570, 24570)]
+    assert [(box.width(), box.height()) for box in (polygon.bbox() for polygon in mim.each())] == [(20055, 20055)]
     assert set(texts(found, top, "TopMetal1")) == {"p"}
     assert set(texts(found, top, "Metal5")) == {"n"}
     assert set(texts(found, top, "Metal1")) == {"b"}

@@ -85,7 +85,7 @@ def test_a_figure_just_past_its_row_is_printed_past_it(row, figure, text):
 def test_simulated_bare_units_against_the_hand_value():
     # ngspice's value of the bare kit device must be the kit's terms, so a doubled term or a wrong size shows
     found = dict(mim_value.report(RUN.read_text(), CELLS))
-    for tag, side in (("c2", 24.57), ("lf", 17.36), ("c3", 10.0)):
+    for tag, side in (("c2", 20.055), ("lf", 10.0), ("c3", 10.0)):
         assert found[f"mim_model_unit_ff_{tag}"] == pytest.approx(hand_ff(side), rel=0.001)
         assert found[f"mim_kit_unit_ff_{tag}"] == pytest.approx(hand_ff(side), rel=1e-9)
 
@@ -93,7 +93,7 @@ def test_simulated_bare_units_against_the_hand_value():
 def test_simulated_capacitors_against_the_hand_value():
     # The extracted capacitor carries its own plates' wiring, well under 2%, on top of the kit's value
     found = dict(mim_value.report(RUN.read_text(), CELLS))
-    for name, side in (("c2", 24.57), ("lf", 17.36), ("c3a", 10.0), ("c3b", 10.0)):
+    for name, side in (("c2", 20.055), ("lf", 10.0), ("c3a", 10.0), ("c3b", 10.0)):
         assert found[f"mim_unit_ff_{name}"] == pytest.approx(hand_ff(side), rel=0.02)
         assert 1.0 <= found[f"mim_value_{name}"] < 1.02
     assert found["mim_ratio_error_pct_c3"] == 0.0
@@ -129,9 +129,11 @@ def test_missing_log_fails(tmp_path, capsys):
 
 def test_garbled_log_fails_on_the_command_line(tmp_path, capsys):
     log = tmp_path / "run.log"
-    log.write_text(RUN.read_text().replace("mim_ff_lf = 4.5580255000e+02", "mim_ff_lf = 4.55802.55"))
+    text = RUN.read_text()
+    assert "mim_ff_lf = 1.5242282000e+02" in text
+    log.write_text(text.replace("mim_ff_lf = 1.5242282000e+02", "mim_ff_lf = 1.52422.82"))
     assert mim_value.main([str(log), "--cells", str(CELLS)]) == 1
-    assert "mim_value failed: mim_ff_lf = '4.55802.55' is not a number" in capsys.readouterr().err
+    assert "mim_value failed: mim_ff_lf = '1.52422.82' is not a number" in capsys.readouterr().err
 
 
 def test_cells_folder_without_mim_cells_fails(tmp_path):
@@ -144,7 +146,7 @@ def test_main_prints_every_figure(tmp_path, capsys):
     log.write_text(RUN.read_text())
     assert mim_value.main([str(log), "--cells", str(CELLS)]) == 0
     out = capsys.readouterr().out
-    assert "mim_value_c2 = 1.0017" in out
+    assert "mim_value_c2 = 1.0027" in out
     assert "mim_ratio_error_pct_c3 = 0" in out
 
 

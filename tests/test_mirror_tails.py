@@ -44,7 +44,9 @@ def test_master_output_is_the_sized_tail():
     tail = sizes()["tail"]
     assert kind == "nmos"
     assert length == round(tail["length_um"] * 1000)
-    assert width == FINGER_GRID_NM * round(tail["width_um"] * 1000 / units[1] / FINGER_GRID_NM)
+    assert width == round(tail["unit_width_um"] * 1000)
+    assert units[:2] == [2, tail["master_units"]]
+    assert abs(units[1] * width - tail["width_um"] * 1000) <= units[1] * FINGER_GRID_NM
 
 
 def test_slave_output_is_twice_the_master():
@@ -66,10 +68,10 @@ def test_deck_drains_sit_at_the_sized_tail_node(tail):
 
 # PREDICTION AGAINST THE MATCHING MODEL
 def test_committed_prediction_is_the_matching_model(tail):
-    # One tail device for the master against two in parallel for the slave
+    # The master's units against twice as many for the slave
     stack, coefficients = tail
     device = stack.device("tail")
-    width, length = sizes()["tail"]["width_um"], sizes()["tail"]["length_um"]
-    one = matching.current_sigma(width, length, device.gm / device.current, coefficients)
-    expected = 100 * one * math.sqrt(1 + 1 / 2)
+    table = sizes()["tail"]
+    unit = matching.current_sigma(table["unit_width_um"], table["length_um"], device.gm / device.current, coefficients)
+    expected = 100 * unit / math.sqrt(table["master_units"]) * math.sqrt(1 + 1 / 2)
     assert mirror_ratio.predicted_sigma_pct(PREDICTIONS, "tail_ratio_sigma") == pytest.approx(expected, rel=1e-5)

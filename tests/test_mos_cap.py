@@ -20,6 +20,9 @@ GOOD = {"generator": "mos_cap", "capacitance_ff": 303.2, "vg_v": 0.657, "unit_w_
 # The tt_27 table's Cgg at L 2 um, vsb 0, vds 0.05 V is 23.757 fF/um at 0.65 V and 23.919 fF/um at 0.675 V,
 # so 0.657 V lies 0.28 of the way between them.
 HAND_UNIT_FF = (23.757 + 0.28 * (23.919 - 23.757)) * 6.4
+# The committed cell's finger of 6.6 um at the sizing's vcm of 0.593 V, between 23.158 fF/um at 0.575 V and
+# 23.380 fF/um at 0.6 V
+CELL_UNIT_FF = (23.158 + 0.72 * (23.380 - 23.158)) * 6.6
 
 
 def changed(**changes):
@@ -30,7 +33,7 @@ def generate(folder, parameters, capsys):
     return helpers.generate(folder, parameters, capsys, "mos_cap")
 
 
-def log(gate=0.657, **values):
+def log(gate=0.593, **values):
     figures = {"0v": 53.9, "0v3": 229.2, "vcm": 305.5, "1v2": 325.7}
     figures.update(values)
     lines = [f"cgate_ff_cm_{point} = {value}" for point, value in figures.items() if value is not None]
@@ -49,8 +52,9 @@ def test_unit_matches_the_hand_value():
 
 
 def test_committed_cell_takes_two_fingers():
-    assert 303.2 / HAND_UNIT_FF == pytest.approx(1.990, abs=1e-3)
-    assert mos_cap.check(params.read(CELL)) == (6400, 2000, 2)
+    assert mos_cap.unit_ff(6600, 2000, 0.593) == pytest.approx(CELL_UNIT_FF, rel=1e-4)
+    assert 303.2 / CELL_UNIT_FF == pytest.approx(1.970, abs=1e-3)
+    assert mos_cap.check(params.read(CELL)) == (6600, 2000, 2)
 
 
 @pytest.mark.parametrize("share, count", [(0.5, 1), (1.0, 1), (1.0001, 2), (2.0, 2), (2.0001, 3), (64.0, 64)])
@@ -146,7 +150,7 @@ def test_netlist_devices_and_ports():
     assert mos_cap.ports(table) == ("g", "b")
     found = mos_cap.netlist_devices(table)
     assert [device.name for device in found] == ["cap0_0", "cap0_1"]
-    assert {device[1:] for device in found} == {("b", "g", "b", "b", "nmos", 6400, 2000)}
+    assert {device[1:] for device in found} == {("b", "g", "b", "b", "nmos", 6600, 2000)}
 
 
 def test_netlists_of_two_rows_name_every_finger():
@@ -157,7 +161,7 @@ def test_netlists_of_two_rows_name_every_finger():
 def test_written_netlist_holds_the_fingers():
     path = ROOT / "build" / "netlist" / "mos_cap_cm.spice"
     assert path.is_file(), f"{path} is not built; run make all"
-    assert Counter(helpers.instances(path, 4)) == {("b", "g", "b", "b", "sg13_lv_nmos", "6.4u", "2u", "1"): 2}
+    assert Counter(helpers.instances(path, 4)) == {("b", "g", "b", "b", "sg13_lv_nmos", "6.6u", "2u", "1"): 2}
     header = re.search(r"(?im)^\.subckt\s+(\S+)\s*\n\+\s*(.*)$", path.read_text())
     assert header and header[1] == "mos_cap_cm" and header[2].split() == ["g", "b"]
 
@@ -166,8 +170,8 @@ def test_written_netlist_holds_the_fingers():
 def test_figures_of_the_committed_cell():
     found = printed(log())
     assert found["mos_cap_value_ratio_cm"] == pytest.approx(305.5 / 303.2)
-    assert found["mos_cap_ff_per_um2_cm"] == pytest.approx(305.5 / 25.6)
-    assert found["mos_cap_kit_cox_ff_cm"] == pytest.approx(15.0 * 25.6)
+    assert found["mos_cap_ff_per_um2_cm"] == pytest.approx(305.5 / 26.4)
+    assert found["mos_cap_kit_cox_ff_cm"] == pytest.approx(15.0 * 26.4)
 
 
 @pytest.mark.parametrize("share", [0.7999, 0.8, 1.2, 1.2001])
@@ -176,14 +180,14 @@ def test_ratio_is_printed_as_simulated_about_the_limits(share):
     assert printed(log(vcm=share * 303.2))["mos_cap_value_ratio_cm"] == pytest.approx(share, rel=1e-9)
 
 
-@pytest.mark.parametrize("gate", [0.656, 0.658])
+@pytest.mark.parametrize("gate", [0.592, 0.594])
 def test_vcm_within_a_millivolt_is_taken(gate):
     assert "mos_cap_value_ratio_cm" in printed(log(gate=gate))
 
 
-@pytest.mark.parametrize("gate", [0.6559, 0.6581])
+@pytest.mark.parametrize("gate", [0.5919, 0.5941])
 def test_vcm_past_a_millivolt_fails(gate):
-    with pytest.raises(mos_cap_cv.CvError, match="vg_v = 0.657"):
+    with pytest.raises(mos_cap_cv.CvError, match="vg_v = 0.593"):
         printed(log(gate=gate))
 
 
@@ -214,8 +218,8 @@ def test_main_prints_every_figure(tmp_path, capsys):
     path.write_text(RUN.read_text())
     assert mos_cap_cv.main([str(path), "--cells", str(CELLS)]) == 0
     out = capsys.readouterr().out
-    assert re.search(r"(?m)^mos_cap_value_ratio_cm = 1\.00\d*$", out)
-    assert "mos_cap_kit_cox_ff_cm = 394.5" in out
+    assert re.search(r"(?m)^mos_cap_value_ratio_cm = 1\.02\d*$", out)
+    assert "mos_cap_kit_cox_ff_cm = 406.9" in out
 
 
 # HAND VALUE FROM THE KIT
@@ -226,13 +230,13 @@ def test_kit_oxide_capacitance_matches_the_hand_value():
 
 def test_simulated_capacitance_against_the_oxide():
     # In inversion the charge sits below the oxide and the poly gate depletes, which together act as about half a
-    # nanometre more oxide on the 2.24 nm, so C/(Cox W L) near 0.8 is expected. At vcm the channel is some 0.44 V
+    # nanometre more oxide on the 2.24 nm, so C/(Cox W L) near 0.8 is expected. At vcm the channel is some 0.38 V
     # over its threshold, short of strong inversion, and the overlaps and wiring add a few percent.
     found = dict(mos_cap_cv.report(RUN.read_text(), CELLS))
     simulated = found["mos_cap_value_ratio_cm"] * GOOD["capacitance_ff"]
     ratio = simulated / found["mos_cap_kit_cox_ff_cm"]
     assert 0.7 < ratio < 0.9
-    assert found["mos_cap_kit_cox_ff_cm"] == pytest.approx(3.9 * 8.854 / 2.2404 * 2 * 6.4 * 2.0, rel=1e-4)
+    assert found["mos_cap_kit_cox_ff_cm"] == pytest.approx(3.9 * 8.854 / 2.2404 * 2 * 6.6 * 2.0, rel=1e-4)
 
 
 def test_missing_kit_models_fail(tmp_path):

@@ -3,12 +3,17 @@ import re
 import statistics
 import subprocess
 import sys
+from dataclasses import replace
 from types import SimpleNamespace
+
+import klayout.db
 
 import pytest
 
-from puddle import mismatch
-from puddle.sizing import area, biquad, gmid, limits, loop, matching, operating_point, pair_sweep, search, stack, tuning
+from puddle import kit, mismatch
+from puddle.primitives import mim_plain
+from puddle.sizing import (area, biquad, gmid, limits, loop, matching, operating_point, pair_sweep, parts, report,
+                           search, stack, tuning)
 from puddle.sizing.design import design_from_sizes
 from puddle.sizing.sizer import Sizer
 from puddle.sizing.specification import SizingError, inputs, read, targets
@@ -74,7 +79,12 @@ def test_missing_limits_and_inputs_fail(tmp_path):
 
 
 @pytest.mark.parametrize("old, new", [("margin_v = 0.05", "margin_v = \"0.05\""), ("master_units = 2\n", ""),
-                                      ("tail_scales = [1, 2, 4]", "tail_scales = []")])
+                                      ("tail_scales = [1]", "tail_scales = []"), ("n = [2, 4]", "n = [2.5, 4]"),
+                                      ("c1_fraction_step = 0.1", "c1_fraction_step = 1.5"),
+                                      ("tail_gm_ids = [10.0, 12.0]", "tail_gm_ids = [10.0, nan]"),
+                                      ("sink = {length_um = 2.0, gm_id = 10.0}", "sink = {length_um = 2.0}"),
+                                      ('name = "short"\n', ""),
+                                      ("error_amplifier_gain_db = 80", "error_amplifier_gain_db = -80")])
 def test_bad_inputs_fail(tmp_path, old, new):
     text = (ROOT / "sizing" / "inputs.toml").read_text()
     assert old in text
@@ -120,7 +130,8 @@ def test_w0_against_gm_over_twice_cintg(typical):
     caps = typical.caps
     grounded = (caps["node1"] + caps["node2"]) / 2
     hand = typical.gm1 / (2 * (caps["cintg"] + grounded / 2)) / (2 * math.pi)
-    assert typical.f0_hz == pytest.approx(hand, rel=0.01)
+    plain = typical.f0_hz / (1 + typical.terms["excess phase"]) / (1 + typical.terms["error amplifier gain"])
+    assert plain == pytest.approx(hand, rel=0.01)
 
 
 def test_q_against_the_unit_ratios(sizer, typical):
@@ -209,7 +220,7 @@ def test_a_vcm_that_leaves_the_tail_short_is_refused(sizer, design):
 
 def fake(**changes):
     corner = dict(name="tt_27", f0_worst_pct=3.0, q=2.0, q_range=(1.95, 2.05), offset={"residual": 0.01, "loop": 0.02},
-                  node_gain=200.0, stack=SimpleNamespace(devices=()), current=5e-6, sigma={"f0": 0.001}, supply=0.5e-3)
+                  node_gain=200.0, least_margin=0.1, lag_deg=0.0, current=5e-6, sigma={"f0": 0.001}, supply=0.5e-3)
     figures = dict(phase_margin=60.0, lock_time=5e-6)
     block = dict(miss=False, total_um2=20000.0, limit_um2=30000.0)
     for key, value in changes.items():
@@ -225,8 +236,11 @@ def test_a_fitting_fake_has_no_miss(sizer):
 
 
 @pytest.mark.parametrize("change, inside, outside", [
-    ("f0_worst_pct", 4.99, 5.01),
+    ("f0_worst_pct", 3.99, 4.01),
     ("node_gain", 100.1, 99.9),
+    ("least_margin", 0.0501, 0.0499),
+    ("lag_deg", 0.49, 0.51),
+    ("lag_deg", -0.49, -0.51),
     ("phase_margin", 45.1, 44.9),
     ("lock_time", 49.9e-6, 50.1e-6),
     ("supply", 1.499e-3, 1.501e-3),
@@ -243,6 +257,11 @@ def test_just_past_each_limit_is_a_miss(sizer, change, inside, outside):
     assert len(limits.misses(sizer, result(outside))) == 1
 
 
+def test_the_f0_budget_keeps_a_part_of_the_row_for_extraction(sizer):
+    assert sizer.f0_budget_pct == pytest.approx(sizer.target["f0_pct"] - sizer.rules["extraction_allowance_pct"])
+    assert sizer.f0_budget_pct == pytest.approx(4.0)
+
+
 @pytest.mark.parametrize("residual, missed", [(0.29, 0), (0.31, 2)])
 def test_offset_just_past_one_millivolt_is_a_miss(sizer, residual, missed):
     # 3 sigma plus the 0.1 mV allowance for injection
@@ -250,33 +269,85 @@ def test_offset_just_past_one_millivolt_is_a_miss(sizer, residual, missed):
     assert len(limits.misses(sizer, result)) == missed
 
 
-def test_a_q_outside_the_row_is_a_miss(sizer):
-    assert len(limits.misses(sizer, fake(q=1.79, q_range=(1.81, 1.85)))) == 1
-    assert len(limits.misses(sizer, fake(q=2.0, q_range=(1.79, 2.1)))) == 1
+@pytest.mark.parametrize("q, q_range, missed", [
+    (2.0, (1.801, 2.199), 0), (2.0, (1.799, 2.1), 1), (2.0, (1.9, 2.201), 1), (1.79, (1.81, 1.85), 1),
+    (2.21, (2.15, 2.19), 1),
+])
+def test_q_just_past_the_row_is_a_miss(sizer, q, q_range, missed):
+    assert len(limits.misses(sizer, fake(q=q, q_range=q_range))) == missed
 
 
 # PICKING
-def test_the_greatest_is_picked_in_both_orders():
+def test_the_greatest_and_least_are_picked_in_both_orders():
     assert search.greatest({"tt_27": 1.0, "ss_125": 2.0}) == "ss_125"
     assert search.greatest({"ss_125": 2.0, "tt_27": 1.0}) == "ss_125"
     assert search.greatest({"a": 1.0, "b": 1.0}) == "a"
+    assert search.least({"tt_27": 1.0, "ss_125": 2.0}) == "tt_27"
+    assert search.least({"ss_125": 2.0, "tt_27": 1.0}) == "tt_27"
+    assert search.least({"a": 1.0, "b": 1.0}) == "a"
+    for pick in (search.greatest, search.least):
+        with pytest.raises(SizingError):
+            pick({})
+
+
+def candidate(area_um2, worst=3.0, q_range=(1.95, 2.05), lag=0.1, margin=0.06, gain=150.0, supply=0.5e-3, name="c"):
+    figures = {corner: SimpleNamespace(f0_worst_pct=worst, q_range=q_range, lag_deg=lag, least_margin=margin,
+                                       node_gain=gain, supply=supply, supply_top=2 * supply, q=2.0,
+                                       sigma={"f0": 0.005})
+               for corner in ("tt_27", "ss_125")}
+    return search.Candidate(4, 2, 4.0, 10.0, "short", name, design=SimpleNamespace(), figures=figures,
+                            area=SimpleNamespace(total_um2=area_um2, limit_um2=30000.0))
+
+
+@pytest.mark.parametrize("check, good, bad", [
+    ("f0", {"worst": 3.99}, {"worst": 4.01}),
+    ("q", {"q_range": (1.801, 2.199)}, {"q_range": (1.799, 2.1)}),
+    ("q", {"q_range": (1.801, 2.199)}, {"q_range": (1.9, 2.201)}),
+    ("lag", {"lag": -0.49}, {"lag": 0.51}),
+    ("margin", {"margin": 0.0501}, {"margin": 0.0499}),
+    ("gain", {"gain": 100.1}, {"gain": 99.9}),
+    ("supply", {"supply": 1.499e-3}, {"supply": 1.501e-3}),
+])
+def test_each_check_just_past_its_limit(sizer, check, good, bad):
+    assert search.checks(sizer, candidate(20000.0, **good))[check]
+    assert not search.checks(sizer, candidate(20000.0, **bad))[check]
+
+
+def test_the_area_check_just_past_its_limit(sizer):
+    assert search.checks(sizer, candidate(29999.9))["area"]
+    assert not search.checks(sizer, candidate(30000.1))["area"]
+
+
+def test_the_least_area_that_meets_every_check_is_picked_in_both_orders(sizer):
+    small, large = candidate(25000.0, name="small"), candidate(28000.0, name="large")
+    assert search.pick(sizer, [small, large]).node_stack == "small"
+    assert search.pick(sizer, [large, small]).node_stack == "small"
+
+
+def test_a_lag_over_its_budget_is_refused_before_a_smaller_area_in_both_orders(sizer):
+    lagging, meeting = candidate(20000.0, lag=0.6, name="lagging"), candidate(28000.0, name="meeting")
+    assert search.pick(sizer, [lagging, meeting]).node_stack == "meeting"
+    assert search.pick(sizer, [meeting, lagging]).node_stack == "meeting"
+
+
+def test_the_electrical_checks_come_before_the_area_in_both_orders(sizer):
+    over_area, under_gain = candidate(30500.0, name="over area"), candidate(29000.0, gain=98.0, name="under gain")
+    assert search.pick(sizer, [over_area, under_gain]).node_stack == "over area"
+    assert search.pick(sizer, [under_gain, over_area]).node_stack == "over area"
+
+
+def test_no_fitting_candidate_fails(sizer):
+    refused = search.Candidate(4, 2, 4.0, 10.0, "short", "shared", refused="no unit width")
     with pytest.raises(SizingError):
-        search.greatest({})
+        search.pick(sizer, [refused])
 
 
-def candidate(units, worst, supply):
-    return (units, SimpleNamespace(), {"tt_27": SimpleNamespace(f0_worst_pct=worst, supply=supply)})
-
-
-def test_the_least_fitting_count_is_picked_in_both_orders(sizer):
-    fits, misses = candidate(12, 4.0, 0.8e-3), candidate(8, 5.2, 0.6e-3)
-    assert search.pick(sizer, [misses, fits])[0] == 12
-    assert search.pick(sizer, [fits, misses])[0] == 12
-    smaller, larger = candidate(12, 4.0, 0.8e-3), candidate(16, 3.0, 1.0e-3)
-    assert search.pick(sizer, [larger, smaller])[0] == 12
-    assert search.pick(sizer, [smaller, larger])[0] == 12
-    with pytest.raises(SizingError):
-        search.pick(sizer, [(8, None, None)])
+def test_the_best_of_each_is_picked_in_both_orders(sizer):
+    small, accurate = candidate(25000.0, worst=4.5, name="small"), candidate(28000.0, worst=2.0, name="accurate")
+    for order in ([small, accurate], [accurate, small]):
+        rows = {row[0]: row for row in report.best_of_each(sizer, order)}
+        assert rows["least area"][6] == "small"
+        assert rows["least worst f0 error"][6] == "accurate"
 
 
 def test_the_supply_miss_names_the_greatest_corner_in_both_orders(sizer):
@@ -297,7 +368,8 @@ def replace_namespace(namespace, **changes):
 def test_the_sized_cells_keep_their_margins_and_gain(sizer, design):
     figures = {corner: biquad.evaluate(sizer, corner, design) for corner in ("ss_125", "ff_m40")}
     for each in figures.values():
-        assert operating_point.short(each.stack, sizer.rules["margin_v"]) == []
+        for folded in [each.master_stack, each.second] + each.node1:
+            assert operating_point.short(folded, sizer.rules["margin_v"]) == []
         assert each.node_gain >= sizer.rules["gain_least"]
 
 
@@ -332,9 +404,179 @@ def test_matching_sigma_against_a_hand_sum(sizer, design, typical):
     # A cell of k master units has k times the tail area and k times the pair units
     nmos = mismatch.kit_parameters()
     tail = typical.stack.device("tail")
-    tail_sigma = matching.current_sigma(tail.width_um, tail.length_um, tail.gm / tail.current, nmos)
+    unit_width, count = matching.tail_units(sizer, design)
+    assert unit_width * count == pytest.approx(tail.width_um, abs=0.01 * count)
+    tail_sigma = matching.current_sigma(unit_width, tail.length_um, tail.gm / tail.current, nmos) / math.sqrt(count)
     pair_sigma = matching.beta_sigma(design.unit_width_um, 1.0, nmos)
     alpha = typical.alpha
     master = math.hypot(alpha * tail_sigma, (1 - alpha) * pair_sigma / math.sqrt(4))
     slave = math.hypot(alpha * tail_sigma / math.sqrt(2), (1 - alpha) * pair_sigma / math.sqrt(8))
     assert matching.master_to_slave(sizer, typical, design)["gm"] == pytest.approx(math.sqrt(slave ** 2 / 2 + master ** 2), rel=1e-9)
+
+
+# EXCESS PHASE
+def ideal_loop(**changes):
+    capacitance = 1e-12
+    gm = 2 * math.pi * 10e6 * capacitance
+    values = dict(gm1=gm, gm2=gm, gm3=gm / 2, gm4=gm, go_a=0.0, go_b=0.0, c_a=capacitance, c_b=capacitance,
+                  node_a=0.0, node_b=0.0)
+    values.update(changes)
+    return biquad.Loop(**values)
+
+
+def test_the_roots_give_the_closed_form_without_poles(typical):
+    loop_found = ideal_loop(go_a=2e-6, go_b=1e-6, node_a=0.1e-12, node_b=0.2e-12)
+    f0, q = biquad.roots(loop_found)
+    assert (f0, q) == pytest.approx(biquad.closed_form(loop_found), rel=1e-9)
+    assert typical.q_plain == pytest.approx(2.0, rel=0.05)
+
+
+def test_q_with_a_pole_against_the_lecture_hand_value():
+    # Q grows as Q / (1 - 2 Q dphi) with dphi the lag of each integrator at f0
+    pole = 2 * math.pi * 100e6
+    _, q = biquad.roots(ideal_loop(pole_a=pole, pole_b=pole))
+    hand = 2 / (1 - 2 * 2 * math.atan(0.1))
+    assert q == pytest.approx(hand, rel=0.01)
+    assert q > 2.5
+
+
+def test_a_lead_on_the_pole_gives_back_the_ideal_biquad():
+    pole = 2 * math.pi * 100e6
+    f0, q = biquad.roots(ideal_loop(pole_a=pole, pole_b=pole, tau=1 / pole))
+    assert (f0, q) == pytest.approx((10e6, 2.0), rel=1e-6)
+
+
+def test_the_lag_against_the_arctangent():
+    pole = 2 * math.pi * 60e6
+    assert biquad.lag_deg(10e6, 1e-4, pole, 1e-12, 0.0) == pytest.approx(math.degrees(math.atan(10 / 60)), rel=1e-9)
+    assert biquad.lag_deg(10e6, 1e-4, pole, 1e-12, 0.0, 1 / pole) == pytest.approx(0.0, abs=1e-9)
+    # A lead too long turns the lag into a lead, so the sign is held
+    assert biquad.lag_deg(10e6, 1e-4, pole, 1e-12, 0.0, 2 / pole) < 0
+
+
+def test_the_chosen_lead_holds_the_lag_at_tt(sizer, design, typical):
+    assert design.lead_um > 0
+    assert abs(typical.lags[0]) < sizer.rules["lag_budget_deg"]
+    without = biquad.evaluate(sizer, "tt_27", replace(design, lead_um=0.0))
+    assert without.lags[0] > sizer.rules["lag_budget_deg"]
+    assert without.lags[0] == pytest.approx(math.degrees(math.atan(without.f0_hz / without.node1[0].fold_pole_hz)),
+                                            abs=0.2)
+
+
+# ERROR AMPLIFIER
+def test_the_error_amplifier_term_against_a_hand_value(sizer, design):
+    figures = biquad.evaluate(sizer, "ss_125", design)
+    gain = 10 ** (sizer.rules["error_amplifier_gain_db"] / 20)
+    assert gain == pytest.approx(1e4)
+    assert figures.terms["error amplifier gain"] == pytest.approx(-figures.vtune / (gain * design.vref), rel=1e-9)
+    nominal = biquad.evaluate(sizer, "tt_27", design)
+    low, high = loop.TAIL_RANGE
+    assert nominal.vtune == pytest.approx(sizer.rules["vtune_span_v"] * (1 - low) / (high - low), rel=1e-9)
+
+
+def test_the_loop_settles_with_the_error_amplifier_input_error(sizer, design, typical):
+    table = read(ROOT / "sizing" / "sizes.toml")
+    choice = loop.Choice(table["loop"]["error_amplifier_units"], table["loop"]["window_periods"],
+                         table["capacitors"]["loop_filter_units"] * loop.MIM_UNIT)
+    corners, _ = tuning.loop_corners(sizer, design, {"tt_27": typical})
+    finite = corners[0]
+    vtunes, errors = loop.simulate_plain(finite, choice, cycles=4000)
+    hand = -vtunes[-1] / (finite.amplifier_gain * finite.vref)
+    assert errors[-1] == pytest.approx(hand, rel=0.05)
+    assert hand < -1e-4
+
+
+def test_a_finite_amplifier_gain_leaks_the_integrator():
+    # gm of 8 uS per uA puts the lock, 2 C1 / T2 = 40 uS, at 5 uA, inside the tuning range of 4 to 25 uA
+    corner = loop.Corner("tt", lambda current: 8 * current, c1=1e-12, c2=0.5e-12, i_nom=10e-6, amplifier_gain=1e4,
+                         n=2)
+    choice = loop.Choice(1, 1, 300e-15)
+    assert corner.leak(choice) == pytest.approx(corner.gm_lock * 25e-9 / 300e-15 / 1e4, rel=1e-9)
+    for gain in (0, -1.0, float("nan"), "80"):
+        with pytest.raises(loop.LoopError):
+            loop.Corner("tt", lambda current: 8 * current, c1=1e-12, c2=0.5e-12, i_nom=10e-6, amplifier_gain=gain, n=2)
+
+
+# C1 AND ITS PART UNIT
+def test_c1_with_a_part_unit_against_the_kit_terms(sizer, design):
+    carea, cjsw = mim_plain.kit_terms(None, "typ")
+    trial = replace(design, c1_units=7, c1_fraction=0.5)
+    side = 10 * math.sqrt(0.5)
+    hand = 7 * (carea * 100 + cjsw * 40) + carea * side ** 2 + cjsw * 4 * side
+    assert sizer.c1(trial, "tt_27") == pytest.approx(hand * 1e-15, rel=1e-9)
+
+
+def test_the_t2_edge_against_n(sizer, design):
+    assert sizer.edge_pct(replace(design, n=2)) == pytest.approx(0.5)
+    assert sizer.edge_pct(replace(design, n=4)) == pytest.approx(0.25)
+
+
+# AREA FROM THE GENERATORS
+def test_the_tail_group_count_against_the_drawn_tail_cell(sizer, design, tmp_path):
+    unit_width, count = matching.tail_units(sizer, design)
+    cell = read(ROOT / "cells" / "mirror_tails.toml")
+    assert (cell["unit_w_um"], cell["unit_l_um"], cell["units"]) == (unit_width, design.sizes["tail"][1],
+                                                                      [2, count, 2 * count])
+    gds = tmp_path / "mirror_tails.gds"
+    built = subprocess.run([sys.executable, "-m", "puddle.layout", str(ROOT / "cells" / "mirror_tails.toml"), str(gds)],
+                           cwd=ROOT, capture_output=True, text=True)
+    assert built.returncode == 0, built.stderr
+    layout = klayout.db.Layout()
+    layout.read(str(gds))
+    box = layout.top_cell().bbox()
+    counted = area.device_group("nmos", unit_width, design.sizes["tail"][1], [2, count, 2 * count])
+    assert layout.dbu == 0.001
+    assert (round(counted.width_um * 1000), round(counted.height_um * 1000)) == (box.width(), box.height())
+
+
+def test_a_stack_group_is_counted_in_even_units(sizer, typical):
+    folded = typical.stack
+    found = parts.stack_groups(sizer, "master stack", folded)
+    assert [part.name for part in found] == [f"master stack, {role}" for role, _ in parts.STACK_ROLES]
+    fold = folded.device("fold")
+    unit_width, count = area.even_split(fold.width_um, fold.length_um, sizer.rules["unit_width_most_um"])
+    assert count % 2 == 0 and unit_width <= sizer.rules["unit_width_most_um"]
+    assert found[0].area_um2 == area.device_group("pmos", unit_width, fold.length_um, [count, count]).area_um2
+
+
+def test_predictions_with_two_budgets_fail(tmp_path):
+    text = (ROOT / "sizing" / "predictions.csv").read_text()
+    assert "tt_27,f0_budget,4,%" in text
+    path = tmp_path / "predictions.csv"
+    path.write_text(text.replace("tt_27,f0_budget,4,%", "tt_27,f0_budget,5,%"))
+    done = plot_sizing(path, tmp_path / "sizing.png")
+    assert done.returncode == 1 and "not one value" in done.stderr
+
+
+def test_the_committed_mos_cap_is_the_sized_load():
+    sizes = read(ROOT / "sizing" / "sizes.toml")
+    rules = inputs()
+    cell = read(ROOT / "cells" / "mos_cap_cm.toml")
+    assert cell["vg_v"] == sizes["bias"]["vcm_v"]
+    assert (cell["unit_w_um"], cell["unit_l_um"]) == (rules["cm_load_unit_w_um"], rules["cm_load_unit_l_um"])
+    assert cell["capacitance_ff"] == pytest.approx(sizes["capacitors"]["cm_load_units"] * 151.6, abs=0.05)
+    bench = (ROOT / "benches" / "mos_cap.sp").read_text()
+    assert f".param vcm={sizes['bias']['vcm_v']:g} " in bench
+
+
+def test_the_lead_resistance_against_an_operating_point(sizer, design, typical, tmp_path):
+    # The lead device drawn as units of the table's 5 um, its source at the output and 50 mV across it
+    cascode = typical.node1[0].device("pcascode")
+    units = math.ceil(design.lead_um / 5.0)
+    width = design.lead_um / units
+    environment = gmid.prepare(tmp_path)
+    lines = ["lead device check", f".lib {kit.ngspice_models() / 'cornerMOSlv.lib'} mos_tt", ".temp 27",
+             f"Vs s 0 {cascode.vgs}", "Vd d 0 0", "Vg g 0 0"]
+    lines += [f"X{k} d g s s sg13_lv_pmos w={width:.4f}u l={cascode.length_um}u ng=1" for k in range(units)]
+    lines += [".control", "set num_threads=1", "set numdgt=10"]
+    for drain in (0.049, 0.051):
+        lines += [f"alter vd dc={cascode.vgs - drain}", "op", "print i(vd)"]
+    lines += [".endc", ".end"]
+    (tmp_path / "lead.sp").write_text("\n".join(lines) + "\n")
+    run = subprocess.run(["ngspice", "-b", "lead.sp"], cwd=tmp_path, env=environment, capture_output=True, text=True)
+    currents = [abs(float(value)) for value in re.findall(r"i\(vd\)\s*=\s*(\S+)", run.stdout)]
+    assert len(currents) == 2, run.stdout + run.stderr
+    simulated = 0.002 / (currents[1] - currents[0])
+    hand = biquad.lead_resistance(sizer.tables["tt_27"]["sg13_lv_pmos"], cascode, design.lead_um)
+    print(f"lead device at tt_27: {hand:.0f} ohm from the table, {simulated:.0f} ohm from ngspice")
+    assert hand == pytest.approx(simulated, rel=0.1)

@@ -327,3 +327,12 @@ def split(width_um, length_um, most_unit_um):
         raise AreaError(f"split: width_um = {width_um} um in {count} units of at most {most / 1000:g} um would "
                         f"take units under the least, {least / 1000:g} um")
     return unit / 1000, count
+
+
+def even_split(width_um, length_um, most_unit_um):
+    """split() with an even count, so that a group's two sides or its tails take whole units and the mirror
+    generator has no more than one odd count to centre."""
+    unit, count = split(width_um, length_um, most_unit_um)
+    while count % 2:
+        unit, count = split(width_um, length_um, width_um / (count + 1) + FINGER_GRID_NM / 1000)
+    return unit, count

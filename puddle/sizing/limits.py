@@ -1,5 +1,4 @@
 from . import loop
-from .operating_point import short
 from .search import greatest
 
 
@@ -8,8 +7,10 @@ def misses(sizer, result):
     rules, target, found = sizer.rules, sizer.target, []
     low, high = target["q_range"]
     for name, each in result.figures.items():
-        if each.f0_worst_pct > target["f0_pct"]:
-            found.append(f"f0 at {name}: {each.f0_worst_pct:.2f}% with the 3-sigma terms, over {target['f0_pct']:g}%")
+        if each.f0_worst_pct > sizer.f0_budget_pct:
+            found.append(f"f0 at {name}: {each.f0_worst_pct:.2f}% with the 3-sigma terms, over {sizer.f0_budget_pct:g}%")
+        if abs(each.lag_deg) > rules["lag_budget_deg"]:
+            found.append(f"lag at f0 at {name}: {each.lag_deg:+.2f} degrees, over {rules['lag_budget_deg']:g}")
         if not low <= each.q <= high:
             found.append(f"Q at {name}: {each.q:.3f}, outside {low:g} to {high:g}")
         if not (low <= each.q_range[0] and each.q_range[1] <= high):
@@ -22,18 +23,13 @@ def misses(sizer, result):
             found.append(f"loop offset at {name}: {3 * each.offset['loop'] + rules['injection_mv']:.3f} mV at 3 sigma, "
                          f"over {target['offset_mv']:g} mV")
         if each.node_gain < rules["gain_least"]:
-            found.append(f"DC gain of a node of {rules['gain_cells']} cells at {name}: {each.node_gain:.0f}, "
-                         f"under {rules['gain_least']}")
-        for device in short(each.stack, rules["margin_v"]):
-            found.append(f"saturation margin at {name}: {device.role} has {1000 * device.margin:.1f} mV, "
+            found.append(f"DC gain of integrator 1's node at {name}: {each.node_gain:.0f}, under {rules['gain_least']}")
+        if each.least_margin < rules["margin_v"]:
+            found.append(f"saturation margin at {name}: {1000 * each.least_margin:.1f} mV, "
                          f"under {1000 * rules['margin_v']:.0f} mV")
         ratio = 2 * each.current / result.nominal_tail
         if not loop.TAIL_RANGE[0] <= ratio <= loop.TAIL_RANGE[1]:
             found.append(f"tail at {name}: {ratio:.2f} times nominal, outside the tuning range")
-        if 300 * each.sigma["f0"] > rules["matching_budget_pct"]:
-            found.append(f"plan budget, master-to-slave matching at {name}: "
-                         f"{300 * each.sigma['f0']:.2f}% at 3 sigma, "
-                         f"over {rules['matching_budget_pct']:g}%")
     supply = result.figures[greatest({name: each.supply for name, each in result.figures.items()})]
     if supply.supply > target["supply_a"]:
         found.append(f"supply current at {supply.name}: {1000 * supply.supply:.3f} mA, over {1000 * target['supply_a']:g} mA")

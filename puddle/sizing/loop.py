@@ -118,12 +118,16 @@ class Corner:
     fclk: float = 40e6
     n: int = 4
     cycle_periods: int = 16
+    amplifier_gain: float = math.inf
     _values: Callable = field(init=False, repr=False, compare=False)
     _slope: Callable = field(init=False, repr=False, compare=False)
 
     def __post_init__(self):
         for name in ("c1", "c2", "i_nom", "vref", "v_span", "fclk"):
             _positive(name, getattr(self, name))
+        if isinstance(self.amplifier_gain, bool) or not isinstance(self.amplifier_gain, (int, float)) \
+                or math.isnan(self.amplifier_gain) or self.amplifier_gain <= 0:
+            raise LoopError(f"amplifier_gain = {self.amplifier_gain!r} is not a positive number")
         _count("n", self.n)
         _count("cycle_periods", self.cycle_periods)
         if self.n >= self.cycle_periods:
@@ -185,6 +189,11 @@ class Corner:
     def gm_master(self, current):
         return self._values(current)
 
+    def leak(self, choice):
+        """The part of vtune that the error amplifier's finite gain lets go in one window, so that in lock its
+        input holds vtune / A."""
+        return choice.k_a * self.gm_lock * choice.window / self.fclk / (choice.c_lf * self.amplifier_gain)
+
 
 @dataclass(frozen=True)
 class Choice:
@@ -210,12 +219,15 @@ def _fits(corner, choice):
 
 
 # LINEAR LOOP
-def loop_gain(gain, p, dt):
-    """L(z) = K (1 - p) z / ((z - 1)(z - p)) with sample time dt."""
+def loop_gain(gain, p, dt, leak=0.0):
+    """L(z) = K (1 - p) z / ((z - 1 + leak)(z - p)) with sample time dt."""
     gain, dt = _positive("K", gain), _positive("dt", dt)
     if not 0 < p < 1:
         raise LoopError(f"p = {p!r} is outside (0, 1)")
-    return control.tf([gain * (1 - p), 0.0], [1.0, -(1 + p), p], dt=dt)
+    if not 0 <= leak < 1:
+        raise LoopError(f"leak = {leak!r} is outside [0, 1)")
+    pole = 1 - leak
+    return control.tf([gain * (1 - p), 0.0], [1.0, -(pole + p), pole * p], dt=dt)
 
 
 def gain(corner, choice):
@@ -227,7 +239,7 @@ def gain(corner, choice):
 
 
 def linear_loop(corner, choice):
-    return loop_gain(gain(corner, choice), corner.p, corner.cycle)
+    return loop_gain(gain(corner, choice), corner.p, corner.cycle, corner.leak(choice))
 
 
 def margins(loop):
@@ -275,6 +287,7 @@ def simulate(corner, choices, cycles=CYCLES, start=(0.0, 0.0)):
     k_a = np.array([choice.k_a for choice in choices], dtype=float)
     window = np.array([choice.window for choice in choices], dtype=float) / corner.fclk
     c_lf = np.array([choice.c_lf for choice in choices], dtype=float)
+    leak = np.array([corner.leak(choice) for choice in choices], dtype=float)
     p, vref, t2, c1, v_span = corner.p, corner.vref, corner.t2, corner.c1, corner.v_span
 
     def update(t, x, u, params):
@@ -284,7 +297,7 @@ def simulate(corner, choices, cycles=CYCLES, start=(0.0, 0.0)):
         v_c1 = vref * gm_m * t2 / (2 * c1)
         v_c2_next = p * v_c2 + (1 - p) * v_c1
         current = np.clip(k_a * gm_m * (v_c2_next - vref), -k_a * tail, k_a * tail)
-        vtune_next = np.clip(vtune - current * window / c_lf, 0.0, v_span)
+        vtune_next = np.clip(vtune * (1 - leak) - current * window / c_lf, 0.0, v_span)
         return np.concatenate([v_c2_next, vtune_next])
 
     def output(t, x, u, params):
@@ -315,7 +328,7 @@ def simulate_plain(corner, choice, cycles=CYCLES, start=(0.0, 0.0)):
         v_c2 = corner.p * v_c2 + (1 - corner.p) * v_c1
         limit = choice.k_a * tail
         current = min(max(choice.k_a * gm_m * (v_c2 - corner.vref), -limit), limit)
-        vtune = min(max(vtune - current * window / choice.c_lf, 0.0), corner.v_span)
+        vtune = min(max(vtune * (1 - corner.leak(choice)) - current * window / choice.c_lf, 0.0), corner.v_span)
     if not np.all(np.isfinite(errors)):
         raise LoopError(f"corner {corner.name}: the plain loop's run gives no finite response over {cycles} cycles")
     return vtunes, errors

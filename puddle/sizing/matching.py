@@ -1,7 +1,9 @@
 import math
 
 from .. import mismatch
+from . import area
 from .operating_point import NMOS, PMOS
+from .specification import SizingError
 
 
 # ONE DEVICE
@@ -16,14 +18,27 @@ def current_sigma(width_um, length_um, gm_id, coefficients):
     return gm_id * mismatch.device_sigma_mv(width_um, length_um, gm_id, coefficients) / 1000
 
 
+# DRAWN TAIL UNITS
+def tail_units(sizer, design):
+    """(unit width, units) of the master tail as the mirror tree draws it: the fewest equal units, an even count,
+    no wider than the widest unit. The slave tails repeat the unit in proportion to their pair units."""
+    width, length = design.sizes["tail"]
+    try:
+        return area.even_split(width, length, sizer.rules["unit_width_most_um"])
+    except area.AreaError as error:
+        raise SizingError(f"the master tail: {error}") from None
+
+
 # MASTER TO SLAVE
 def master_to_slave(sizer, figures, design):
-    """Sigma of f0 and of Q from tail, pair and capacitor mismatch between master and slave."""
+    """Sigma of f0 and of Q from tail, pair and capacitor mismatch between master and slave, the tails counted in
+    their drawn units."""
     rules, units = sizer.rules, sizer.units
     nmos = sizer.coefficients[NMOS]
-    tail_width, tail_length = design.sizes["tail"]
+    unit_width, count = tail_units(sizer, design)
     tail = figures.stack.device("tail")
-    tail_sigma = current_sigma(tail_width, tail_length, tail.gm / tail.current, nmos)
+    unit_sigma = current_sigma(unit_width, design.sizes["tail"][1], tail.gm / tail.current, nmos)
+    tail_sigma = unit_sigma / math.sqrt(count)
     pair_sigma = beta_sigma(design.unit_width_um, rules["pair_length_um"], nmos)
     alpha = figures.alpha
 
@@ -36,9 +51,11 @@ def master_to_slave(sizer, figures, design):
         return rules["cap_sigma_um"] / rules["unit_um"] / math.sqrt(count)
 
     gm = math.sqrt(cell("slave") ** 2 / 2 + cell("master") ** 2)
-    caps = math.sqrt(capacitor(design.c1_units) ** 2 + capacitor(design.integrating_units) ** 2 / 2)
+    caps = math.sqrt(capacitor(design.c1_count) ** 2 + capacitor(design.integrating_units) ** 2 / 2)
     q = math.sqrt(cell("slave") ** 2 / 2 + cell("m3") ** 2)
-    return {"gm": gm, "caps": caps, "f0": math.hypot(gm, caps), "q": q, "tail": tail_sigma}
+    ratio = units["slave"] / units["master"]
+    return {"gm": gm, "caps": caps, "f0": math.hypot(gm, caps), "q": q, "tail": tail_sigma,
+            "tail_ratio": tail_sigma * math.sqrt(1 + 1 / ratio)}
 
 
 # OFFSETS

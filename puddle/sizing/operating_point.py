@@ -9,7 +9,17 @@ NMOS, PMOS = gmid.DEVICES
 # PAIR
 def pair_point(table, width_um, length_um, current, vcm, vdrain):
     """The table's point of one pair side carrying current, with its source where the gate voltage puts it."""
-    source = 0.2
+    # A light current at a low first source needs a vgs under the table's, so a higher first source is tried then
+    failed = None
+    for first in (0.2, 0.35, 0.5):
+        try:
+            return _settle_source(table, width_um, length_um, current, vcm, vdrain, first)
+        except gmid.TableError as error:
+            failed = error
+    raise failed
+
+
+def _settle_source(table, width_um, length_um, current, vcm, vdrain, source):
     for _ in range(60):
         point = table.at_density(length_um, current / width_um, vdrain - source, source)
         moved = vcm - point["vgs"]
@@ -66,19 +76,16 @@ def compression(sizer, corner, design, current, vref):
 
 # STACK
 def stack_sizes(sizer, design, current):
-    """Widths of the master cell's stack from the design corner's densities at the master's side current,
-    the tail widened by the design's tail scale."""
+    """Widths of the master cell's stack from the design corner's densities at the master's side current, each
+    group at its own length and gm/Id, the tail widened by the design's tail scale."""
     corner = sizer.rules["design_corner"]
     nmos, pmos = sizer.tables[corner][NMOS], sizer.tables[corner][PMOS]
-    rules = sizer.rules
-    share = rules["cascode_share"]
-    roles = {"tail": (nmos, rules["tail_length_um"], 2, rules["source_gm_id"]),
-             "fold": (pmos, rules["source_length_um"], 1 + share, rules["source_gm_id"]),
-             "sink": (nmos, rules["source_length_um"], share, rules["source_gm_id"]),
-             "pcascode": (pmos, rules["pcascode_length_um"], share, rules["cascode_gm_id"]),
-             "ncascode": (nmos, rules["ncascode_length_um"], share, rules["cascode_gm_id"])}
-    sizes = {"pair": (sizer.side(design, "master"), rules["pair_length_um"]), "cascode_share": share}
-    for role, (table, length, scale, gm_id) in roles.items():
+    share = sizer.rules["cascode_share"]
+    kinds = {"tail": (nmos, 2), "fold": (pmos, 1 + share), "sink": (nmos, share), "pcascode": (pmos, share),
+             "ncascode": (nmos, share)}
+    sizes = {"pair": (sizer.side(design, "master"), sizer.rules["pair_length_um"]), "cascode_share": share}
+    for role, (table, scale) in kinds.items():
+        length, gm_id = design.groups[role]
         point = table.at_gm_id(length, gm_id, 0.3, 0.0)
         width = scale * current / point["id_per_um"] * (design.tail_scale if role == "tail" else 1)
         sizes[role] = (max(round(width * 20) / 20, 0.15), length)
@@ -97,12 +104,11 @@ def short(folded, margin):
 
 
 # SUPPLY
-def supply(sizer, current, k_a=1):
-    """Supply current of every Gm cell with its folding branches, and of the blocks the plan budgets."""
-    share = 1 + sizer.rules["cascode_share"]
-    master_tail = 2 * current
-    slave_tail = master_tail * sizer.units["slave"] / sizer.units["master"]
-    m3_tail = master_tail * sizer.units["m3"] / sizer.units["master"]
-    cells = share * (3 * slave_tail + m3_tail) + (1 + k_a) * (share * master_tail + master_tail)
+def supply(sizer, figures, k_a=1, scale=1.0):
+    """Supply current of the Gm cells, from the folding currents of their stacks, and of the blocks the plan
+    budgets. Integrator 1's node has its shared stack or one per cell, the master's carries its auxiliary pair, and the error
+    amplifier is counted as k_a cells like the master's without one. scale multiplies every tracking current."""
+    stacks = figures.node1 + [figures.second, figures.master_stack] + [figures.stack] * k_a
+    cells = 2 * sum(each.device("fold").current for each in stacks)
     fixed = sum(block.get("current_ua", 0) for block in sizer.rules["block"]) * 1e-6
-    return cells + fixed
+    return scale * cells + fixed

@@ -1,11 +1,14 @@
 import argparse
 import math
+import multiprocessing
+import os
 import sys
-from dataclasses import dataclass
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from .. import mismatch
-from . import area, biquad, gmid, limits, loop, matching, operating_point, report, search, stack, tuning
+from . import biquad, gmid, limits, loop, matching, operating_point, parts, report, search, stack, tuning
 from .design import SIZES, Design
 from .operating_point import NMOS, PMOS
 from .specification import INPUTS, LIMITS, ROOT, SizingError, inputs, targets, unit_cap
@@ -19,6 +22,7 @@ class Sizer:
     """The targets, the plan's inputs, the kit's tables and mismatch terms, and the pair sweeps run so far."""
 
     def __init__(self, tables=None, inputs_path=INPUTS, limits_path=LIMITS, runs=RUNS):
+        self.tables_path, self.inputs_path, self.limits_path = tables, inputs_path, limits_path
         self.target = targets(limits_path)
         self.rules = inputs(inputs_path)
         self.corners = {corner["name"]: corner for corner in self.target["corners"]}
@@ -30,7 +34,6 @@ class Sizer:
                              PMOS: mismatch.kit_parameters("sg13g2_lv_pmos")}
         self.runs = Path(runs)
         self.sweeps = {}
-        self.t2 = self.rules["n"] / self.rules["fclk_hz"]
         master = self.rules["master_units"]
         slave = self.rules["slave_over_master"] * master
         split = slave / self.target["q"]
@@ -47,26 +50,48 @@ class Sizer:
     def unit_cap(self, corner):
         return unit_cap(self.rules["unit_um"], self.corners[corner]["cap"])
 
+    def t2(self, design):
+        return design.n / self.rules["fclk_hz"]
+
+    def c1(self, design, corner):
+        """C1 at this corner: its whole units and a square unit of the fractional area."""
+        whole = design.c1_units * self.unit_cap(corner)
+        if design.c1_fraction <= 0:
+            return whole
+        return whole + unit_cap(self.rules["unit_um"] * math.sqrt(design.c1_fraction), self.corners[corner]["cap"])
+
+    def edge_pct(self, design):
+        return 100 * self.rules["t2_edge_ns"] * 1e-9 / self.t2(design)
+
     def swing(self):
         """Largest output amplitude a side, from the ideal biquad at the specification's input."""
         ratio = self.rules["input_over_f0"]
         gain = 1 / abs(complex(1 - ratio ** 2, ratio / self.target["q"]))
         return self.rules["input_vpp"] / 2 * gain / 2
 
+    @property
+    def f0_budget_pct(self):
+        return self.target["f0_pct"] - self.rules["extraction_allowance_pct"]
+
     def predict(self, design, k_a=1):
         """Every corner's figures, with the random terms, offsets and supply current filled in."""
         figures = {}
+        nominal = biquad.NOMINAL if biquad.NOMINAL in self.corners else next(iter(self.corners))
+        nominal_current = biquad.lock(self, nominal, design)[0]
         for corner in self.corners:
-            each = biquad.evaluate(self, corner, design)
+            each = biquad.evaluate(self, corner, design, nominal_current)
             each.sigma = matching.master_to_slave(self, each, design)
             each.offset = matching.offsets(self, each, design, k_a)
-            each.supply = operating_point.supply(self, each.current, k_a)
+            each.supply = operating_point.supply(self, each, k_a)
+            each.supply_top = operating_point.supply(self, each, k_a, loop.TAIL_RANGE[1] * nominal_current / each.current)
             each.f0_error_pct = 100 * (each.f0_hz / self.target["f0_hz"] - 1)
             random = 100 * math.hypot(3 * each.sigma["f0"], 3 * each.offset["loop"] / 1000 / design.vref)
-            each.f0_worst_pct = abs(each.f0_error_pct) + random + self.rules["t2_edge_pct"]
+            each.f0_worst_pct = abs(each.f0_error_pct) + random + self.edge_pct(design)
             spread = 3 * each.sigma["q"]
             each.q_range = (each.q * (1 - spread), each.q * (1 + spread))
             each.window = operating_point.window(self, corner, design, each.current)
+            each.least_margin = min(device.margin for stack_found in [each.master_stack, each.second] + each.node1
+                                    for device in stack_found.devices)
             figures[corner] = each
         return figures
 
@@ -82,36 +107,99 @@ class Result:
     telescopic: object
     candidates: list
     misses: list
+    chosen: object = None
+    per_cell: list = None
+    shared_parts: list = None
+    c1_steps: list = None
+    vref_terms: tuple = None
 
 
-def size(sizer=None):
-    sizer = sizer or Sizer()
-    found = search.candidates(sizer)
-    _, design, figures = search.pick(sizer, found)
-
-    # LOOP AND C2
-    design.c2_units = tuning.c2_units(figures)
-    corners, nominal = tuning.loop_corners(sizer, design, figures)
+def close(sizer, candidate):
+    """The chosen loop, C2, the figures with the loop's error amplifier and the drawn area of one candidate."""
+    design = candidate.design
+    design.c2_units = tuning.c2_units(candidate.figures)
+    corners, nominal = tuning.loop_corners(sizer, design, candidate.figures)
     chosen = loop.choose(corners, margin_aim=sizer.rules["loop_margin_aim_deg"],
                          lock_target=sizer.rules["lock_time_aim_us"] * 1e-6)
     design.loop = chosen.choice
-    k_a = chosen.choice.k_a
-    figures = sizer.predict(design, k_a)
-    for each in figures.values():
-        each.supply_top = operating_point.supply(sizer, loop.TAIL_RANGE[1] * nominal / 2, k_a)
-    loop_filter_units = round(chosen.choice.c_lf / loop.MIM_UNIT)
+    candidate.figures = sizer.predict(design, chosen.choice.k_a)
+    parts_found = parts.block_parts(sizer, design, candidate.figures[sizer.rules["design_corner"]],
+                                    round(chosen.choice.c_lf / loop.MIM_UNIT))
+    candidate.area = parts.total(sizer, parts_found)
+    candidate.loop, candidate.nominal, candidate.parts = chosen, nominal, parts_found
+    return candidate
 
-    # AREA
-    parts = area.block_parts(sizer.rules, design, loop_filter_units)
-    total = area.block_total([(name, value) for name, value, _ in parts], sizer.rules["block_area_before_routing_um2"])
+
+# PARALLEL SEARCH
+# Each worker process keeps one Sizer, so its tables load once and its pair sweeps are reused across its points
+WORKER = {}
+
+
+def start_worker(arguments):
+    WORKER["sizer"] = Sizer(*arguments)
+
+
+def run_point(index):
+    sizer = WORKER["sizer"]
+    point = search.grid(sizer)[index]
+    units, n, tail_length, tail_gm_id, stack_set, node_stack = point
+    sizer.runs = (Path(WORKER["runs"]) / f"cintg{units}_n{n}_tail{tail_length:g}_{tail_gm_id:g}_{stack_set['name']}_"
+                  f"{node_stack.replace(' ', '_')}")
+    candidate = search.evaluate(sizer, *point)
+    if candidate.design is not None:
+        close(sizer, candidate)
+    return candidate
+
+
+def search_all(sizer, workers=None):
+    """Every candidate of the grid, evaluated in worker processes; the order of the grid is kept."""
+    count = len(search.grid(sizer))
+    workers = workers or min(count, os.cpu_count() or 1)
+    if workers <= 1:
+        return search.candidates(sizer, close)
+    arguments = (sizer.tables_path, sizer.inputs_path, sizer.limits_path, sizer.runs)
+    WORKER["runs"] = sizer.runs
+    context = multiprocessing.get_context("fork")
+    with ProcessPoolExecutor(workers, mp_context=context, initializer=start_worker, initargs=(arguments,)) as pool:
+        return list(pool.map(run_point, range(count)))
+
+
+def size(sizer=None, workers=None):
+    sizer = sizer or Sizer()
+    found = search_all(sizer, workers)
+    chosen = search.pick(sizer, found)
+    design, figures = chosen.design, chosen.figures
 
     # TELESCOPIC AT THE DESIGN CORNER
     corner = sizer.rules["design_corner"]
     telescopic = stack.telescopic(sizer.tables[corner][NMOS], sizer.tables[corner][PMOS], design.sizes,
                                   figures[corner].current, design.vcm, sizer.swing(), sizer.vdd(corner), sizer.rules["margin_v"])
-    result = Result(design, figures, chosen, nominal, parts, total, telescopic, found, [])
+    per_cell = parts.per_cell_stacks(sizer, figures[corner])
+    shared = parts.stack_groups(sizer, "integrator 1 shared stack", figures[corner].shared)
+    result = Result(design, figures, chosen.loop, chosen.nominal, chosen.parts, chosen.area, telescopic, found, [],
+                    chosen, per_cell, shared, c1_steps(sizer, design), vref_table(sizer, design))
     result.misses = limits.misses(sizer, result)
     return result
+
+
+def c1_steps(sizer, design):
+    """(C1 in units, step of f0 at tt for one step of C1, f0 error at tt) for C1 of whole units only and for
+    the chosen C1 with its part unit."""
+    nominal = biquad.NOMINAL if biquad.NOMINAL in sizer.corners else next(iter(sizer.corners))
+    whole = replace(design, c1_fraction=0.0)
+    search.centre(sizer, whole, fraction=False)
+    found = []
+    for each, step in ((whole, 1.0), (design, sizer.rules["c1_fraction_step"])):
+        f0 = biquad.evaluate(sizer, nominal, each).f0_hz
+        found.append((each.c1_count, step / each.c1_count, 100 * (f0 / sizer.target["f0_hz"] - 1)))
+    return found
+
+
+def vref_table(sizer, design):
+    """The corner of most compression and (vref in mV, compression term, offset term) in steps of 5 mV."""
+    corner = search.greatest({name: biquad.lock(sizer, name, design)[-1] for name in sizer.corners})
+    low, high = (round(value) for value in sizer.rules["vref_mv"])
+    return corner, [(mv,) + search.vref_terms(sizer, design, corner, mv) for mv in range(low, high + 1, 5)]
 
 
 def main(argv=None):

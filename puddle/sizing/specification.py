@@ -68,13 +68,14 @@ def targets(path=LIMITS):
 
 
 # THE PLAN'S INPUTS
-NUMBERS = ("fclk_hz", "n", "cycle_periods", "slave_over_master", "master_units", "margin_v", "vcm_window_least_mv",
+NUMBERS = ("fclk_hz", "cycle_periods", "slave_over_master", "master_units", "margin_v", "vcm_window_least_mv",
            "gain_least", "gain_cells", "vtune_span_v", "loop_margin_aim_deg", "lock_time_aim_us",
-           "block_area_before_routing_um2", "matching_budget_pct", "input_vpp", "input_over_f0", "pair_length_um",
-           "tail_length_um", "source_length_um", "pcascode_length_um", "ncascode_length_um", "source_gm_id",
-           "cascode_gm_id", "cascode_share", "cmfb_share", "cmfb_sense_units", "unit_um", "cm_load_units",
-           "storage_units", "plate_top", "plate_bottom", "cap_sigma_um", "t2_edge_pct", "injection_mv")
-LISTS = ("vref_mv", "unit_widths_um", "tail_scales", "integrating_units")
+           "block_area_before_routing_um2", "extraction_allowance_pct", "lag_budget_deg", "error_amplifier_gain_db",
+           "input_vpp", "input_over_f0", "pair_length_um", "unit_width_most_um", "cascode_share",
+           "cascode_peak_factor", "cmfb_share", "cmfb_sense_units", "unit_um", "cm_load_units", "cm_load_unit_w_um", "cm_load_unit_l_um", "storage_units",
+           "plate_top", "plate_bottom", "cap_sigma_um", "c1_fraction_step", "t2_edge_ns", "injection_mv")
+LISTS = ("n", "vref_mv", "unit_widths_um", "tail_lengths_um", "tail_gm_ids", "tail_scales", "integrating_units")
+GROUPS = ("fold", "pcascode", "ncascode", "sink")
 
 
 def inputs(path=INPUTS):
@@ -85,10 +86,30 @@ def inputs(path=INPUTS):
             raise SizingError(f"{path}: {key} = {value!r} is not a number of zero or more")
     for key in LISTS:
         value = table.get(key)
-        if not isinstance(value, list) or not value or not all(isinstance(each, (int, float)) and each > 0 for each in value):
+        if not isinstance(value, list) or not value or not all(
+                isinstance(each, (int, float)) and not isinstance(each, bool) and math.isfinite(each) and each > 0
+                for each in value):
             raise SizingError(f"{path}: {key} = {value!r} is not a list of positive numbers")
+    if any(each != round(each) for each in table["n"]):
+        raise SizingError(f"{path}: n = {table['n']!r} is not a list of whole periods")
+    if not 0 < table["c1_fraction_step"] <= 1:
+        raise SizingError(f"{path}: c1_fraction_step = {table['c1_fraction_step']!r} is not a part of one unit")
     if not isinstance(table.get("design_corner"), str):
         raise SizingError(f"{path}: design_corner is not a corner's name")
+    stacks = table.get("stack")
+    if not isinstance(stacks, list) or not stacks:
+        raise SizingError(f"{path}: no [[stack]] set of group lengths is given")
+    for stack in stacks:
+        if not isinstance(stack.get("name"), str) or not stack["name"]:
+            raise SizingError(f"{path}: a [[stack]] set has no name")
+        for group in GROUPS:
+            entry = stack.get(group)
+            if not isinstance(entry, dict):
+                raise SizingError(f"{path}: stack {stack['name']} gives no {group}")
+            for key in ("length_um", "gm_id"):
+                value = entry.get(key)
+                if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+                    raise SizingError(f"{path}: stack {stack['name']} {group} {key} = {value!r} is not a positive number")
     for block in table.get("block", []):
         if not isinstance(block.get("name"), str) or not isinstance(block.get("area_um2"), (int, float)):
             raise SizingError(f"{path}: block {block!r} lacks a name or an area")

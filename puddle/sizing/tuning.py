@@ -14,9 +14,10 @@ def loop_corners(sizer, design, figures):
         gms = [operating_point.pair(sizer, name, design, "master", tail / 2, vdrain)["gm"] for tail in tails]
         gm_lock = operating_point.pair(sizer, name, design, "master", each.current, vdrain)["gm"]
         c2 = design.c2_units * each.caps["unit"]
-        corners.append(loop.Corner(name, (tails, gms), c1=gm_lock * sizer.t2 / 2, c2=c2, i_nom=nominal,
+        corners.append(loop.Corner(name, (tails, gms), c1=gm_lock * sizer.t2(design) / 2, c2=c2, i_nom=nominal,
                                    vref=design.vref, v_span=sizer.rules["vtune_span_v"], fclk=sizer.rules["fclk_hz"],
-                                   n=sizer.rules["n"], cycle_periods=sizer.rules["cycle_periods"]))
+                                   n=design.n, cycle_periods=sizer.rules["cycle_periods"],
+                                   amplifier_gain=10 ** (sizer.rules["error_amplifier_gain_db"] / 20)))
     return corners, nominal
 
 

@@ -15,19 +15,19 @@ The primitives exist, each signed off with its testbench: the common-centroid di
 | cc_pair_x4 | 8 units a side, two complementary rows | 298.58 | pass | pair_offset_x4, pair_sigma_x4 |
 | mirror_tail | NMOS mirror 1:2:2, units of 4 um by 2 um, ptap ring | 252.22 | pass | mirror_error_tail, mirror_sigma_tail_1, mirror_sigma_tail_2 |
 | mirror_load | PMOS mirror 1:4:4, units of 4 um by 2 um, ntap ring | 471.83 | pass | mirror_error_load, mirror_sigma_load_1, mirror_sigma_load_2 |
-| mirror_tails | NMOS mirror 2:4:8, reference, master tail and slave tail, units of 6.24 um by 2 um, ptap ring | 664.69 | pass | mirror_sigma_tails_sizing |
+| mirror_tails | NMOS mirror 2:4:8, reference, master tail and slave tail, units of 3.64 um by 4 um, ptap ring | 885.89 | pass | mirror_sigma_tails_sizing |
 | rstring16 | 16 rppd units of 1 um by 4 um in one row, every tap brought out | 240.49 | pass | string_worst_tap, string_sigma_middle, string_sigma_vref |
 | cap_c1_cintg | MIM array, C1 of 22 and Cintg of 7 units of 10 um, dummy ring, ptap ring | 11,887 | pass | cap_ratio_c1_cintg, cap_sigma_c1_cintg |
 | cap_c3 | MIM array, C3a and C3b of 2 units each, cross-coupled | 3,809 | pass | cap_ratio_c3, cap_sigma_c3 |
 | cap_c1_cintg_half | as cap_c1_cintg, with a ring of half-width dummy units | 9,793 | pass | cap_ratio_c1_cintg_half, cap_sigma_c1_cintg_half |
-| mim_c2 | C2, one cap_cmim of 909.6 fF, ptap ring, no dummies | 817 | pass | mim_value_c2 |
-| mim_lf | loop filter, one cap_cmim of 454.8 fF | 457 | pass | mim_value_lf |
+| mim_c2 | C2, one cap_cmim of 606.4 fF, ptap ring, no dummies | 580 | pass | mim_value_c2 |
+| mim_lf | loop filter, one cap_cmim of 151.6 fF | 197 | pass | mim_value_lf |
 | mim_c3 | C3a and C3b of 303.2 fF, each two 10 um units, cross-coupled in a 2 by 2 square, no dummies | 663 | pass | mim_value_c3a, mim_value_c3b, mim_ratio_c3, cap_sigma_mim_c3 |
-| mos_cap_cm | common-mode load, sg13_lv_nmos gate of 303.2 fF at vcm, 2 fingers of 6.4 um by 2 um | 68.9 | pass | mos_cap_value |
+| mos_cap_cm | common-mode load, sg13_lv_nmos gate of 303.2 fF at vcm, 2 fingers of 6.6 um by 2 um | 70.4 | pass | mos_cap_value |
 
-A pair unit is one 0.6 um finger. The plan's 1.2 um by 1 um device is two units, so the master pair has one plan device a side, the slave pair two and cc_pair_x4 four. The mirror units and counts are first choices for the tail tree and the loads. The sizing code now chooses 3 um units and the tail and stack sizes (sizing/sizes.toml), and these primitives are not yet redrawn at those sizes.
+A pair unit is one 0.6 um finger. The plan's 1.2 um by 1 um device is two units, so the master pair has one plan device a side, the slave pair two and cc_pair_x4 four. The mirror units and counts are first choices for the tail tree and the loads. The sizing code now chooses 2 um pair units and the tail and stack sizes (sizing/sizes.toml), and the pair and the first two mirrors are not redrawn at those sizes.
 
-mirror_tails is drawn at the sizing's tail instead, and tests/test_mirror_tails.py holds it there. The master tail of 24.95 um by 2 um is four units of 6.24 um, since a unit of half its width would be over the kit's largest nmos of 10 um. The slave tail is eight units and the reference two.
+mirror_tails, mim_c2, mim_lf, mim_c3 and mos_cap_cm are drawn at the sizing's values instead, and tests/test_mirror_tails.py, tests/test_mim.py and tests/test_mos_cap.py hold them there. The master tail of 14.55 um by 4 um is four units of 3.64 um, the slave tail eight and the reference two. mos_cap_cm is sized at the sizing's vcm of 0.593 V.
 
 | bench | what it runs | rows |
 | --- | --- | --- |
@@ -39,7 +39,7 @@ mirror_tails is drawn at the sizing's tail instead, and tests/test_mirror_tails.
 | benches/mim.sp | AC at 1 MHz of the plain and pair cells beside a bare kit cap_cmim of each drawn size, then puddle.measure.mim_value | the five mim rows |
 | benches/mos_cap.sp | capacitance of the extracted MOS capacitor against gate voltage from 0 to 1.2 V, then puddle.measure.mos_cap_cv | mos_cap_value |
 
-The mirror bench holds the reference drain at the outputs' Vds (0.2 V for the tail mirror, 0.25 V source to drain for the load mirror), as the low-voltage cascode of the bias block will. The tails run at the sizing's master tail current of 17.626 uA and at its tail node of 0.32 V at tt_27. A diode-connected reference would sit at its Vgs and read the devices' output conductance instead of the layout. The bench prints that conductance as the output current's change per 10 mV of its Vds.
+The mirror bench holds the reference drain at the outputs' Vds (0.2 V for the tail mirror, 0.25 V source to drain for the load mirror), as the low-voltage cascode of the bias block will. The tails run at the sizing's master tail current of 5.43 uA and at its tail node of 0.30 V at tt_27. A diode-connected reference would sit at its Vgs and read the devices' output conductance instead of the layout. The bench prints that conductance as the output current's change per 10 mV of its Vds.
 
 All rows are project rows in signoff/puddle.toml, with their limits there. All twenty-nine are met.
 
@@ -55,7 +55,7 @@ All rows are project rows in signoff/puddle.toml, with their limits there. All t
 | mirror_error_load | same | -0.0048 to -0.0064% |
 | mirror_sigma_tail_1, _2 | sigma of each output's ratio error over the kit-derived sigma of 2.28%, 40 samples at tt_27 | 0.95, 1.10 |
 | mirror_sigma_load_1, _2 | same, over 0.92% | 0.88, 0.93 |
-| mirror_sigma_tails_sizing | sigma of the slave tail's current over the master's, against 2, over the sizing's predicted 1.12%, 40 samples at tt_27 | 1.08 |
+| mirror_sigma_tails_sizing | sigma of the slave tail's current over the master's, against 2, over the sizing's predicted 1.02%, 40 samples at tt_27 | 0.94 |
 | string_worst_tap | largest tap ratio error e_k, nominal, five locked corners | -2.2e-5 to -2.7e-5% |
 | string_sigma_middle | sigma of e_8 over the kit-derived sigma of 0.218%, 40 samples at tt_27 | 0.94 |
 | string_sigma_vref | sigma of the error of V9 - V7 over the kit-derived sigma of 0.576%, same samples | 0.87 |
@@ -64,10 +64,10 @@ All rows are project rows in signoff/puddle.toml, with their limits there. All t
 | cap_ratio_c1_cintg_half | C1/Cintg of the half-ring array against 22/7, same | +0.062 to +0.076% |
 | cap_sigma_c1_cintg, _c1_cintg_half | sigma of the C1/Cintg error over the kit-derived sigma of 0.0434%, 40 samples at tt_27 | 0.97, 1.09 |
 | cap_sigma_c3, _mim_c3 | same for C3a/C3b of the array and of the pair, over 0.100% | 0.96, 0.93 |
-| mim_value_c2, _lf | extracted capacitance over a bare kit cap_cmim of the drawn size, nominal, five locked corners | 1.0016 to 1.0020, 1.0019 to 1.0024 |
+| mim_value_c2, _lf | extracted capacitance over a bare kit cap_cmim of the drawn size, nominal, five locked corners | 1.0025 to 1.0030, 1.0049 to 1.0060 |
 | mim_value_c3a, _c3b | same, over two bare units | 1.0055 to 1.0067 |
 | mim_ratio_c3 | C3a/C3b of mim_c3 against 1, same | 0 to the last printed digit |
-| mos_cap_value | capacitance at vcm over the 303.2 fF asked, same | 0.951 to 1.067 |
+| mos_cap_value | capacitance at vcm over the 303.2 fF asked, same | 0.963 to 1.084 |
 
 | mirror figure, printed | tt_27 | ss_125 | ff_m40 |
 | --- | --- | --- | --- |
@@ -76,7 +76,7 @@ All rows are project rows in signoff/puddle.toml, with their limits there. All t
 | gm/Id of a load unit at 2.5 uA | 10.3 | 8.4 | 12.0 |
 | load output change per 10 mV of Vsd | 0.19% | 0.28% | 0.18% |
 
-Figures in these tables come from signoff run signoff/puddle.toml, signoff 1.6c, on the commit that adds the mirror and the string, for the arrays on the commit that adds them, for the half ring, the capacitors without dummies and the cap_sigma rows on the commit that adds their last rows, and for mirror_tails from signoff run signoff/puddle.toml --only drc,lvs,pex,spec on the commit that adds it. The same runs give the same pair, mirror and string figures. The kit-derived sigma of a pair and of a mirror output comes from puddle/mismatch.py, and that of the string from puddle/rppd_model.py. Both read the kit's mismatch coefficients. `make plots` draws doc/mirror.png, doc/string.png, doc/cap.png, doc/cap_sigma.png, doc/mim.png and doc/mos_cap.png from the last sign-off's runs. doc/cap_array.md gives the capacitors' plate parasitics, their coupling, their area a unit, the MOS capacitor's C-V curve and their limits.
+Figures in these tables come from signoff run signoff/puddle.toml, signoff 1.6c, on the commit that adds the mirror and the string, for the arrays on the commit that adds them, for the half ring, the capacitors without dummies and the cap_sigma rows on the commit that adds their last rows, and for mirror_tails, mim_c2, mim_lf and mos_cap_cm at the sizing's values from signoff run signoff/puddle.toml on the commit that resizes them. The same runs give the same pair, mirror and string figures. The kit-derived sigma of a pair and of a mirror output comes from puddle/mismatch.py, and that of the string from puddle/rppd_model.py. Both read the kit's mismatch coefficients. `make plots` draws doc/mirror.png, doc/string.png, doc/cap.png, doc/cap_sigma.png, doc/mim.png and doc/mos_cap.png from the last sign-off's runs. doc/cap_array.md gives the capacitors' plate parasitics, their coupling, their area a unit, the MOS capacitor's C-V curve and their limits.
 
 ### Sizing
 
@@ -85,24 +85,26 @@ Figures in these tables come from signoff run signoff/puddle.toml, signoff 1.6c,
 | sizing/gmid | gm/Id, Id/W, gm/gds, Vdsat, Cgg and Cdd of sg13_lv_nmos and sg13_lv_pmos at L 0.5, 1, 2, 4 and 8 um, five locked corners, one gzip-compressed CSV file a device and corner | `make tables` (puddle.sizing.gmid) |
 | doc/sizing.md, sizing/sizes.toml, sizing/predictions.csv, doc/sizing.png | chosen sizes and the predictions at every corner, with every f0 term | `make sizing` (puddle.sizing, whose top is puddle.sizing.sizer) from sizing/inputs.toml |
 
-The cells of the filter read their sizes from sizing/sizes.toml. The primitives above predate it and are not resized. From doc/sizing.md as `make sizing` wrote it at the commit that adds it:
+The cells of the filter read their sizes from sizing/sizes.toml. The sizing searches Cintg, N, the tail's length and gm/Id, the stack groups' lengths and whether integrator 1's pairs share one stack, and draws every part with the project's generators to count the area. sizing/attempts.md records the grids tried before. From doc/sizing.md as `make sizing` wrote it at the commit that adds the drawn count:
 
 | figure | result | limit |
 | --- | --- | --- |
-| unit pair device, Cintg, C1 | W 3 um, L 1 um; 12 and 43 units | |
-| vcm, vref | 0.657 V, 30 mV | |
-| worst f0 error with the 3-sigma terms | 2.3 to 4.0% | 5% |
-| Q, 3-sigma range | 2.00 to 2.13 | 1.8 to 2.2 |
-| Q with M3 doubled in width | 1.615 to 1.704 | outside 1.8 to 2.2 |
-| master offset after cancellation, 3 sigma | 0.11 to 0.13 mV | 1 mV |
-| DC gain of a node of three cells | 129 to 310 | 100 |
-| least saturation margin | 62 mV | 50 mV |
-| loop phase margin, lock time | 68 to 81 degrees, 1.2 to 7.6 us | 45 degrees, 50 us |
-| supply current in lock | 0.40 to 0.81 mA | 1.5 mA |
-| area before routing | 70,136 um2 | 30,000 um2, missed |
-| master-to-slave matching, 3 sigma | 1.25 to 3.09% | the plan's 1%, missed |
+| Cintg, C1, N | 4 units, 7.5 units, 2 | |
+| unit pair device, tail | W 2 um, L 1 um; L 4 um at gm/Id 10 at ss_125 | |
+| vcm, vref | 0.593 V, 20 mV | |
+| worst f0 error with the 3-sigma terms | 2.5 to 3.98% | 4%, 1% of the 5% row kept for extraction |
+| master-to-slave matching in f0, 3 sigma | 1.22 to 3.04% | in the f0 error |
+| Q, 3-sigma range with the folding-node poles and the lead | 1.937 to 2.058 | 1.8 to 2.2 |
+| lag of an integrator at f0 | -0.21 to +0.11 degrees | 0.5 degrees |
+| Q with M3 doubled in width | 1.637 to 1.742 | outside 1.8 to 2.2 |
+| master offset after cancellation, 3 sigma | 0.13 to 0.18 mV | 1 mV |
+| DC gain of integrator 1's node, a lower bound | 115 to 293 | 100 |
+| least saturation margin | 66 mV | 50 mV |
+| loop phase margin, lock time | 66 to 79 degrees, 2.8 to 9.2 us | 45 degrees, 50 us |
+| supply current in lock, tails at 2.5 times | 0.25 to 0.36 mA, 0.44 mA | 1.5 mA |
+| area before routing, drawn and budgeted | 28,311 um2 | 30,000 um2 |
 
-Each kind of prediction is held against a second figure by tests/test_sizing.py: gm/Id against the extracted pair bench, the offset sigma against its 40 samples, f0 against gm1/(2 Cintg), Q against the unit ratios, the compression against the square-law and weak-inversion limits, one array's area against a hand count and the lock time against a numpy loop. The misses are on signoff/pending under unbuilt:sizing.
+Each kind of prediction is held against a second figure: in tests/test_sizing.py gm/Id against the extracted pair bench, the offset sigma against its 40 samples, f0 against gm1/(2 Cintg), Q against the unit ratios and, with a pole, against the lecture's Q/(1 - 2 Q dphi), the lag against the arctangent, the error amplifier's term against vtune/(A vref), C1 with its part unit against the kit's terms, the tails' count against the built mirror_tails and the lock time against a numpy loop; in tests/test_sizing_checks.py the folding-node pole against an AC run of one side of the stack (253 against 259 MHz at tt_27) and the compression against a DC sweep on a kit tail (1.858 against 1.899% at ff_m40); and the tail matching by the row mirror_sigma_tails_sizing.
 
 ## Set-up
 
@@ -117,7 +119,7 @@ make test
 - `make test` builds, then runs pytest.
 - `make klvs` runs the kit's KLayout LVS deck in deep mode on every cell, and `make layout-check` checks guard rings (closed, under their implant, at the width of the intent), dummies, unit pitch and centroids against cells/NAME.intent (doc/layout_check.md). CI runs both and fails when either fails.
 - `make plots` draws the bench plots in doc/ from the runs of the last sign-off.
-- `make tables` rebuilds the gm/Id tables. They are written with a zero gzip time stamp, no file name and a fixed compression level, so two runs give the same bytes, and `zcat` shows one as text. `make sizing` rewrites doc/sizing.md, sizing/sizes.toml and sizing/predictions.csv and draws doc/sizing.png. All are committed, and the tests fail when a fresh sizing run differs from the three text files.
+- `make tables` rebuilds the gm/Id tables. They are written with a zero gzip time stamp, no file name and a fixed compression level, so two runs give the same bytes, and `zcat` shows one as text. `make sizing` rewrites doc/sizing.md, sizing/sizes.toml and sizing/predictions.csv and draws doc/sizing.png. All are committed, and the tests fail when a fresh sizing run differs from the three text files. The search runs one worker process a core, each with its own run folder under build/sizing.
 - CI runs `.ci/run`, which makes the venvs, builds, runs the tests and sign-off, and prints signoff/pending and its own run time.
 
 Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails is on signoff/pending, which lists the open work.
@@ -142,8 +144,8 @@ Netlists are written by Hdl21 7.0.0 with ihp-hdl21 7.0.0, in a venv of their own
 
 | path | holds |
 | --- | --- |
-| puddle/ | kit access, parameters, device records, drawing, mismatch, rppd model, read-back, layout check, KLayout LVS runner and the layout and netlist commands; the generators in puddle/primitives (transistor unit, guard ring, placement of centroid patterns, pair, mirror, string, MIM array, plain MIM and MIM pair, MOS capacitor); the benches' post steps in puddle/measure; and the sizing code in puddle/sizing (the top sizer, specification, design, operating_point, biquad with the f0 and Q terms, matching, tuning with the loop's corners, search, limits, area, gmid for the gm/Id tables, stack, pair_sweep, loop and report) |
-| sizing/ | inputs.toml with the plan's choices, the gm/Id tables in gmid/ (.csv.gz) and the generated sizes.toml |
+| puddle/ | kit access, parameters, device records, drawing, mismatch, rppd model, read-back, layout check, KLayout LVS runner and the layout and netlist commands; the generators in puddle/primitives (transistor unit, guard ring, placement of centroid patterns, pair, mirror, string, MIM array, plain MIM and MIM pair, MOS capacitor); the benches' post steps in puddle/measure; and the sizing code in puddle/sizing (the top sizer with its worker processes, specification, design, operating_point, biquad with the f0 and Q terms from the characteristic polynomial, matching, tuning with the loop's corners, search over the candidates, limits, area and parts that draw each part to count it, gmid for the gm/Id tables, stack, pair_sweep, checks with the AC and DC second simulations, loop and report) |
+| sizing/ | inputs.toml with the plan's choices, attempts.md with the grids tried before, the gm/Id tables in gmid/ (.csv.gz) and the generated sizes.toml and predictions.csv |
 | cells/ | one parameter file and one matching-intent file a cell |
 | benches/ | ngspice testbenches that signoff runs, and the plot scripts of the mirror, string, cap, cap_sigma, mim, MOS capacitor and sizing figures |
 | signoff/ | puddle.toml, the locked puddle.limits.toml, and pending with the open work |

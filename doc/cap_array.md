@@ -91,24 +91,24 @@ A value is refused before anything is written when it is negative or not finite,
 
 | cell | capacitors | drawn | area (um2) |
 | --- | --- | --- | --- |
-| mim_c2 | C2, 909.6 fF, 6 units of the plan | 24.57 um square, 909.46 fF at tt | 817 |
-| mim_lf | loop filter, 454.8 fF, 3 units | 17.36 um square, 454.83 fF | 457 |
+| mim_c2 | C2, 606.4 fF, 4 units of the sizing | 20.055 um square, 606.51 fF at tt | 580 |
+| mim_lf | loop filter, 151.6 fF, 1 unit | 10 um square, 151.60 fF | 197 |
 | mim_c3 | C3a and C3b, 303.2 fF each, 2 units each | four 10 um units | 663 |
 
 benches/mim.sp measures each capacitor as benches/cap.sp does, and places next to it a bare kit cap_cmim of its drawn size, or two for a pair, so that ngspice gives the model's value at the same corner. puddle.measure.mim_value prints the extracted value over that reference, whose excess over 1 is the wiring's share. Rows hold it between 0.98 and 1.02, and C3a/C3b to 0.2%. A test holds the simulated bare units to the hand value from the kit's terms within 0.1%.
 
 | figure | tt_27 | ff_m40 | ss_125 |
 | --- | --- | --- | --- |
-| mim_value_c2, extracted C2 over the bare unit | 1.0018 | 1.0020 | 1.0016 |
-| mim_value_lf | 1.0021 | 1.0024 | 1.0019 |
+| mim_value_c2, extracted C2 over the bare unit | 1.0027 | 1.0030 | 1.0025 |
+| mim_value_lf | 1.0054 | 1.0060 | 1.0049 |
 | mim_value_c3a, mim_value_c3b | 1.0060 | 1.0067 | 1.0055 |
 | mim_ratio_error_pct_c3, C3a/C3b against 1 | 0 | 0 | 0 |
-| top and bottom plate of C2 to every other net | 0.38%, 0.89% | 0.42%, 0.99% | 0.34%, 0.81% |
-| top and bottom plate of the loop filter | 0.52%, 1.08% | 0.58%, 1.20% | 0.47%, 0.98% |
+| top and bottom plate of C2 to every other net | 0.48%, 0.99% | 0.53%, 1.10% | 0.44%, 0.90% |
+| top and bottom plate of the loop filter | 0.96%, 1.56% | 1.06%, 1.73% | 0.87%, 1.42% |
 | top and bottom plate of C3a, and of C3b | 4.20%, 7.91% | 4.66%, 8.77% | 3.82%, 7.20% |
 | C3a's top plate into C3b's plates, over C3b | 3.25% | 3.61% | 2.96% |
 
-sf_27 and fs_27 give the tt_27 figures. They come from `signoff sim signoff/puddle.toml mim` (signoff 1.6c) at every corner on the commit that adds the cells. doc/mim.png draws the value rows at every corner from the runs of signoff run signoff/puddle.toml on the commit that adds the half-ring and pair rows, which gave the same figures. The turned wiring makes the extracted C3a and C3b equal to the last digit that ngspice prints.
+sf_27 and fs_27 give the tt_27 figures. They come from signoff run signoff/puddle.toml (signoff 1.6c) on the commit that resizes C2 and the loop filter to the sizing's values, and doc/mim.png draws the value rows at every corner from the same runs. The C3 figures are those of `signoff sim signoff/puddle.toml mim` on the commit that adds the cells, which the later run repeats. The turned wiring makes the extracted C3a and C3b equal to the last digit that ngspice prints.
 
 ## Area
 
@@ -121,10 +121,10 @@ Area is the cell's own, ring and guard ring included, over the capacitance it ho
 | array, half dummy ring | cap_c1_cintg_half | 2.23 | 338 |
 | array, 2 by 2 in a full ring | cap_c3 | 6.28 | 952 |
 | pair without dummies | mim_c3 | 1.09 | 166 |
-| one capacitor | mim_c2 | 0.90 | 136 |
-| one capacitor | mim_lf | 1.01 | 152 |
+| one capacitor | mim_c2 | 0.96 | 145 |
+| one capacitor | mim_lf | 1.30 | 197 |
 
-The cell areas are signoff's CELL.area_um2 from `signoff run signoff/puddle.toml --only drc,lvs,pex` on the commit that adds the cells.
+The cell areas are signoff's CELL.area_um2 from `signoff run signoff/puddle.toml --only drc,lvs,pex` on the commit that adds the cells, and for mim_c2 and mim_lf from signoff run signoff/puddle.toml on the commit that resizes them. A small capacitor pays more for its ring.
 
 ## Mismatch
 
@@ -159,8 +159,8 @@ The integrators' CMFB loops need a small grounded load on each output. It sets n
 ```
 generator = "mos_cap"
 capacitance_ff = 303.2
-vg_v = 0.657
-unit_w_um = 6.4
+vg_v = 0.593
+unit_w_um = 6.6
 unit_l_um = 2.0
 ```
 
@@ -178,13 +178,13 @@ unit_l_um = 2.0
 
 ### Cell
 
-mos_cap_cm is the common-mode load that the sizing gives as 2 MIM units a side, 303.2 fF at vcm. We take L = 2 um, the longest table length, since a finger's stripes and gap cost the same area at any length, and series resistance is of no concern at 10 MHz. One finger would need 12.7 um of width, over the kit's 10 um, so we use two fingers of 6.4 um. The table gives them 304.7 fF at tt_27, 0.5% over the value.
+mos_cap_cm is the common-mode load that the sizing gives as 2 MIM units a side, 303.2 fF at its vcm of 0.593 V. We take L = 2 um, since a finger's stripes and gap cost the same area at any length, and series resistance is of no concern at 10 MHz. One finger would need 13.0 um of width, over the kit's 10 um, so we use two fingers of 6.6 um. The table gives them 307.8 fF at tt_27, 1.5% over the value. Fingers of 6.4 um would need a third at this vcm.
 
 | cell | fingers | outline (um) | area (um2) | area per fF asked (um2) | wiring (fF) |
 | --- | --- | --- | --- | --- | --- |
-| mos_cap_cm | 2 of 6.4 um by 2 um, one row | 7.48 by 9.21 | 68.89 | 0.227 | 4.65 |
+| mos_cap_cm | 2 of 6.6 um by 2 um, one row | 7.48 by 9.41 | 70.39 | 0.232 | 4.75 |
 
-An integrator's two loads, one on each output, take 138 um2, where the area count of the sizing (Sizing, section Area) holds a 3,809 um2 MIM array for them. The cell passes DRC, LVS and PEX in signoff run signoff/puddle.toml --only drc,lvs,pex, and the kit's KLayout LVS.
+An integrator's two loads, one on each output, take 141 um2, and the sizing now counts them so (Sizing, section Area) where it first held a 3,809 um2 MIM array for them. The cell passes DRC, LVS and PEX in signoff run signoff/puddle.toml on the commit that resizes it, and the kit's KLayout LVS.
 
 ### Testbench
 
@@ -192,18 +192,18 @@ benches/mos_cap.sp drives the extracted cell's gate with b at 0 V. At each DC ga
 
 | corner | C at 0 V (fF) | C at 0.3 V (fF) | C at vcm (fF) | C at 1.2 V (fF) | C at vcm over the value |
 | --- | --- | --- | --- | --- | --- |
-| tt_27 | 53.9 | 229.2 | 305.5 | 325.7 | 1.008 |
-| ss_125 | 58.3 | 225.3 | 288.4 | 310.2 | 0.951 |
-| ff_m40 | 53.4 | 248.1 | 323.6 | 341.1 | 1.067 |
-| sf_27 | 53.5 | 212.8 | 299.3 | 320.0 | 0.987 |
-| fs_27 | 54.3 | 243.4 | 311.9 | 331.5 | 1.029 |
+| tt_27 | 55.4 | 236.7 | 309.6 | 335.8 | 1.021 |
+| ss_125 | 60.1 | 232.6 | 291.9 | 319.8 | 0.963 |
+| ff_m40 | 54.9 | 256.2 | 328.8 | 351.7 | 1.084 |
+| sf_27 | 55.0 | 219.9 | 302.9 | 330.0 | 0.999 |
+| fs_27 | 55.9 | 251.3 | 316.4 | 341.8 | 1.043 |
 
-These come from signoff sim signoff/puddle.toml mos_cap on the commit that adds the MOS capacitor. doc/mos_cap.png draws the five curves. `make plots` after signoff run signoff/puddle.toml on the commit that adds the half-ring and pair rows drew the same picture.
+These come from signoff run signoff/puddle.toml on the commit that resizes the cell to the sizing's vcm, and doc/mos_cap.png draws the five curves of the same run.
 
-The kit's oxide thickness of 2.2404 nm gives 15.41 fF/um2, so the 25.6 um2 of drawn gate would be 394.6 fF. The simulated 305.5 fF at tt_27 is 0.77 of that, and 325.7 fF at 1.2 V is 0.83. The inversion charge's depth and the poly gate's depletion act as about half a nanometre more oxide, and at vcm the channel is only some 0.44 V over its threshold. A test holds the ratio at vcm within 0.7 to 0.9.
+The kit's oxide thickness of 2.2404 nm gives 15.41 fF/um2, so the 26.4 um2 of drawn gate would be 406.9 fF. The simulated 309.6 fF at tt_27 is 0.76 of that, and 335.8 fF at 1.2 V is 0.83. The inversion charge's depth and the poly gate's depletion act as about half a nanometre more oxide, and at vcm the channel is only some 0.38 V over its threshold. A test holds the ratio at vcm within 0.7 to 0.9.
 
 ### Limits and hazards
 
-- The capacitance follows the gate voltage. At tt_27 it is 3.2% lower 0.1 V below vcm and 1.9% higher 0.1 V above it, and it falls to under a fifth of it at 0 V. Keep the load's node near vcm.
-- The value spreads from 0.95 to 1.07 of the asked value over the corners, less than a MIM unit's spread over the same corners in the arrays' Testbench section.
+- The capacitance follows the gate voltage. At tt_27 it is 3.9% lower 0.1 V below vcm and 2.6% higher 0.1 V above it, and it falls to under a fifth of it at 0 V. Keep the load's node near vcm.
+- The value spreads from 0.96 to 1.08 of the asked value over the corners, less than a MIM unit's spread over the same corners in the arrays' Testbench section.
 - b is the substrate through the ring, so the load is grounded. It can't be used as a floating capacitor.
