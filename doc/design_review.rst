@@ -233,7 +233,7 @@ Each gets a rule for the part that will carry it and a row on signoff/pending un
        Pairs are counted with cc_pair, and the tail tree, folding sources, cascodes, sinks and lead devices with the mirror generator in even counts of units no wider than 5 um, the width of the gm/Id sweep.
        They come to 9,079 um2, and the blocks with no generator yet carry the plan's 7,800 um2.
        The sizing compares integrator 1 with one shared stack and with one stack per cell at every corner (doc/sizing.md).
-       A shared stack's branch must carry the node's peak signal current, 2.99 times a slave side at ff_m40, so it saves no current, and its gain is 103 against 115 per cell at ss_125.
+       A shared stack's branch must carry the node's peak signal current, 2.97 times a slave side at ff_m40, so it saves no current, and its gain is 103 against 115 per cell at ss_125.
        The chosen point has one stack per cell.
        test_a_stack_group_is_counted_in_even_units and test_the_tail_group_count_against_the_drawn_tail_cell hold the counts.
    * - 19
@@ -302,7 +302,7 @@ Each gets a rule for the part that will carry it and a row on signoff/pending un
      - Each group's length is a sizing choice by drawn area, with long L only for the tails that set f0.
      - Built in the sizing.
        Each stack group has its own length and gm/Id at ss_125, and the search tries the sets of sizing/inputs.toml. Only the tails are long.
-       Cintg 4 at N 2 with tails of L 4 um meets every check at 28,311 um2; tails of L 8 um take 31,982 um2 or more, and Cintg 8 takes 34,982 um2 or more (doc/sizing.md, Candidates).
+       Cintg 4 at N 2 with tails of L 4 um meets every check at 28,311 um2; tails of L 8 um take 31,879 um2 or more, and Cintg 8 takes 34,977 um2 or more (doc/sizing.md, Candidates).
        The tests of findings 17 and 18 hold the counts.
 
 Checks that extraction can't make

@@ -8,10 +8,8 @@ from puddle import params
 from puddle.measure import mirror_ratio
 from puddle.primitives import mirror
 from puddle.primitives.cc_pair import FINGER_GRID_NM
-from puddle.sizing import biquad, matching
-from puddle.sizing.design import design_from_sizes
+from puddle.sizing import matching
 from puddle.sizing.operating_point import NMOS
-from puddle.sizing.sizer import Sizer
 from tests.conftest import ROOT
 
 CELL = ROOT / "cells" / "mirror_tails.toml"
@@ -32,10 +30,8 @@ def deck_parameter(name):
 
 
 @pytest.fixture(scope="module")
-def tail(tmp_path_factory):
-    sizer = Sizer(runs=tmp_path_factory.mktemp("sizing"))
-    figures = biquad.evaluate(sizer, "tt_27", design_from_sizes())
-    return figures.stack, sizer.coefficients[NMOS]
+def tail(sizer, typical):
+    return typical.stack, sizer.coefficients[NMOS]
 
 
 # CELL AGAINST THE SIZING

@@ -23,21 +23,6 @@ CASES = ROOT / "tests" / "cases"
 NMOS = "sg13_lv_nmos"
 
 
-@pytest.fixture(scope="module")
-def sizer(tmp_path_factory):
-    return Sizer(runs=tmp_path_factory.mktemp("sizing"))
-
-
-@pytest.fixture(scope="module")
-def design():
-    return design_from_sizes()
-
-
-@pytest.fixture(scope="module")
-def typical(sizer, design):
-    return biquad.evaluate(sizer, "tt_27", design)
-
-
 # TARGETS AND INPUTS
 def test_targets_come_from_the_locked_rows():
     target = targets()

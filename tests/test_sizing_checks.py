@@ -4,25 +4,8 @@ import math
 import pytest
 
 from puddle.sizing import biquad, checks
-from puddle.sizing.design import design_from_sizes
-from puddle.sizing.sizer import Sizer
 from puddle.sizing.specification import SizingError
 from tests.conftest import ROOT
-
-
-@pytest.fixture(scope="module")
-def sizer(tmp_path_factory):
-    return Sizer(runs=tmp_path_factory.mktemp("sizing"))
-
-
-@pytest.fixture(scope="module")
-def design():
-    return design_from_sizes()
-
-
-@pytest.fixture(scope="module")
-def typical(sizer, design):
-    return biquad.evaluate(sizer, "tt_27", design)
 
 
 @pytest.fixture(scope="module")

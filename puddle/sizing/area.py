@@ -11,7 +11,6 @@ from ..draw import Canvas
 from ..primitives import cap_array, guard_ring
 from ..primitives.cc_pair import FINGER_GRID_NM, LEAST_FINGER_UM
 from ..primitives.cap_array_layout import BUS, BUS_SPACE, LINE_SPACE, RING_CLEARANCE, Unit, pitch
-from .specification import SizingError
 
 BLOCK_LIMIT_UM2 = 30000.0
 
@@ -133,28 +132,6 @@ def block_total(parts, limit=BLOCK_LIMIT_UM2):
     largest, largest_um2 = max(areas, key=lambda part: part[1])
     return BlockTotal(total_um2=total, limit_um2=limit, margin_um2=limit - total,
                       largest=largest, largest_um2=largest_um2, miss=total > limit)
-
-
-# PARTS OF THE BLOCK
-def block_parts(rules, design, loop_filter_units):
-    """Every cap array counted in unit sites with its ring, then the blocks the plan budgets."""
-    half = design.integrating_units // 2
-    load, store = rules["cm_load_units"], rules["storage_units"]
-    arrays = [("slave Cintg, integrator 1", [half, half]), ("slave Cintg, integrator 2", [half, half]),
-              ("slave CM loads, integrator 1", [load, load]), ("slave CM loads, integrator 2", [load, load]),
-              ("master C1", [design.c1_units]), ("master C2", [design.c2_units]), ("master C3a and C3b", [store, store]),
-              ("master CM loads", [load, load]), ("error amplifier C3a and C3b", [store, store]),
-              ("error amplifier CM loads", [load, load]), ("loop filter", [loop_filter_units])]
-    parts = []
-    for name, counts in arrays:
-        try:
-            counted = array_area(counts, rules["unit_um"])
-        except AreaError as error:
-            raise SizingError(f"{name}: {error}") from None
-        parts.append((name, counted.total_um2, counted))
-    for block in rules["block"]:
-        parts.append((block["name"], float(block["area_um2"]), None))
-    return parts
 
 
 # DRAWN OUTLINES

@@ -134,11 +134,12 @@ def scaled(sizes, ratio):
     return {role: ((value[0] * ratio, value[1]) if isinstance(value, tuple) else value) for role, value in sizes.items()}
 
 
-def peak_ratio(sizer, corner, design):
-    """The peak signal current a side of integrator 1's node over the slave's side current, at this corner. The
-    pairs' currents meet on the folding node, so the branch carries their sum, which is the current into Cintg and
-    the termination: (gm1 + gm3) times the largest swing at f0, and never more than the pairs' own currents."""
-    current, gm_m, _, _, pairs, _, _, _ = lock(sizer, corner, design, compress=False)
+def peak_ratio(sizer, locked):
+    """The peak signal current a side of integrator 1's node over the slave's side current, from one corner's
+    lock. The pairs' currents meet on the folding node, so the branch carries their sum, which is the current into
+    Cintg and the termination: (gm1 + gm3) times the largest swing at f0, and never more than the pairs' own
+    currents."""
+    current, gm_m, _, _, pairs, _, _, _ = locked
     gm1 = pairs["slave"]["gm"] / pairs["master"]["gm"] * gm_m
     gm3 = pairs["m3"]["gm"] / pairs["master"]["gm"] * gm_m
     slave = current * sizer.units["slave"] / sizer.units["master"]
@@ -146,10 +147,10 @@ def peak_ratio(sizer, corner, design):
     return min((gm1 + gm3) * sizer.swing(), most) / slave
 
 
-def branch_ratio(sizer, design):
+def branch_ratio(sizer, locks):
     """The shared stack's cascode branch over the slave's side current: the peak factor times the greatest peak
-    ratio of any corner. The branch tracks the tails, so the corner of least current sets it."""
-    return sizer.rules["cascode_peak_factor"] * max(peak_ratio(sizer, corner, design) for corner in sizer.corners)
+    ratio of the corners' locks. The branch tracks the tails, so the corner of least current sets it."""
+    return sizer.rules["cascode_peak_factor"] * max(peak_ratio(sizer, locked) for locked in locks.values())
 
 
 def slave_stacks(sizer, corner, design, current):
@@ -190,16 +191,17 @@ def evaluate(sizer, corner, design, nominal_current=None):
     shared, per_cell, second = slave_stacks(sizer, corner, design, current)
 
     # NODE CAPACITANCES
+    # The lead tracks the cascode of the stacks that integrator 1 is drawn with
+    first = [shared] if design.node_stack == "shared" else list(per_cell.values())
     lead_width = design.lead_um
     tau, lead_gate = 0.0, 0.0
     if lead_width > 0:
-        cascode = shared.device("pcascode")
+        cascode = first[0].device("pcascode")
         resistance = lead_resistance(pmos, cascode, lead_width)
         tau = resistance * caps["cintg"] / 2
         # Half the lead device's channel charge sits on the output node, the other half behind its resistance
         lead_gate = pmos.point(cascode.length_um, cascode.vgs, 0.05, 0.0)["cgg_per_um"] * lead_width / 2
     common = caps["sense"] + caps["plate"] + caps["cm_load"] + lead_gate
-    first = [shared] if design.node_stack == "shared" else list(per_cell.values())
     node1 = (pairs["slave"]["cgg"] + pairs["m3"]["cgg"] + common
              + sum(each.device("pcascode").cdd + each.device("ncascode").cdd for each in first))
     node2 = pairs["slave"]["cgg"] + second.device("pcascode").cdd + second.device("ncascode").cdd + common

@@ -7,8 +7,8 @@ from pathlib import Path
 
 from .. import kit
 from . import gmid
-from .design import SIZES
-from .specification import ROOT, SizingError, read
+from .design import SIZES, design_from_sizes
+from .specification import ROOT, SizingError
 
 RUNS = ROOT / "build" / "sizing_checks"
 NGSPICE = "ngspice"
@@ -279,14 +279,12 @@ class MasterPair:
 
 def master_pair(path=SIZES):
     """The master pair and its tail as a sizes file records them."""
-    sizes = read(path)
-    try:
-        pair, tail = sizes["pair"], sizes["tail"]
-        found = MasterPair(int(pair["master_units"]), float(pair["unit_width_um"]), float(pair["length_um"]),
-                           float(tail["width_um"]), float(tail["length_um"]))
-    except (KeyError, TypeError, ValueError) as error:
-        raise SizingError(f"the sizes file {path} can't be read: {error!r}") from None
-    if found.units < 1 or min(found.unit_width_um, found.length_um, found.tail_width_um, found.tail_length_um) <= 0:
+    design = design_from_sizes(path)
+    width, length = design.sizes["pair"]
+    tail_width, tail_length = design.sizes["tail"]
+    units = round(width / design.unit_width_um)
+    found = MasterPair(units, design.unit_width_um, length, tail_width, tail_length)
+    if units < 1 or min(found.unit_width_um, length, tail_width, tail_length) <= 0:
         raise SizingError(f"the sizes file {path} gives a master pair of no size: {found}")
     return found
 

@@ -51,6 +51,7 @@ class Corner:
     q_m3_doubled: float
     alpha: float
     lag_deg: float = 0.0
+    lags: tuple = ()
     pole_hz: float = 0.0
     vtune: float = 0.0
     shared: object = None

@@ -1,8 +1,4 @@
-import shutil
-import subprocess
-from pathlib import Path
-
-from . import gmid
+from . import checks
 
 STEP_MV = 1.0
 LIMIT_MV = 60.0
@@ -44,20 +40,11 @@ def deck(corner, width_um, length_um, units, current, vcm, vdrain):
 
 def run(folder, corner, width_um, length_um, units, current, vcm, vdrain):
     """[(vid, drain current difference)] of the pair, from ngspice in folder."""
-    folder = Path(folder)
-    if shutil.which("ngspice") is None:
-        raise SweepError("ngspice is not on the path")
     try:
-        environment = gmid.prepare(folder)
-    except gmid.SweepError as error:
+        texts = checks.run(folder, deck(corner, width_um, length_um, units, current, vcm, vdrain), ("sweep.txt",))
+    except checks.CheckError as error:
         raise SweepError(str(error)) from None
-    (folder / "pair.sp").write_text(deck(corner, width_um, length_um, units, current, vcm, vdrain))
-    output = folder / "sweep.txt"
-    result = subprocess.run(["ngspice", "-b", "pair.sp"], cwd=folder, capture_output=True, text=True, env=environment)
-    (folder / "pair.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or not output.is_file():
-        raise SweepError(f"ngspice failed on {folder / 'pair.sp'} (exit {result.returncode}), see pair.log")
-    return parse(output.read_text())
+    return parse(texts["sweep.txt"])
 
 
 def parse(text):

@@ -62,9 +62,9 @@ def settle(sizer, design):
                                      2 * sizer.c1(design, design_corner) / sizer.t2(design),
                                      sizer.side(design, "master"), sizer.rules["pair_length_um"], design.vcm, 0.95)
         design.sizes = operating_point.stack_sizes(sizer, design, current)
-        design.sizes["branch"] = biquad.branch_ratio(sizer, design)
-        windows = {corner: operating_point.window(sizer, corner, design, biquad.lock(sizer, corner, design)[0])
-                   for corner in sizer.corners}
+        locks = {corner: biquad.lock(sizer, corner, design) for corner in sizer.corners}
+        design.sizes["branch"] = biquad.branch_ratio(sizer, locks)
+        windows = {corner: operating_point.window(sizer, corner, design, locked[0]) for corner, locked in locks.items()}
         low = max(window[0] for window in windows.values())
         high = min(window[1] for window in windows.values())
         if high - low < sizer.rules["vcm_window_least_mv"] / 1000:

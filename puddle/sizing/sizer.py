@@ -77,9 +77,10 @@ class Sizer:
         """Every corner's figures, with the random terms, offsets and supply current filled in."""
         figures = {}
         nominal = biquad.NOMINAL if biquad.NOMINAL in self.corners else next(iter(self.corners))
-        nominal_current = biquad.lock(self, nominal, design)[0]
+        first = biquad.evaluate(self, nominal, design)
+        nominal_current = first.current
         for corner in self.corners:
-            each = biquad.evaluate(self, corner, design, nominal_current)
+            each = first if corner == nominal else biquad.evaluate(self, corner, design, nominal_current)
             each.sigma = matching.master_to_slave(self, each, design)
             each.offset = matching.offsets(self, each, design, k_a)
             each.supply = operating_point.supply(self, each, k_a)

@@ -72,8 +72,9 @@ NUMBERS = ("fclk_hz", "cycle_periods", "slave_over_master", "master_units", "mar
            "gain_least", "gain_cells", "vtune_span_v", "loop_margin_aim_deg", "lock_time_aim_us",
            "block_area_before_routing_um2", "extraction_allowance_pct", "lag_budget_deg", "error_amplifier_gain_db",
            "input_vpp", "input_over_f0", "pair_length_um", "unit_width_most_um", "cascode_share",
-           "cascode_peak_factor", "cmfb_share", "cmfb_sense_units", "unit_um", "cm_load_units", "cm_load_unit_w_um", "cm_load_unit_l_um", "storage_units",
-           "plate_top", "plate_bottom", "cap_sigma_um", "c1_fraction_step", "t2_edge_ns", "injection_mv")
+           "cascode_peak_factor", "cmfb_share", "cmfb_sense_units", "unit_um", "cm_load_units", "cm_load_unit_w_um",
+           "cm_load_unit_l_um", "storage_units", "plate_top", "plate_bottom", "cap_sigma_um", "c1_fraction_step",
+           "t2_edge_ns", "injection_mv")
 LISTS = ("n", "vref_mv", "unit_widths_um", "tail_lengths_um", "tail_gm_ids", "tail_scales", "integrating_units")
 GROUPS = ("fold", "pcascode", "ncascode", "sink")
 

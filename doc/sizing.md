@@ -51,7 +51,7 @@ Devices of the master cell, one side. Slave cells repeat them in proportion to t
 | NMOS cascode | 13.2 | 2 | 2.71 | 23.1 | 118 |
 | NMOS current sink | 3.7 | 2 | 2.71 | 16.2 | 139 |
 
-A cell's own cascode branch carries 1 times its input device's current. A shared stack's branch carries 2.99 times the slave's side current, 1.25 times the node's peak signal current at the corner of least current. Of the folding current 80% comes from the tuned mirror tree and tracks the tails, and 20% is left to CMFB. The master's folding sources also carry its auxiliary pair.
+A cell's own cascode branch carries 1 times its input device's current. A shared stack's branch carries 2.97 times the slave's side current, 1.25 times the node's peak signal current at the corner of least current. Of the folding current 80% comes from the tuned mirror tree and tracks the tails, and 20% is left to CMFB. The master's folding sources also carry its auxiliary pair.
 
 ## Predictions per corner
 
@@ -238,18 +238,18 @@ Both at the chosen sizes, at every corner. Gain is gm1 over the node's output co
 
 | corner | integrator 1 | folding current (uA) | node gain | least margin (mV) | pole (MHz) | lag (deg) |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt_27 | shared | 59.7 | 182 | 126 | 267 | -0.07 |
+| tt_27 | shared | 59.4 | 182 | 126 | 266 | -0.07 |
 | tt_27 | per cell | 54.3 | 205 | 126 | 259 | -0.01 |
-| ss_125 | shared | 101.6 | 103 | 66 | 302 | +0.06 |
+| ss_125 | shared | 101.2 | 103 | 66 | 301 | +0.06 |
 | ss_125 | per cell | 92.5 | 115 | 66 | 293 | +0.11 |
-| ff_m40 | shared | 38.9 | 260 | 161 | 239 | -0.17 |
+| ff_m40 | shared | 38.8 | 261 | 161 | 239 | -0.17 |
 | ff_m40 | per cell | 35.4 | 293 | 161 | 232 | -0.10 |
-| sf_27 | shared | 59.9 | 181 | 126 | 267 | -0.05 |
+| sf_27 | shared | 59.7 | 181 | 126 | 266 | -0.05 |
 | sf_27 | per cell | 54.5 | 204 | 126 | 259 | +0.01 |
-| fs_27 | shared | 59.2 | 184 | 126 | 266 | -0.09 |
+| fs_27 | shared | 59.0 | 185 | 126 | 266 | -0.09 |
 | fs_27 | per cell | 53.9 | 207 | 126 | 259 | -0.03 |
 
-Drawn stacks of integrator 1: 2,146 um2 shared, 2,637 um2 per cell.
+Drawn stacks of integrator 1: 2,141 um2 shared, 2,637 um2 per cell.
 
 ## C1 and its part unit
 
@@ -341,69 +341,69 @@ Worst figures over the corners. Misses name the checks a candidate fails.
 
 | Cintg units | N | tail L (um) | tail gm/Id | stack set | integrator 1 | area (um2) | worst f0 error | Q at 3 sigma | supply in lock (mA) | supply at 2.5 times (mA) | worst 3-sigma matching | worst lag (deg) | least margin (mV) | least node gain | misses |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| 4 | 2 | 4 | 10 | short | shared | 26,699 | 3.65% | 1.936 to 2.058 | 0.364 | 0.451 | 3.04% | +0.12 | 66 | 94 | gain |
+| 4 | 2 | 4 | 10 | short | shared | 26,625 | 4.53% | 1.935 to 2.058 | 0.361 | 0.446 | 3.07% | +0.12 | 66 | 94 | f0, gain |
 | 4 | 2 | 4 | 10 | short | per cell | 27,161 | 4.11% | 1.927 to 2.049 | 0.352 | 0.433 | 3.07% | -0.17 | 66 | 106 | f0 |
-| 4 | 2 | 4 | 10 | short upper | shared | 27,825 | 4.58% | 1.950 to 2.072 | 0.365 | 0.451 | 3.04% | -0.15 | 66 | 103 | f0 |
+| 4 | 2 | 4 | 10 | short upper | shared | 27,820 | 4.55% | 1.949 to 2.071 | 0.364 | 0.451 | 3.04% | -0.15 | 66 | 103 | f0 |
 | 4 | 2 | 4 | 10 | short upper | per cell | 28,311 | 3.98% | 1.937 to 2.058 | 0.356 | 0.438 | 3.04% | -0.21 | 66 | 115 | none |
-| 4 | 2 | 4 | 12 | short | shared | 28,316 | 3.48% | 1.940 to 2.038 | 0.384 | 0.474 | 2.47% | -0.17 | 63 | 90 | gain |
+| 4 | 2 | 4 | 12 | short | shared | 28,313 | 3.46% | 1.939 to 2.037 | 0.384 | 0.473 | 2.47% | -0.17 | 63 | 90 | gain |
 | 4 | 2 | 4 | 12 | short | per cell | 28,859 | 3.28% | 1.936 to 2.034 | 0.380 | 0.467 | 2.47% | -0.19 | 63 | 94 | gain |
-| 4 | 2 | 4 | 12 | short upper | shared | 29,670 | 3.59% | 1.954 to 2.051 | 0.388 | 0.479 | 2.44% | -0.20 | 63 | 98 | gain |
+| 4 | 2 | 4 | 12 | short upper | shared | 29,665 | 3.57% | 1.954 to 2.051 | 0.388 | 0.479 | 2.44% | -0.20 | 63 | 98 | gain |
 | 4 | 2 | 4 | 12 | short upper | per cell | 30,306 | 3.34% | 1.949 to 2.046 | 0.384 | 0.473 | 2.44% | -0.22 | 63 | 102 | area |
-| 4 | 2 | 8 | 10 | short | shared | 31,982 | 2.55% | 1.966 to 2.027 | 0.364 | 0.451 | 1.55% | +0.12 | 66 | 93 | gain, area |
+| 4 | 2 | 8 | 10 | short | shared | 31,879 | 3.03% | 1.965 to 2.027 | 0.361 | 0.446 | 1.56% | +0.12 | 66 | 94 | gain, area |
 | 4 | 2 | 8 | 10 | short | per cell | 32,415 | 2.61% | 1.957 to 2.019 | 0.352 | 0.433 | 1.56% | -0.17 | 66 | 106 | area |
-| 4 | 2 | 8 | 10 | short upper | shared | 33,114 | 3.09% | 1.980 to 2.042 | 0.365 | 0.451 | 1.54% | -0.15 | 66 | 103 | area |
+| 4 | 2 | 8 | 10 | short upper | shared | 33,109 | 3.06% | 1.979 to 2.041 | 0.364 | 0.451 | 1.54% | -0.15 | 66 | 103 | area |
 | 4 | 2 | 8 | 10 | short upper | per cell | 33,600 | 2.49% | 1.966 to 2.028 | 0.356 | 0.438 | 1.54% | -0.21 | 66 | 115 | area |
-| 4 | 2 | 8 | 12 | short | shared | refused: no vgs in the sg13_lv_nmos table at tt_27 reaches 4.7681e-08 A/um at L 8 um, vds 0.320852 V, vsb 0 V; it spans 5.585e-08 to 1.2178e-05 |  |  |  |  |  |  |  |  |  |
+| 4 | 2 | 8 | 12 | short | shared | refused: no vgs in the sg13_lv_nmos table at tt_27 reaches 4.8544e-08 A/um at L 8 um, vds 0.319956 V, vsb 0 V; it spans 5.5827e-08 to 1.2153e-05 |  |  |  |  |  |  |  |  |  |
 | 4 | 2 | 8 | 12 | short | per cell | refused: no vgs in the sg13_lv_nmos table at tt_27 reaches 4.8544e-08 A/um at L 8 um, vds 0.319956 V, vsb 0 V; it spans 5.5827e-08 to 1.2153e-05 |  |  |  |  |  |  |  |  |  |
-| 4 | 2 | 8 | 12 | short upper | shared | 40,874 | 2.41% | 1.978 to 2.028 | 0.388 | 0.479 | 1.25% | -0.20 | 63 | 98 | gain, area |
+| 4 | 2 | 8 | 12 | short upper | shared | 40,869 | 2.43% | 1.978 to 2.027 | 0.388 | 0.479 | 1.25% | -0.20 | 63 | 98 | gain, area |
 | 4 | 2 | 8 | 12 | short upper | per cell | 41,510 | 2.65% | 1.973 to 2.023 | 0.384 | 0.473 | 1.25% | -0.22 | 63 | 102 | area |
-| 4 | 4 | 4 | 10 | short | shared | 30,419 | 4.28% | 1.931 to 2.042 | 0.386 | 0.474 | 2.79% | -0.18 | 57 | 86 | f0, gain, area |
+| 4 | 4 | 4 | 10 | short | shared | 30,416 | 4.27% | 1.931 to 2.042 | 0.386 | 0.473 | 2.79% | -0.18 | 57 | 86 | f0, gain, area |
 | 4 | 4 | 4 | 10 | short | per cell | 30,947 | 4.62% | 1.928 to 2.039 | 0.380 | 0.465 | 2.80% | -0.20 | 57 | 91 | f0, gain, area |
-| 4 | 4 | 4 | 10 | short upper | shared | 31,763 | 4.53% | 1.946 to 2.056 | 0.390 | 0.479 | 2.76% | -0.22 | 57 | 94 | f0, gain, area |
+| 4 | 4 | 4 | 10 | short upper | shared | 31,758 | 4.52% | 1.946 to 2.056 | 0.389 | 0.478 | 2.76% | -0.22 | 57 | 94 | f0, gain, area |
 | 4 | 4 | 4 | 10 | short upper | per cell | 32,398 | 4.27% | 1.941 to 2.051 | 0.385 | 0.473 | 2.76% | -0.24 | 57 | 99 | f0, gain, area |
-| 4 | 4 | 4 | 12 | short | shared | 31,927 | 3.92% | 1.940 to 2.038 | 0.386 | 0.474 | 2.47% | -0.17 | 63 | 89 | gain, area |
+| 4 | 4 | 4 | 12 | short | shared | 31,925 | 3.91% | 1.939 to 2.037 | 0.386 | 0.473 | 2.47% | -0.17 | 63 | 89 | gain, area |
 | 4 | 4 | 4 | 12 | short | per cell | 32,448 | 4.26% | 1.936 to 2.034 | 0.380 | 0.465 | 2.48% | -0.19 | 63 | 94 | f0, gain, area |
-| 4 | 4 | 4 | 12 | short upper | shared | 33,280 | 4.15% | 1.954 to 2.051 | 0.390 | 0.479 | 2.44% | -0.21 | 63 | 98 | f0, gain, area |
+| 4 | 4 | 4 | 12 | short upper | shared | 33,275 | 4.14% | 1.953 to 2.051 | 0.389 | 0.478 | 2.44% | -0.21 | 63 | 98 | f0, gain, area |
 | 4 | 4 | 4 | 12 | short upper | per cell | 33,915 | 3.89% | 1.949 to 2.046 | 0.385 | 0.472 | 2.44% | -0.23 | 63 | 102 | area |
-| 4 | 4 | 8 | 10 | short | shared | 37,678 | 2.94% | 1.959 to 2.015 | 0.386 | 0.474 | 1.42% | -0.18 | 57 | 86 | gain, area |
+| 4 | 4 | 8 | 10 | short | shared | 37,675 | 2.93% | 1.959 to 2.015 | 0.386 | 0.473 | 1.42% | -0.18 | 57 | 86 | gain, area |
 | 4 | 4 | 8 | 10 | short | per cell | 38,185 | 3.26% | 1.955 to 2.011 | 0.380 | 0.465 | 1.43% | -0.20 | 57 | 91 | gain, area |
-| 4 | 4 | 8 | 10 | short upper | shared | 36,934 | 2.75% | 1.979 to 2.041 | 0.368 | 0.454 | 1.53% | -0.16 | 65 | 102 | area |
+| 4 | 4 | 8 | 10 | short upper | shared | 36,928 | 2.72% | 1.978 to 2.040 | 0.368 | 0.454 | 1.53% | -0.16 | 65 | 103 | area |
 | 4 | 4 | 8 | 10 | short upper | per cell | 37,203 | 3.19% | 1.967 to 2.028 | 0.356 | 0.437 | 1.55% | -0.21 | 65 | 115 | area |
-| 4 | 4 | 8 | 12 | short | shared | 43,088 | 2.74% | 1.964 to 2.014 | 0.386 | 0.474 | 1.26% | -0.17 | 63 | 89 | gain, area |
+| 4 | 4 | 8 | 12 | short | shared | 43,085 | 2.72% | 1.963 to 2.013 | 0.386 | 0.473 | 1.26% | -0.17 | 63 | 89 | gain, area |
 | 4 | 4 | 8 | 12 | short | per cell | 43,583 | 3.06% | 1.960 to 2.010 | 0.380 | 0.465 | 1.27% | -0.19 | 63 | 94 | gain, area |
-| 4 | 4 | 8 | 12 | short upper | shared | 44,506 | 2.98% | 1.978 to 2.028 | 0.390 | 0.479 | 1.25% | -0.21 | 63 | 98 | gain, area |
+| 4 | 4 | 8 | 12 | short upper | shared | 44,500 | 2.96% | 1.978 to 2.028 | 0.389 | 0.478 | 1.25% | -0.21 | 63 | 98 | gain, area |
 | 4 | 4 | 8 | 12 | short upper | per cell | 45,141 | 2.74% | 1.972 to 2.023 | 0.385 | 0.472 | 1.25% | -0.23 | 63 | 102 | area |
-| 8 | 2 | 4 | 10 | short | shared | 34,982 | 2.97% | 1.948 to 2.045 | 0.506 | 0.659 | 2.42% | +0.13 | 69 | 96 | gain, area |
+| 8 | 2 | 4 | 10 | short | shared | 34,977 | 2.96% | 1.948 to 2.045 | 0.506 | 0.658 | 2.42% | +0.13 | 69 | 96 | gain, area |
 | 8 | 2 | 4 | 10 | short | per cell | 35,404 | 3.03% | 1.939 to 2.036 | 0.484 | 0.627 | 2.43% | -0.19 | 69 | 110 | area |
-| 8 | 2 | 4 | 10 | short upper | shared | 37,116 | 2.90% | 1.964 to 2.060 | 0.513 | 0.668 | 2.40% | -0.15 | 68 | 105 | area |
+| 8 | 2 | 4 | 10 | short upper | shared | 37,038 | 2.92% | 1.963 to 2.060 | 0.512 | 0.667 | 2.40% | -0.16 | 68 | 105 | area |
 | 8 | 2 | 4 | 10 | short upper | per cell | 37,230 | 3.37% | 1.950 to 2.046 | 0.488 | 0.633 | 2.42% | -0.22 | 68 | 120 | area |
-| 8 | 2 | 4 | 12 | short | shared | 38,033 | 2.53% | 1.952 to 2.027 | 0.544 | 0.702 | 1.88% | -0.18 | 66 | 91 | gain, area |
+| 8 | 2 | 4 | 12 | short | shared | 38,028 | 2.51% | 1.952 to 2.027 | 0.543 | 0.701 | 1.88% | -0.18 | 66 | 92 | gain, area |
 | 8 | 2 | 4 | 12 | short | per cell | 38,467 | 2.84% | 1.947 to 2.022 | 0.529 | 0.681 | 1.89% | -0.21 | 66 | 99 | gain, area |
-| 8 | 2 | 4 | 12 | short upper | shared | 41,322 | 3.11% | 1.967 to 2.042 | 0.548 | 0.708 | 1.87% | -0.21 | 66 | 100 | area |
+| 8 | 2 | 4 | 12 | short upper | shared | 41,242 | 3.09% | 1.966 to 2.041 | 0.547 | 0.707 | 1.87% | -0.21 | 66 | 101 | area |
 | 8 | 2 | 4 | 12 | short upper | per cell | 41,819 | 2.72% | 1.959 to 2.034 | 0.537 | 0.692 | 1.87% | -0.24 | 66 | 108 | area |
-| 8 | 2 | 8 | 10 | short | shared | 45,794 | 1.78% | 1.972 to 2.021 | 0.506 | 0.659 | 1.23% | +0.13 | 68 | 95 | gain, area |
+| 8 | 2 | 8 | 10 | short | shared | 45,790 | 1.77% | 1.972 to 2.021 | 0.506 | 0.658 | 1.23% | -0.13 | 68 | 96 | gain, area |
 | 8 | 2 | 8 | 10 | short | per cell | 46,185 | 1.84% | 1.963 to 2.012 | 0.484 | 0.627 | 1.23% | -0.19 | 69 | 110 | area |
-| 8 | 2 | 8 | 10 | short upper | shared | 47,990 | 1.76% | 1.988 to 2.036 | 0.513 | 0.668 | 1.21% | -0.15 | 68 | 105 | area |
+| 8 | 2 | 8 | 10 | short upper | shared | 47,912 | 1.78% | 1.987 to 2.036 | 0.512 | 0.667 | 1.21% | -0.16 | 68 | 105 | area |
 | 8 | 2 | 8 | 10 | short upper | per cell | 48,047 | 2.18% | 1.973 to 2.023 | 0.488 | 0.633 | 1.23% | -0.22 | 68 | 119 | area |
-| 8 | 2 | 8 | 12 | short | shared | 56,741 | 2.02% | 1.971 to 2.011 | 0.544 | 0.702 | 0.96% | -0.18 | 66 | 91 | gain, area |
+| 8 | 2 | 8 | 12 | short | shared | 56,736 | 2.03% | 1.970 to 2.011 | 0.543 | 0.701 | 0.96% | -0.18 | 66 | 92 | gain, area |
 | 8 | 2 | 8 | 12 | short | per cell | 57,116 | 1.92% | 1.965 to 2.007 | 0.529 | 0.681 | 0.97% | -0.21 | 66 | 99 | gain, area |
-| 8 | 2 | 8 | 12 | short upper | shared | 59,146 | 2.21% | 1.985 to 2.026 | 0.548 | 0.708 | 0.96% | -0.21 | 66 | 100 | area |
+| 8 | 2 | 8 | 12 | short upper | shared | 59,066 | 2.19% | 1.985 to 2.026 | 0.547 | 0.707 | 0.96% | -0.21 | 66 | 101 | area |
 | 8 | 2 | 8 | 12 | short upper | per cell | 59,643 | 1.87% | 1.977 to 2.020 | 0.537 | 0.692 | 0.96% | -0.24 | 66 | 108 | area |
-| 8 | 4 | 4 | 10 | short | shared | 39,305 | 3.30% | 1.946 to 2.031 | 0.543 | 0.700 | 2.13% | -0.18 | 60 | 89 | gain, area |
+| 8 | 4 | 4 | 10 | short | shared | 39,300 | 3.29% | 1.946 to 2.030 | 0.543 | 0.699 | 2.13% | -0.19 | 60 | 89 | gain, area |
 | 8 | 4 | 4 | 10 | short | per cell | 39,647 | 3.30% | 1.940 to 2.025 | 0.530 | 0.681 | 2.14% | -0.22 | 60 | 96 | gain, area |
-| 8 | 4 | 4 | 10 | short upper | shared | 41,538 | 3.40% | 1.960 to 2.044 | 0.550 | 0.709 | 2.11% | -0.22 | 60 | 97 | gain, area |
+| 8 | 4 | 4 | 10 | short upper | shared | 41,529 | 3.38% | 1.960 to 2.044 | 0.550 | 0.708 | 2.11% | -0.23 | 60 | 97 | gain, area |
 | 8 | 4 | 4 | 10 | short upper | per cell | 42,017 | 3.31% | 1.952 to 2.037 | 0.537 | 0.691 | 2.12% | -0.25 | 59 | 103 | area |
-| 8 | 4 | 4 | 12 | short | shared | 42,050 | 3.00% | 1.952 to 2.027 | 0.543 | 0.700 | 1.89% | -0.18 | 66 | 91 | gain, area |
+| 8 | 4 | 4 | 12 | short | shared | 42,045 | 2.99% | 1.952 to 2.027 | 0.543 | 0.699 | 1.89% | -0.18 | 66 | 92 | gain, area |
 | 8 | 4 | 4 | 12 | short | per cell | 42,506 | 3.00% | 1.947 to 2.022 | 0.530 | 0.681 | 1.89% | -0.21 | 66 | 99 | gain, area |
-| 8 | 4 | 4 | 12 | short upper | shared | 45,374 | 3.12% | 1.967 to 2.041 | 0.550 | 0.709 | 1.87% | -0.21 | 66 | 100 | area |
+| 8 | 4 | 4 | 12 | short upper | shared | 45,364 | 3.09% | 1.966 to 2.041 | 0.550 | 0.708 | 1.87% | -0.22 | 66 | 100 | area |
 | 8 | 4 | 4 | 12 | short upper | per cell | 45,849 | 3.01% | 1.959 to 2.033 | 0.537 | 0.691 | 1.87% | -0.24 | 65 | 107 | area |
-| 8 | 4 | 8 | 10 | short | shared | 50,559 | 2.26% | 1.967 to 2.012 | 0.543 | 0.700 | 1.09% | -0.18 | 60 | 89 | gain, area |
+| 8 | 4 | 8 | 10 | short | shared | 50,555 | 2.25% | 1.966 to 2.012 | 0.543 | 0.699 | 1.09% | -0.19 | 60 | 89 | gain, area |
 | 8 | 4 | 8 | 10 | short | per cell | 50,890 | 2.26% | 1.961 to 2.008 | 0.530 | 0.681 | 1.09% | -0.22 | 60 | 96 | gain, area |
-| 8 | 4 | 8 | 10 | short upper | shared | 52,864 | 2.38% | 1.981 to 2.027 | 0.550 | 0.709 | 1.07% | -0.22 | 60 | 97 | gain, area |
+| 8 | 4 | 8 | 10 | short upper | shared | 52,855 | 2.36% | 1.980 to 2.027 | 0.550 | 0.708 | 1.07% | -0.23 | 60 | 97 | gain, area |
 | 8 | 4 | 8 | 10 | short upper | per cell | 53,331 | 2.28% | 1.973 to 2.021 | 0.537 | 0.691 | 1.08% | -0.25 | 59 | 103 | area |
-| 8 | 4 | 8 | 12 | short | shared | 60,746 | 2.09% | 1.971 to 2.011 | 0.543 | 0.700 | 0.96% | -0.18 | 66 | 91 | gain, area |
+| 8 | 4 | 8 | 12 | short | shared | 60,741 | 2.07% | 1.970 to 2.011 | 0.543 | 0.699 | 0.96% | -0.18 | 66 | 92 | gain, area |
 | 8 | 4 | 8 | 12 | short | per cell | 61,178 | 2.08% | 1.965 to 2.007 | 0.530 | 0.681 | 0.97% | -0.21 | 66 | 99 | gain, area |
-| 8 | 4 | 8 | 12 | short upper | shared | 64,983 | 2.21% | 1.985 to 2.026 | 0.550 | 0.709 | 0.95% | -0.21 | 66 | 100 | area |
+| 8 | 4 | 8 | 12 | short upper | shared | 64,974 | 2.19% | 1.985 to 2.026 | 0.550 | 0.708 | 0.95% | -0.22 | 66 | 100 | area |
 | 8 | 4 | 8 | 12 | short upper | per cell | 65,416 | 2.11% | 1.977 to 2.020 | 0.537 | 0.691 | 0.96% | -0.24 | 65 | 107 | area |
 
 The chosen point meets every check.
