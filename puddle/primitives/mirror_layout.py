@@ -20,7 +20,14 @@ RINGS = {"nmos": "ptap", "pmos": "ntap"}
 def build(table):
     kind, width, length, units = check(table)
     row = pattern(units)
-    canvas = Canvas(table["name"])
+    rails = [("s", SOURCE_RAIL)] + [(drain(g), DRAIN_RAIL) for g in range(len(units))]
+    return draw(table["name"], kind, width, length, row, rails, lambda group: ("s", drain(group)))
+
+
+def draw(name, kind, width, length, row, rails, nets):
+    """A row of units between end dummies, one Metal2 rail a net below it and one gate bar above.
+    nets gives the source and drain net of a unit's group."""
+    canvas = Canvas(name)
     unit = Unit(canvas, kind, width, length)
     pitch = unit.width + UNIT_GAP
     columns = len(row) + 2
@@ -28,15 +35,15 @@ def build(table):
     right_edge = columns * pitch - UNIT_GAP + RING_CLEARANCE
 
     # RAILS BELOW THE ROW, top down
-    rails = {}
+    spans = {}
     y = -BAND_GAP
-    for net, size in [("s", SOURCE_RAIL)] + [(drain(g), DRAIN_RAIL) for g in range(len(units))]:
-        rails[net] = (y - size, y)
+    for net, size in rails:
+        spans[net] = (y - size, y)
         canvas.box("Metal2.drawing", left_edge + RING_CLEARANCE // 2, y - size, right_edge - RING_CLEARANCE // 2, y)
         y -= size + RAIL_SPACE
 
     def stripe_to_rail(x_middle, net):
-        y0, y1 = rails[net]
+        y0, y1 = spans[net]
         canvas.box("Metal1.drawing", x_middle - unit.stripe_half, y0, x_middle + unit.stripe_half, 0)
         via1(canvas, x_middle - VIA_PAD // 2, y0, x_middle + VIA_PAD // 2, y1)
 
@@ -52,8 +59,9 @@ def build(table):
             else:
                 canvas.box("Metal1.drawing", x + unit.drain_middle, unit.pad_bottom, right_edge, unit.pad_top)
             continue
-        stripe_to_rail(x + unit.source_middle, "s")
-        stripe_to_rail(x + unit.drain_middle, drain(group))
+        source, drain_net = nets(group)
+        stripe_to_rail(x + unit.source_middle, source)
+        stripe_to_rail(x + unit.drain_middle, drain_net)
 
     # GATE BAR over the pads of every unit but the dummies
     bar_bottom = unit.pad_top + GATE_BAR_GAP
@@ -73,7 +81,7 @@ def build(table):
     guard_ring.draw(canvas, inner, RINGS[kind], label="b")
 
     middle = snap((left_edge + right_edge) // 2)
-    for net, (y0, y1) in rails.items():
+    for net, (y0, y1) in spans.items():
         canvas.label("Metal2", net, middle - 200, y0, middle + 200, y1)
     canvas.label("Metal2", "g", middle - 200, bar_bottom, middle + 200, bar_top)
     return canvas
