@@ -4,7 +4,7 @@ from .. import params
 from ..primitives import cascode, cc_pair, mirror
 
 NEEDS = {"tail": ("reference",), "fold": ("reference", "units"), "cmfb_load": ("reference", "units"),
-         "pcascode": ("reference", "units"), "ncascode": ("reference", "units"), "sink": ("reference", "units"),
+         "pcascode": ("reference", "units"), "ncascode": ("units",), "sink": ("reference", "units"),
          "cmfb_tail": ("reference", "units"), "cmfb_x": ("reference", "units"), "sense": ("units",)}
 SUPPLIES = ("vdd", "vss")
 BIASES = ("vcm", "itail", "ifold", "isink", "icmfb", "vcp", "vcn")
@@ -92,19 +92,21 @@ def blocks(table):
     found.append(primitive(mirror, "cmfb_load", {"generator": "mirror", "device": "pmos",
                                                  "units": [load_counts["reference"], load_counts["units"], load_counts["units"]]},
                            load_size, {"dr": "cmfb_y", "g": "cmfb_y", "d1": "fold_p", "d2": "fold_n", "s": "vdd", "b": "vdd"}))
-    # The references' cascodes hold the reference devices at the stack's Vds, so the mirrors track without the
-    # output conductance of the short folding sources.
-    for group, kind, bulk, gate, reference, sources in (("pcascode", "pmos", "vdd", "vcp", "ifold", ("fold_ref", "fold_p", "fold_n")),
-                                                        ("ncascode", "nmos", "vss", "vcn", "isink", ("sink_ref", "sink_p", "sink_n"))):
-        size, counts = sizes[group]
-        found.append(primitive(cascode, group, {"generator": "cascode", "device": kind, "units_per_side": counts["units"],
-                                                "reference": counts["reference"]},
-                               size, {"dr": reference, "da": "outp", "db": "outn", "sr": sources[0], "sa": sources[1],
-                                      "sb": sources[2], "g": gate, "b": bulk}))
+    # The folding reference's cascode holds it at the stack's Vds, so the short folding sources track without their
+    # output conductance. The sinks are long and sit near their reference's Vgs, and a cascode there would leave
+    # the reference's cascode in triode.
+    size, counts = sizes["pcascode"]
+    found.append(primitive(cascode, "pcascode", {"generator": "cascode", "device": "pmos", "units_per_side": counts["units"],
+                                                 "reference": counts["reference"]},
+                           size, {"dr": "ifold", "da": "outp", "db": "outn", "sr": "fold_ref", "sa": "fold_p", "sb": "fold_n",
+                                  "g": "vcp", "b": "vdd"}))
+    size, counts = sizes["ncascode"]
+    found.append(primitive(cascode, "ncascode", {"generator": "cascode", "device": "nmos", "units_per_side": counts["units"]},
+                           size, {"da": "outp", "db": "outn", "sa": "sink_p", "sb": "sink_n", "g": "vcn", "b": "vss"}))
     sink_size, sink_counts = sizes["sink"]
     found.append(primitive(mirror, "sink", {"generator": "mirror", "device": "nmos",
                                             "units": [sink_counts["reference"], sink_counts["units"], sink_counts["units"]]},
-                           sink_size, {"dr": "sink_ref", "g": "isink", "d1": "sink_p", "d2": "sink_n", "s": "vss", "b": "vss"}))
+                           sink_size, {"dr": "isink", "g": "isink", "d1": "sink_p", "d2": "sink_n", "s": "vss", "b": "vss"}))
 
     # COMMON-MODE FEEDBACK
     tail_size, tail_counts = sizes["cmfb_tail"]
