@@ -35,9 +35,11 @@ def test_real_cells_pass(capsys):
     code = layout_check.main([*REAL, "--gds", str(ROOT / "build" / "gds"), "--intent", str(ROOT / "cells")])
     lines = capsys.readouterr().out.splitlines()
     assert code == 0, "\n".join(lines)
-    assert len(lines) == len(REAL) + 1
-    for cell, line in zip(REAL, lines):
-        assert line.startswith(f"{cell} ") and line.endswith(": PASS")
+
+    # A block such as gm_cell gives one line a group
+    named = [line.split()[0] for line in lines[:-1]]
+    assert list(dict.fromkeys(named)) == REAL
+    assert all(line.endswith(": PASS") for line in lines[:-1])
     assert worst(lines).endswith(": PASS")
 
 

@@ -24,6 +24,8 @@ The primitives exist, each signed off with its testbench: the common-centroid di
 | mim_lf | loop filter, one cap_cmim of 151.6 fF | 197 | pass | mim_value_lf |
 | mim_c3 | C3a and C3b of 303.2 fF, each two 10 um units, cross-coupled in a 2 by 2 square, no dummies | 663 | pass | mim_value_c3a, mim_value_c3b, mim_ratio_c3, cap_sigma_mim_c3 |
 | mos_cap_cm | common-mode load, sg13_lv_nmos gate of 303.2 fF at vcm, 2 fingers of 6.6 um by 2 um | 70.4 | pass | mos_cap_value |
+| gm_cell | folded-cascode Gm cell with CMFB, one input pair of 2 units a side, 11 primitives beside one routing channel | 4,573 | pass | none yet |
+| gm_cell_x3 | as gm_cell with three input pairs of 4, 4 and 2 units a side and their tails | 17,463 | pass | none yet |
 
 A pair unit is one 0.6 um finger. The plan's 1.2 um by 1 um device is two units, so the master pair has one plan device a side, the slave pair two and cc_pair_x4 four. The mirror units and counts are first choices for the tail tree and the loads. The sizing code now chooses 2 um pair units and the tail and stack sizes (sizing/sizes.toml), and the pair and the first two mirrors are not redrawn at those sizes.
 
@@ -76,7 +78,7 @@ All rows are project rows in signoff/puddle.toml, with their limits there. All t
 | gm/Id of a load unit at 2.5 uA | 10.3 | 8.4 | 12.0 |
 | load output change per 10 mV of Vsd | 0.19% | 0.28% | 0.18% |
 
-Figures in these tables come from signoff run signoff/puddle.toml, signoff 1.6c, on the commit that adds the mirror and the string, for the arrays on the commit that adds them, for the half ring, the capacitors without dummies and the cap_sigma rows on the commit that adds their last rows, and for mirror_tails, mim_c2, mim_lf and mos_cap_cm at the sizing's values from signoff run signoff/puddle.toml on the commit that resizes them. The same runs give the same pair, mirror and string figures. The kit-derived sigma of a pair and of a mirror output comes from puddle/mismatch.py, and that of the string from puddle/rppd_model.py. Both read the kit's mismatch coefficients. `make plots` draws doc/mirror.png, doc/string.png, doc/cap.png, doc/cap_sigma.png, doc/mim.png and doc/mos_cap.png from the last sign-off's runs. doc/cap_array.md gives the capacitors' plate parasitics, their coupling, their area a unit, the MOS capacitor's C-V curve and their limits.
+Figures in these tables come from signoff run signoff/puddle.toml, signoff 1.6c, on the commit that adds the mirror and the string, for the arrays on the commit that adds them, for the half ring, the capacitors without dummies and the cap_sigma rows on the commit that adds their last rows, and for mirror_tails, mim_c2, mim_lf and mos_cap_cm at the sizing's values from signoff run signoff/puddle.toml on the commit that resizes them. The gm_cell and gm_cell_x3 rows come from signoff run signoff/puddle.toml --only drc,lvs,pex on the commit that adds their layout; they have no bench yet. The same runs give the same pair, mirror and string figures. The kit-derived sigma of a pair and of a mirror output comes from puddle/mismatch.py, and that of the string from puddle/rppd_model.py. Both read the kit's mismatch coefficients. `make plots` draws doc/mirror.png, doc/string.png, doc/cap.png, doc/cap_sigma.png, doc/mim.png and doc/mos_cap.png from the last sign-off's runs. doc/cap_array.md gives the capacitors' plate parasitics, their coupling, their area a unit, the MOS capacitor's C-V curve and their limits.
 
 ### Sizing
 
@@ -144,7 +146,7 @@ Netlists are written by Hdl21 7.0.0 with ihp-hdl21 7.0.0, in a venv of their own
 
 | path | holds |
 | --- | --- |
-| puddle/ | kit access, parameters, device records, drawing, mismatch, rppd model, read-back, layout check, KLayout LVS runner and the layout and netlist commands; the generators in puddle/primitives (transistor unit, guard ring, placement of centroid patterns, pair, mirror, string, MIM array, plain MIM and MIM pair, MOS capacitor); the benches' post steps in puddle/measure; and the sizing code in puddle/sizing (the top sizer with its worker processes, specification, design, operating_point, biquad with the f0 and Q terms from the characteristic polynomial, matching, tuning with the loop's corners, search over the candidates, limits, area and parts that draw each part to count it, gmid for the gm/Id tables, stack, pair_sweep, checks with the AC and DC second simulations, loop and report) |
+| puddle/ | kit access, parameters, device records, drawing, mismatch, rppd model, read-back, layout check, KLayout LVS runner and the layout and netlist commands; the generators in puddle/primitives (transistor unit, guard ring, placement of centroid patterns, pair, mirror, cascode pair, string, MIM array, plain MIM and MIM pair, MOS capacitor); the Gm cell's netlist and layout in puddle/blocks; the benches' post steps in puddle/measure; and the sizing code in puddle/sizing (the top sizer with its worker processes, specification, design, operating_point, biquad with the f0 and Q terms from the characteristic polynomial, matching, tuning with the loop's corners, search over the candidates, limits, area and parts that draw each part to count it, gmid for the gm/Id tables, stack, pair_sweep, checks with the AC and DC second simulations, loop and report) |
 | sizing/ | inputs.toml with the plan's choices, attempts.md with the grids tried before, the gm/Id tables in gmid/ (.csv.gz) and the generated sizes.toml and predictions.csv |
 | cells/ | one parameter file and one matching-intent file a cell |
 | benches/ | ngspice testbenches that signoff runs, and the plot scripts of the mirror, string, cap, cap_sigma, mim, MOS capacitor and sizing figures |
@@ -208,3 +210,14 @@ We keep the unit at 1 um by 4 um. It is about 1.1 kOhm, so 10 uA gives 11 mV a t
 doc/cap_array.md describes the array: one cap_cmim unit of 10 um, every capacitor point symmetric about the centre, a ring of full or half-width dummy units (`dummy_ring = "half"`), a line of every plate net over or under every unit, and a ptap guard ring. A ratio that can't be centred (two odd counts), a unit under the kit's cmim_minLW or too small for its lines, or a zero count is refused before anything is written.
 
 The same note describes the capacitors that set no ratio. mim_plain draws one square cap_cmim of the value asked, mim_pair two equal capacitors of two units each on the diagonals of a 2 by 2 square, and mos_cap the least count of sg13_lv_nmos gate fingers that reaches the value asked at a gate voltage, from the gm/Id tables. None has dummies, and each stands in a ptap ring.
+
+## How the Gm cell is drawn
+
+- puddle/blocks/gm_cell.py turns cells/NAME.toml into blocks, each a primitive with its parameter table and the cell net on each of its ports.
+- Each block is drawn by its primitive's generator, with its own guard ring, and copied flat into the cell. The kit's devices stay instances, and the primitive's own labels are left out.
+- The blocks stand in two columns, one each side of a vertical routing channel, 2 um apart outline to outline, wells and implants included. Blocks wider than a limit stay in the left column and the rest go, tallest first, to the shorter column. The generator takes the limit that gives the least outline.
+- Every net on more than one rail or ring has one Metal3 track in the channel. A left block's rail runs on Metal2 to its track. A right block's rail steps up through Via2 and Via3 at a pad beside the channel and runs on Metal4 to its track, so that it crosses the left blocks' Metal2.
+- Each ring joins its supply through Via1 at its corner next to the channel.
+- Every cell net is labelled once on Metal2, the internal nets too, so that a bench can probe v(xdut.fold_p) on the extracted netlist.
+
+The layout check counts a member's units over the whole cell, and every drain and source of the mirrors and cascodes is shared with a second block. cells/gm_cell.intent therefore gives each mirror and cascode as one member on its gate, and only the input pairs claim a common centroid. The two sense pairs share their gate vcm and have no group.

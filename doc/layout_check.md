@@ -110,4 +110,5 @@ Each of these fails the cell, with the rule `input`, `cell` or `crash`, and neve
 - Rings that are not rectangles; sides are taken from the bounding boxes of the ring and its hole.
 - A common centroid of members drawn at unequal sizes beyond the area weighting, and gradients in two dimensions beyond the spread of centroids.
 - Members named by source net, and gate-off dummies whose diffusions are on the source net.
+- Members on a net that devices outside the group also carry, since a member's units are counted over the whole cell. A block such as gm_cell names such a group by its gate, as one member.
 - That the units of one member are wired to each other. Member nets come from the labels, and LVS checks the wiring.
