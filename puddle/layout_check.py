@@ -18,6 +18,7 @@ COMMON_CENTROID = "common-centroid"
 NO_DUMMY = "none"
 HALF = "half"
 RINGS = {"ptap": "pSD.drawing", "ntap": "nSD.drawing"}
+SCOPES = ("gate", "diffusion")
 SIDES = readback.SIDES
 NAME = re.compile(r"[A-Za-z_][\w.\-\[\]<>]*$")
 
@@ -51,6 +52,7 @@ class Group:
     ring: str = None
     ring_net: str = None
     ring_width_nm: float = None
+    scope: tuple = None
 
 
 def read_intent(path):
@@ -145,6 +147,14 @@ def _keyword(group, keyword, arguments, where, raw):
             raise CheckError(f"{where}: {raw.strip()!r} is not pattern rows or array [{COMMON_CENTROID}], nor pattern single")
         _once(group, "shape", where)
         group.shape, group.centroid = arguments[0], len(arguments) == 2
+    elif keyword == "scope":
+        _expect(arguments, 2, where, "scope TERMINAL NET")
+        terminal, net = arguments
+        if group.device != "mos" or terminal not in SCOPES:
+            raise CheckError(f"{where}: scope {terminal} needs a mos group and one of {', '.join(SCOPES)}")
+        _name(net, where)
+        _once(group, "scope", where)
+        group.scope = (terminal, net)
     elif keyword == "ring":
         _expect(arguments, 3, where, "ring KIND NET WIDTH")
         kind, net, text = arguments
@@ -266,8 +276,18 @@ def is_dummy(device, net):
     return bool(values) and all(value == net for value in values)
 
 
+def in_scope(device, group):
+    """Whether a device can be a member: in a group with a scope line, only one with that terminal on its net."""
+    if group.scope is None:
+        return True
+    terminal, net = group.scope
+    return net in device.nets[terminal]
+
+
 def member_of(device, group):
     """The one member of the group that the device belongs to, or None."""
+    if not in_scope(device, group):
+        return None
     found = []
     for member in group.members:
         if group.role == "gate":

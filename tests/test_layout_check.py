@@ -202,6 +202,8 @@ MIM_UNIT = ("cap_c1_cintg", "mim", (999, 999))
 ROW_SITE = "the row's pitch of 1980 nm"
 MIM_SITE = "from the lower left of 9 by 7"
 MIM_PITCH = "on a pitch of 12000 by 12000 nm"
+FOLD_UNIT = ("gm_cell", "mos", (480, 500))
+FOLD_SITE = "the row's pitch of 1480 nm"
 BUILT_PLANTS = [
     ("implant_cut", "cc_pair_master", lambda cell: cut_implant(cell, "pSD.drawing", "left", 2000),
      "pair ring: the left side of the ptap ring has 2.000 um without pSD.drawing"),
@@ -237,6 +239,9 @@ BUILT_PLANTS = [
      f"caps pitch: member c1 at x 41000 nm, y 41010 nm is off its site 4, 4 {MIM_SITE} by +0 nm in x and +10 nm in y, {MIM_PITCH}"),
     ("mim_dummy_two_grids", MIM_UNIT[0], moved(MIM_UNIT, 5000, 29000, 2 * GRID, 0),
      f"caps pitch: the dummy at x 5010 nm, y 29000 nm is off its site 1, 3 {MIM_SITE} by +10 nm in x and +0 nm in y, {MIM_PITCH}"),
+    ("fold_unit_two_grids", FOLD_UNIT[0], moved(FOLD_UNIT, -29040, -15340, 2 * GRID, 0),
+     f"fold pitch: row 1 of 1 (y -15340 nm): member out_p at x -29030 nm is off its site 5 at x -29040 nm by +10 nm, on {FOLD_SITE}"),
+    ("fold_unit_one_grid", FOLD_UNIT[0], moved(FOLD_UNIT, -29040, -15340, GRID, 0), None),
 ]
 
 
@@ -251,6 +256,21 @@ def test_fault_planted_in_a_built_cell(capsys, tmp_path, case, name, plant, text
     else:
         assert code == 1
         assert failures == [f"FAIL {name} {text}"], "\n".join(lines)
+
+
+@pytest.mark.parametrize("old, new, text", [
+    ("scope gate ifold\n", "", "fold member: member out_p on fold_p has 14 units in the GDS, 8 in the intent"),
+    ("scope gate ifold\n", "scope gate ifolded\n", "fold member: member out_p on fold_p is not in the GDS"),
+    ("scope diffusion cmfb_tail_p\n", "scope diffusion cmfb_tail_n\n", "sense_p member: member a on sense_p is not in the GDS"),
+], ids=["scope_left_out", "scope_on_no_net", "scope_on_the_other_tail"])
+def test_scope_keeps_a_block_to_its_own_devices(capsys, tmp_path, old, new, text):
+    """Every net of a block in gm_cell reaches another block, so a group without its scope, or scoped to the wrong
+    net, can't find its members."""
+    intent = (ROOT / "cells" / "gm_cell.intent").read_text()
+    assert old in intent
+    code, lines = check_copy(capsys, built("gm_cell"), tmp_path, intent.replace(old, new, 1))
+    assert code == 1
+    assert f"FAIL gm_cell {text}" in lines, "\n".join(lines)
 
 
 def test_dummy_removed_fault_text(capsys, tmp_path):
@@ -563,6 +583,11 @@ BAD_INTENT = [
     (SINGLE.replace("member c g 1", "member c g 2"), "of pattern single needs one member of one unit, not 1 member(s) of 2 unit(s)"),
     (SINGLE.replace("dummy none", "dummy b"), "of pattern single needs dummy none"),
     (SINGLE.replace("pattern single", "pattern single common-centroid"), "is not pattern rows or array"),
+    (GROUP + "scope source ga\n", "scope source needs a mos group and one of gate, diffusion"),
+    (GROUP + "scope gate\n", "expected scope TERMINAL NET, got gate"),
+    (GROUP + "scope gate ga\nscope gate gb\n", "has a second scope line"),
+    (GROUP + "scope gate g,a\n", "'g,a' is not a net or group name"),
+    ("group caps\ndevice mim plates\nscope gate c1p\n", "scope gate needs a mos group"),
 ]
 
 

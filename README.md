@@ -220,4 +220,4 @@ The same note describes the capacitors that set no ratio. mim_plain draws one sq
 - Each ring joins its supply through Via1 at its corner next to the channel.
 - Every cell net is labelled once on Metal2, the internal nets too, so that a bench can probe v(xdut.fold_p) on the extracted netlist.
 
-The layout check counts a member's units over the whole cell, and every drain and source of the mirrors and cascodes is shared with a second block. cells/gm_cell.intent therefore gives each mirror and cascode as one member on its gate, and only the input pairs claim a common centroid. The two sense pairs share their gate vcm and have no group.
+Every drain and source of the mirrors and cascodes is shared with a second block, so each group of cells/gm_cell.intent has a scope line that keeps it to the devices on its own gate, or for a sense pair on its own tail. Every block is then checked as its primitive is, with its members on their drains and its common centroid claimed.

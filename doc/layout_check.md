@@ -40,8 +40,11 @@ One keyword a line, `#` starts a comment. A `group` line starts a group, and eve
 | `dummy` | NET, NET `half` or `none` | the net of the dummies' every terminal. `half` gives an array half-width dummies on its ring sites, `none` says the group has no dummies. |
 | `pattern` | `rows` or `array`, then `common-centroid` if claimed, or `single` | rows with a dummy at both ends of each, a 2-D array in a ring of dummy sites, or one device |
 | `ring` | `ptap` or `ntap`, NET, WIDTH | the guard ring around the group, its net and its width in um |
+| `scope` | `gate` or `diffusion`, NET | optional, mos only: only a device with that terminal on NET can be a member |
 
 Each group needs one `device` line before its members, at least one `member`, and one each of `dummy`, `pattern` and `ring`. A `single` group has one member of one unit and `dummy none`, and `half` goes with `array` only.
+
+A block built of primitives shares nets between them. The Gm cell's folding sources have their drains on fold_p, which the CMFB sources, the PMOS cascodes and the input pair also carry. Its group takes `scope gate ifold`, so that only the devices on its own gate are counted, and a device within the row that is out of scope is a stray.
 
 ```
 group mirror
@@ -110,5 +113,4 @@ Each of these fails the cell, with the rule `input`, `cell` or `crash`, and neve
 - Rings that are not rectangles; sides are taken from the bounding boxes of the ring and its hole.
 - A common centroid of members drawn at unequal sizes beyond the area weighting, and gradients in two dimensions beyond the spread of centroids.
 - Members named by source net, and gate-off dummies whose diffusions are on the source net.
-- Members on a net that devices outside the group also carry, since a member's units are counted over the whole cell. A block such as gm_cell names such a group by its gate, as one member.
 - That the units of one member are wired to each other. Member nets come from the labels, and LVS checks the wiring.
