@@ -1,8 +1,11 @@
 import argparse
 import math
 import os
+import re
 import sys
 from pathlib import Path
+
+LINE = re.compile(r"(?m)^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 
 def number(name, text, error=ValueError):
@@ -14,6 +17,18 @@ def number(name, text, error=ValueError):
     if not math.isfinite(value):
         raise error(f"{name} = {text} is not a finite number")
     return value
+
+
+def named(text, names, error=ValueError):
+    """{name: value} of the last finite number printed under each of names, or error naming those missing."""
+    found = {}
+    for name, text_value in LINE.findall(text):
+        if name in names:
+            found[name] = number(name, text_value, error)
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise error(f"the log gives no {', '.join(missing)}")
+    return found
 
 
 def run(step, figures_of, argv=None, option="--cells", default=Path("cells")):
