@@ -12,10 +12,10 @@ Vcm vcm 0 {vcm}
 Vin in 0 {vcm}
 
 * The servos stand in for the bias block, and their 1e6 F caps hold the cascode gates in every AC run
-Bsp vcpd 0 V = max(0, min({vdd}, 0.44 + 1e3*(({vdd}-{fold_ref_drop}) - v(xdut.fold_ref))))
+Bsp vcpd 0 V = max(0, min({vdd}, 0.44 + 1e2*(({vdd}-{fold_ref_drop}) - v(xdut.fold_ref))))
 Rsp vcpd vcp 1
 Csp vcp 0 1e6
-Bsn vcnd 0 V = max(0, min({vdd}, 0.54 + 1e3*({sink_v} - v(xdut.sink_p))))
+Bsn vcnd 0 V = max(0, min({vdd}, 0.54 + 1e2*({sink_v} - v(xdut.sink_p))))
 Rsn vcnd vcn 1
 Csn vcn 0 1e6
 
@@ -56,6 +56,10 @@ Lbreak_n outn_b sense_bn {break_l}
 Cinject_p sense_bp break_in {inject_c}
 Cinject_n sense_bn break_in {inject_c}
 Vbreak break_in 0 dc 0 ac 0
+
+* The servos' gain of 100 leaves about 1 mV of error, and a higher gain let the operating point settle
+* with the folding reference's cascode off.
+.nodeset v(vcp)=0.44 v(vcn)=0.54
 
 .control
 set num_threads=1

@@ -18,10 +18,10 @@ Vin in 0 {vcm}
 * the vcn servo to its rail, so the cascode gates are held at the values of a free operating point first. The
 * servos are switched off then, since their gain of 1e3 on the settled cell cut the steps to 60 ps at ss_125 and
 * 0.4 times the tail, and the run did not finish in 2 minutes.
-Bsp vcpd 0 V = v(servo) * max(0, min({vdd}, 0.44 + 1e3*(({vdd}-{fold_ref_drop}) - v(xdut.fold_ref))))
+Bsp vcpd 0 V = v(servo) * max(0, min({vdd}, 0.44 + 1e2*(({vdd}-{fold_ref_drop}) - v(xdut.fold_ref))))
 Rsp vcpd vcp_servo 1
 Csp vcp_servo 0 1e6
-Bsn vcnd 0 V = v(servo) * max(0, min({vdd}, 0.54 + 1e3*({sink_v} - v(xdut.sink_p))))
+Bsn vcnd 0 V = v(servo) * max(0, min({vdd}, 0.54 + 1e2*({sink_v} - v(xdut.sink_p))))
 Rsn vcnd vcn_servo 1
 Csn vcn_servo 0 1e6
 Vservo servo 0 1
@@ -53,6 +53,10 @@ Cload_hp outp_h 0 {cload}
 Cload_hn outn_h 0 {cload}
 
 .ic v(outp)=0 v(outn)=0 v(outp_h)={vdd} v(outn_h)={vdd}
+
+* The servos' gain of 100 leaves about 1 mV of error, and a higher gain let the operating point settle
+* with the folding reference's cascode off.
+.nodeset v(vcp)=0.44 v(vcn)=0.54
 
 .control
 set num_threads=1

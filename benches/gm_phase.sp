@@ -20,10 +20,10 @@ Vinp inp 0 dc {vcm} ac 0.5
 Vinn inn 0 dc {vcm} ac 0.5 180
 
 * The servos stand in for the bias block, and their 1e6 F caps hold the cascode gates in every AC run
-Bsp vcpd 0 V = max(0, min({vdd}, 0.44 + 1e3*(({vdd}-{fold_ref_drop}) - v(xdut.fold_ref))))
+Bsp vcpd 0 V = max(0, min({vdd}, 0.44 + 1e2*(({vdd}-{fold_ref_drop}) - v(xdut.fold_ref))))
 Rsp vcpd vcp 1
 Csp vcp 0 1e6
-Bsn vcnd 0 V = max(0, min({vdd}, 0.54 + 1e3*({sink_v} - v(xdut.sink_p))))
+Bsn vcnd 0 V = max(0, min({vdd}, 0.54 + 1e2*({sink_v} - v(xdut.sink_p))))
 Rsn vcnd vcn 1
 Csn vcn 0 1e6
 
@@ -49,13 +49,31 @@ Isink_l vdd isink_l {side}
 Icmfb_l vdd icmfb_l {cmfb}
 Ifold_l ifold_l 0 {side}
 Xlead inp inn outp_l outn_l outp_l outn_l vcm itail_l ifold_l isink_l icmfb_l vcp vcn vdd 0 gm_cell
-Xlead_a mid_a lead_g outp_l outp_l sg13_lv_pmos w={lead_w/lead_fingers} l={lead_l} ng=1 m={lead_fingers}
+Xlead_a0 mid_a lead_g outp_l outp_l sg13_lv_pmos w={lead_w/lead_fingers} l={lead_l} ng=1
+Xlead_a1 mid_a lead_g outp_l outp_l sg13_lv_pmos w={lead_w/lead_fingers} l={lead_l} ng=1
+Xlead_a2 mid_a lead_g outp_l outp_l sg13_lv_pmos w={lead_w/lead_fingers} l={lead_l} ng=1
+Xlead_a3 mid_a lead_g outp_l outp_l sg13_lv_pmos w={lead_w/lead_fingers} l={lead_l} ng=1
+Xlead_a4 mid_a lead_g outp_l outp_l sg13_lv_pmos w={lead_w/lead_fingers} l={lead_l} ng=1
+Xlead_a5 mid_a lead_g outp_l outp_l sg13_lv_pmos w={lead_w/lead_fingers} l={lead_l} ng=1
+Xlead_a6 mid_a lead_g outp_l outp_l sg13_lv_pmos w={lead_w/lead_fingers} l={lead_l} ng=1
+Xlead_a7 mid_a lead_g outp_l outp_l sg13_lv_pmos w={lead_w/lead_fingers} l={lead_l} ng=1
 Cintg_la mid_a outn_l {cintg_half}
-Xlead_b mid_b lead_g outn_l outn_l sg13_lv_pmos w={lead_w/lead_fingers} l={lead_l} ng=1 m={lead_fingers}
+Xlead_b0 mid_b lead_g outn_l outn_l sg13_lv_pmos w={lead_w/lead_fingers} l={lead_l} ng=1
+Xlead_b1 mid_b lead_g outn_l outn_l sg13_lv_pmos w={lead_w/lead_fingers} l={lead_l} ng=1
+Xlead_b2 mid_b lead_g outn_l outn_l sg13_lv_pmos w={lead_w/lead_fingers} l={lead_l} ng=1
+Xlead_b3 mid_b lead_g outn_l outn_l sg13_lv_pmos w={lead_w/lead_fingers} l={lead_l} ng=1
+Xlead_b4 mid_b lead_g outn_l outn_l sg13_lv_pmos w={lead_w/lead_fingers} l={lead_l} ng=1
+Xlead_b5 mid_b lead_g outn_l outn_l sg13_lv_pmos w={lead_w/lead_fingers} l={lead_l} ng=1
+Xlead_b6 mid_b lead_g outn_l outn_l sg13_lv_pmos w={lead_w/lead_fingers} l={lead_l} ng=1
+Xlead_b7 mid_b lead_g outn_l outn_l sg13_lv_pmos w={lead_w/lead_fingers} l={lead_l} ng=1
 Cintg_lb mid_b outp_l {cintg_half}
 Cload_lp outp_l 0 {cload}
 Cload_ln outn_l 0 {cload}
 Vlead lead_g 0 0
+
+* The servos' gain of 100 leaves about 1 mV of error, and a higher gain let the operating point settle
+* with the folding reference's cascode off.
+.nodeset v(vcp)=0.44 v(vcn)=0.54
 
 .control
 set num_threads=1
