@@ -1,0 +1,231 @@
+Gm cell, operating point, transconductance, gain, folding-node pole and saturation over the tail scale
+
+* tail is the tail scale; 1 is the sizing's master tail of 5.43 uA at tt_27.
+* hold 1 holds the outputs at vout through 1 milliohm, hold 0 leaves them free.
+.param tail=1
+.param vcm=0.593 vout=0.593 hold=0
+.param swing=0.0553 vcm_step=0.02
+.param iside=2.715u icmfb_ratio=0.4
+.param fold_ref_drop=0.295 sink_node=0.280
+.csparam tail={tail}
+.csparam vdd={vdd}
+.csparam iside={iside}
+.csparam icmfb_ratio={icmfb_ratio}
+.csparam vcm={vcm}
+.csparam swing={swing}
+.csparam vcm_step={vcm_step}
+
+* SUPPLY AND CURRENT REFERENCES
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Iitail vdd itail {iside*tail}
+Iisink vdd isink {iside*tail}
+Iicmfb vdd icmfb {icmfb_ratio*iside*tail}
+Iifold ifold 0 {iside*tail}
+Vvcm vcm 0 {vcm}
+
+* CASCODE GATE SERVOS
+* They stand in for the bias block, and their 1e6 F gates are grounded in every AC run.
+Bsp vcpd 0 V = max(0, min({vdd}, 0.44 + 1e3*(({vdd}-{fold_ref_drop}) - v(xdut.fold_ref))))
+Rsp vcpd vcp 1
+Csp vcp 0 1e6
+Bsn vcnd 0 V = max(0, min({vdd}, 0.54 + 1e3*({sink_node} - v(xdut.sink_p))))
+Rsn vcnd vcn 1
+Csn vcn 0 1e6
+
+* INPUTS, 1 V DIFFERENTIAL IN AC
+Vinp inp 0 dc {vcm} ac 0.5
+Vinn inn 0 dc {vcm} ac 0.5 180
+
+* OUTPUTS
+* The current into Vhp and Vhn is the current the cell gives out of outp and outn.
+* The loads are left out, so that the free outputs' pole lies far above the 1 kHz gain reading.
+Vhp hp 0 {vout}
+Vhn hn 0 {2*vcm-vout}
+Rhp outp hp {hold ? 1m : 1e15}
+Rhn outn hn {hold ? 1m : 1e15}
+
+Xdut inp inn outp outn outp outn vcm itail ifold isink icmfb vcp vcn vdd vss gm_cell
+
+.control
+set num_threads=1
+set numdgt=10
+
+* OPERATING POINT, OUTPUTS FREE
+* The tail current has no probe on a labelled net, so the post finds it from the tail mirror's voltages.
+op
+let gm_cell_tail_scale = tail
+let gm_cell_vdd = vdd
+let gm_cell_drive_itail_ua = iside * tail * 1e6
+let gm_cell_drive_isink_ua = iside * tail * 1e6
+let gm_cell_drive_ifold_ua = iside * tail * 1e6
+let gm_cell_drive_icmfb_ua = icmfb_ratio * iside * tail * 1e6
+let gm_cell_cm_error_mv = ((v(outp) + v(outn)) / 2 - vcm) * 1e3
+let gm_cell_free_v_outp = v(outp)
+let gm_cell_free_v_outn = v(outn)
+let gm_cell_free_v_inp = v(inp)
+let gm_cell_free_v_inn = v(inn)
+let gm_cell_free_v_vcm = v(vcm)
+let gm_cell_free_v_vcp = v(vcp)
+let gm_cell_free_v_vcn = v(vcn)
+let gm_cell_free_v_itail = v(itail)
+let gm_cell_free_v_ifold = v(ifold)
+let gm_cell_free_v_isink = v(isink)
+let gm_cell_free_v_icmfb = v(icmfb)
+let gm_cell_free_v_tail = v(xdut.tail)
+let gm_cell_free_v_fold_p = v(xdut.fold_p)
+let gm_cell_free_v_fold_n = v(xdut.fold_n)
+let gm_cell_free_v_fold_ref = v(xdut.fold_ref)
+let gm_cell_free_v_sink_p = v(xdut.sink_p)
+let gm_cell_free_v_sink_n = v(xdut.sink_n)
+let gm_cell_free_v_cmfb_y = v(xdut.cmfb_y)
+let gm_cell_free_v_cmfb_x = v(xdut.cmfb_x)
+let gm_cell_free_v_cmfb_tail_p = v(xdut.cmfb_tail_p)
+let gm_cell_free_v_cmfb_tail_n = v(xdut.cmfb_tail_n)
+let gm_cell_supply_ua = -i(Vdd) * 1e6
+print gm_cell_tail_scale gm_cell_vdd gm_cell_cm_error_mv gm_cell_supply_ua
+print gm_cell_drive_itail_ua gm_cell_drive_isink_ua gm_cell_drive_ifold_ua gm_cell_drive_icmfb_ua
+print gm_cell_free_v_outp gm_cell_free_v_outn gm_cell_free_v_inp gm_cell_free_v_inn gm_cell_free_v_vcm
+print gm_cell_free_v_vcp gm_cell_free_v_vcn
+print gm_cell_free_v_itail gm_cell_free_v_ifold gm_cell_free_v_isink gm_cell_free_v_icmfb
+print gm_cell_free_v_tail gm_cell_free_v_fold_p gm_cell_free_v_fold_n gm_cell_free_v_fold_ref
+print gm_cell_free_v_sink_p gm_cell_free_v_sink_n gm_cell_free_v_cmfb_y gm_cell_free_v_cmfb_x
+print gm_cell_free_v_cmfb_tail_p gm_cell_free_v_cmfb_tail_n
+
+* OPERATING POINT, OUTPUTS HELD AT VCM
+alterparam hold=1
+reset
+op
+let gm_cell_held_i_outp_na = i(Vhp) * 1e9
+let gm_cell_held_i_outn_na = i(Vhn) * 1e9
+let gm_cell_held_v_outp = v(outp)
+let gm_cell_held_v_outn = v(outn)
+let gm_cell_held_v_inp = v(inp)
+let gm_cell_held_v_inn = v(inn)
+let gm_cell_held_v_vcm = v(vcm)
+let gm_cell_held_v_vcp = v(vcp)
+let gm_cell_held_v_vcn = v(vcn)
+let gm_cell_held_v_itail = v(itail)
+let gm_cell_held_v_ifold = v(ifold)
+let gm_cell_held_v_isink = v(isink)
+let gm_cell_held_v_icmfb = v(icmfb)
+let gm_cell_held_v_tail = v(xdut.tail)
+let gm_cell_held_v_fold_p = v(xdut.fold_p)
+let gm_cell_held_v_fold_n = v(xdut.fold_n)
+let gm_cell_held_v_fold_ref = v(xdut.fold_ref)
+let gm_cell_held_v_sink_p = v(xdut.sink_p)
+let gm_cell_held_v_sink_n = v(xdut.sink_n)
+let gm_cell_held_v_cmfb_y = v(xdut.cmfb_y)
+let gm_cell_held_v_cmfb_x = v(xdut.cmfb_x)
+let gm_cell_held_v_cmfb_tail_p = v(xdut.cmfb_tail_p)
+let gm_cell_held_v_cmfb_tail_n = v(xdut.cmfb_tail_n)
+print gm_cell_held_i_outp_na gm_cell_held_i_outn_na
+print gm_cell_held_v_outp gm_cell_held_v_outn gm_cell_held_v_inp gm_cell_held_v_inn gm_cell_held_v_vcm
+print gm_cell_held_v_vcp gm_cell_held_v_vcn
+print gm_cell_held_v_itail gm_cell_held_v_ifold gm_cell_held_v_isink gm_cell_held_v_icmfb
+print gm_cell_held_v_tail gm_cell_held_v_fold_p gm_cell_held_v_fold_n gm_cell_held_v_fold_ref
+print gm_cell_held_v_sink_p gm_cell_held_v_sink_n gm_cell_held_v_cmfb_y gm_cell_held_v_cmfb_x
+print gm_cell_held_v_cmfb_tail_p gm_cell_held_v_cmfb_tail_n
+
+* TRANSCONDUCTANCE AND FOLDING-NODE POLE, OUTPUTS HELD
+* The phase is unwrapped, and the pole is where it has fallen 45 degrees from its value at 1 kHz.
+ac dec 50 1k 10g
+let gm = i(Vhp) - i(Vhn)
+let gm_cell_gm1_us = mag(gm[0]) * 1e6
+let phase = cph(gm) * 180 / pi
+let gm_cell_gm1_phase_deg = phase[0]
+let fallen = phase[0] - phase
+meas ac gm_cell_fold_pole_hz when fallen=45
+print gm_cell_gm1_us gm_cell_gm1_phase_deg gm_cell_fold_pole_hz
+
+* GAIN, OUTPUTS FREE
+alterparam hold=0
+reset
+ac lin 1 1k 1k
+let gain = v(outp) - v(outn)
+let gm_cell_gain_1khz = mag(gain)
+let gm_cell_gain_phase_deg = cph(gain) * 180 / pi
+print gm_cell_gain_1khz gm_cell_gain_phase_deg
+
+* SATURATION OVER THE TAIL SCALE
+* Every point is an operating point with the outputs held at vcm plus and minus the swing. Each row of
+* gm_cell_saturation.txt is one point: its tail scale, vcm, the sign of outp's swing and every net's voltage.
+setplot const
+let centre = vcm
+compose scales values 0.4 0.6 0.8 1.0 1.2 1.4 1.6 1.7 1.8 1.92 2.2 2.5
+let levels = vector(3) - 1
+let signs = 1 - 2 * vector(2)
+let points = length(scales) * length(levels) * length(signs)
+let point_scale = vector(points) * 0
+let point_level = vector(points) * 0
+let point_sign = vector(points) * 0
+foreach net outp outn inp inn vcp vcn itail ifold isink icmfb vdd tail fold_p fold_n fold_ref sink_p sink_n cmfb_y cmfb_x cmfb_tail_p cmfb_tail_n
+  let point_$net = vector(points) * 0
+end
+let k = 0
+let a = 0
+while a < length(scales)
+  let b = 0
+  while b < length(levels)
+    let c = 0
+    while c < length(signs)
+      let now_scale = scales[a]
+      let now_level = centre + vcm_step * levels[b]
+      let now_out = now_level + swing * signs[c]
+      alterparam tail = $&now_scale
+      alterparam vcm = $&now_level
+      alterparam vout = $&now_out
+      alterparam hold = 1
+      reset
+      op
+      * Each net has its own line, since point_$net[k] would index the list variable net
+      let const.point_scale[k] = const.now_scale
+      let const.point_level[k] = const.now_level
+      let const.point_sign[k] = const.signs[c]
+      let const.point_outp[k] = v(outp)
+      let const.point_outn[k] = v(outn)
+      let const.point_inp[k] = v(inp)
+      let const.point_inn[k] = v(inn)
+      let const.point_vcp[k] = v(vcp)
+      let const.point_vcn[k] = v(vcn)
+      let const.point_itail[k] = v(itail)
+      let const.point_ifold[k] = v(ifold)
+      let const.point_isink[k] = v(isink)
+      let const.point_icmfb[k] = v(icmfb)
+      let const.point_vdd[k] = v(vdd)
+      let const.point_tail[k] = v(xdut.tail)
+      let const.point_fold_p[k] = v(xdut.fold_p)
+      let const.point_fold_n[k] = v(xdut.fold_n)
+      let const.point_fold_ref[k] = v(xdut.fold_ref)
+      let const.point_sink_p[k] = v(xdut.sink_p)
+      let const.point_sink_n[k] = v(xdut.sink_n)
+      let const.point_cmfb_y[k] = v(xdut.cmfb_y)
+      let const.point_cmfb_x[k] = v(xdut.cmfb_x)
+      let const.point_cmfb_tail_p[k] = v(xdut.cmfb_tail_p)
+      let const.point_cmfb_tail_n[k] = v(xdut.cmfb_tail_n)
+      setplot const
+      destroy all
+      let k = k + 1
+      let c = c + 1
+    end
+    let b = b + 1
+  end
+  let a = a + 1
+end
+let gm_cell_saturation_points = k
+print gm_cell_saturation_points
+
+setplot new
+let index = vector(points)
+setscale index
+let tail_scale = const.point_scale
+let vcm_level = const.point_level
+let swing_sign = const.point_sign
+foreach net outp outn inp inn vcp vcn itail ifold isink icmfb vdd tail fold_p fold_n fold_ref sink_p sink_n cmfb_y cmfb_x cmfb_tail_p cmfb_tail_n
+  let v_$net = const.point_$net
+end
+set wr_singlescale
+set wr_vecnames
+wrdata gm_cell_saturation.txt tail_scale vcm_level swing_sign v_outp v_outn v_inp v_inn v_vcp v_vcn v_itail v_ifold v_isink v_icmfb v_vdd v_tail v_fold_p v_fold_n v_fold_ref v_sink_p v_sink_n v_cmfb_y v_cmfb_x v_cmfb_tail_p v_cmfb_tail_n
+.endc
+.end
