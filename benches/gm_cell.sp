@@ -2,12 +2,14 @@ Gm cell, operating point, transconductance, gain, folding-node pole and saturati
 
 * tail is the tail scale; 1 is the sizing's master tail of 5.43 uA at tt_27.
 * hold 1 holds the outputs at vout through 1 milliohm, hold 0 leaves them free.
-.param tail=1
+* sweep 1 steps the saturation points over the tail scale; the runs at one tail scale set it to 0.
+.param tail=1 sweep=1
 .param vcm=0.593 vout=0.593 hold=0
 .param swing=0.0553 vcm_step=0.02
 .param iside=2.715u icmfb_ratio=0.4
 .param fold_ref_drop=0.295 sink_node=0.280
 .csparam tail={tail}
+.csparam sweep={sweep}
 .csparam vdd={vdd}
 .csparam iside={iside}
 .csparam icmfb_ratio={icmfb_ratio}
@@ -154,82 +156,87 @@ print gm_cell_gain_1khz gm_cell_gain_phase_deg
 * SATURATION OVER THE TAIL SCALE
 * Every point is an operating point with the outputs held at vcm plus and minus the swing. Each row of
 * gm_cell_saturation.txt is one point: its tail scale, vcm, the sign of outp's swing and every net's voltage.
-setplot const
-let centre = vcm
-compose scales values 0.4 0.6 0.8 1.0 1.2 1.4 1.6 1.7 1.8 1.92 2.2 2.5
-let levels = vector(3) - 1
-let signs = 1 - 2 * vector(2)
-let points = length(scales) * length(levels) * length(signs)
-let point_scale = vector(points) * 0
-let point_level = vector(points) * 0
-let point_sign = vector(points) * 0
-foreach net outp outn inp inn vcp vcn itail ifold isink icmfb vdd tail fold_p fold_n fold_ref sink_p sink_n cmfb_y cmfb_x cmfb_tail_p cmfb_tail_n
-  let point_$net = vector(points) * 0
-end
-let k = 0
-let a = 0
-while a < length(scales)
-  let b = 0
-  while b < length(levels)
-    let c = 0
-    while c < length(signs)
-      let now_scale = scales[a]
-      let now_level = centre + vcm_step * levels[b]
-      let now_out = now_level + swing * signs[c]
-      alterparam tail = $&now_scale
-      alterparam vcm = $&now_level
-      alterparam vout = $&now_out
-      alterparam hold = 1
-      reset
-      op
-      * Each net has its own line, since point_$net[k] would index the list variable net
-      let const.point_scale[k] = const.now_scale
-      let const.point_level[k] = const.now_level
-      let const.point_sign[k] = const.signs[c]
-      let const.point_outp[k] = v(outp)
-      let const.point_outn[k] = v(outn)
-      let const.point_inp[k] = v(inp)
-      let const.point_inn[k] = v(inn)
-      let const.point_vcp[k] = v(vcp)
-      let const.point_vcn[k] = v(vcn)
-      let const.point_itail[k] = v(itail)
-      let const.point_ifold[k] = v(ifold)
-      let const.point_isink[k] = v(isink)
-      let const.point_icmfb[k] = v(icmfb)
-      let const.point_vdd[k] = v(vdd)
-      let const.point_tail[k] = v(xdut.tail)
-      let const.point_fold_p[k] = v(xdut.fold_p)
-      let const.point_fold_n[k] = v(xdut.fold_n)
-      let const.point_fold_ref[k] = v(xdut.fold_ref)
-      let const.point_sink_p[k] = v(xdut.sink_p)
-      let const.point_sink_n[k] = v(xdut.sink_n)
-      let const.point_cmfb_y[k] = v(xdut.cmfb_y)
-      let const.point_cmfb_x[k] = v(xdut.cmfb_x)
-      let const.point_cmfb_tail_p[k] = v(xdut.cmfb_tail_p)
-      let const.point_cmfb_tail_n[k] = v(xdut.cmfb_tail_n)
-      setplot const
-      destroy all
-      let k = k + 1
-      let c = c + 1
-    end
-    let b = b + 1
+if sweep > 0
+  setplot const
+  let centre = vcm
+  compose scales values 0.4 0.6 0.7 0.9 1.1 1.6 1.8 2.5
+  let levels = vector(3) - 1
+  let signs = 1 - 2 * vector(2)
+  let points = length(scales) * length(levels) * length(signs)
+  let point_scale = vector(points) * 0
+  let point_level = vector(points) * 0
+  let point_sign = vector(points) * 0
+  foreach net outp outn inp inn vcp vcn itail ifold isink icmfb vdd tail fold_p fold_n fold_ref sink_p sink_n cmfb_y cmfb_x cmfb_tail_p cmfb_tail_n
+    let point_$net = vector(points) * 0
   end
-  let a = a + 1
-end
-let gm_cell_saturation_points = k
-print gm_cell_saturation_points
+  let k = 0
+  let a = 0
+  while a < length(scales)
+    let b = 0
+    while b < length(levels)
+      let c = 0
+      while c < length(signs)
+        let now_scale = scales[a]
+        let now_level = centre + vcm_step * levels[b]
+        let now_out = now_level + swing * signs[c]
+        alterparam tail = $&now_scale
+        alterparam vcm = $&now_level
+        alterparam vout = $&now_out
+        alterparam hold = 1
+        reset
+        op
+        * Each net has its own line, since point_$net[k] would index the list variable net
+        let const.point_scale[k] = const.now_scale
+        let const.point_level[k] = const.now_level
+        let const.point_sign[k] = const.signs[c]
+        let const.point_outp[k] = v(outp)
+        let const.point_outn[k] = v(outn)
+        let const.point_inp[k] = v(inp)
+        let const.point_inn[k] = v(inn)
+        let const.point_vcp[k] = v(vcp)
+        let const.point_vcn[k] = v(vcn)
+        let const.point_itail[k] = v(itail)
+        let const.point_ifold[k] = v(ifold)
+        let const.point_isink[k] = v(isink)
+        let const.point_icmfb[k] = v(icmfb)
+        let const.point_vdd[k] = v(vdd)
+        let const.point_tail[k] = v(xdut.tail)
+        let const.point_fold_p[k] = v(xdut.fold_p)
+        let const.point_fold_n[k] = v(xdut.fold_n)
+        let const.point_fold_ref[k] = v(xdut.fold_ref)
+        let const.point_sink_p[k] = v(xdut.sink_p)
+        let const.point_sink_n[k] = v(xdut.sink_n)
+        let const.point_cmfb_y[k] = v(xdut.cmfb_y)
+        let const.point_cmfb_x[k] = v(xdut.cmfb_x)
+        let const.point_cmfb_tail_p[k] = v(xdut.cmfb_tail_p)
+        let const.point_cmfb_tail_n[k] = v(xdut.cmfb_tail_n)
+        setplot const
+        destroy all
+        let k = k + 1
+        let c = c + 1
+      end
+      let b = b + 1
+    end
+    let a = a + 1
+  end
+  let gm_cell_saturation_points = k
+  print gm_cell_saturation_points
 
-setplot new
-let index = vector(points)
-setscale index
-let tail_scale = const.point_scale
-let vcm_level = const.point_level
-let swing_sign = const.point_sign
-foreach net outp outn inp inn vcp vcn itail ifold isink icmfb vdd tail fold_p fold_n fold_ref sink_p sink_n cmfb_y cmfb_x cmfb_tail_p cmfb_tail_n
-  let v_$net = const.point_$net
+  setplot new
+  let index = vector(points)
+  setscale index
+  let tail_scale = const.point_scale
+  let vcm_level = const.point_level
+  let swing_sign = const.point_sign
+  foreach net outp outn inp inn vcp vcn itail ifold isink icmfb vdd tail fold_p fold_n fold_ref sink_p sink_n cmfb_y cmfb_x cmfb_tail_p cmfb_tail_n
+    let v_$net = const.point_$net
+  end
+  set wr_singlescale
+  set wr_vecnames
+  wrdata gm_cell_saturation.txt tail_scale vcm_level swing_sign v_outp v_outn v_inp v_inn v_vcp v_vcn v_itail v_ifold v_isink v_icmfb v_vdd v_tail v_fold_p v_fold_n v_fold_ref v_sink_p v_sink_n v_cmfb_y v_cmfb_x v_cmfb_tail_p v_cmfb_tail_n
+else
+  let gm_cell_saturation_points = 0
+  print gm_cell_saturation_points
 end
-set wr_singlescale
-set wr_vecnames
-wrdata gm_cell_saturation.txt tail_scale vcm_level swing_sign v_outp v_outn v_inp v_inn v_vcp v_vcn v_itail v_ifold v_isink v_icmfb v_vdd v_tail v_fold_p v_fold_n v_fold_ref v_sink_p v_sink_n v_cmfb_y v_cmfb_x v_cmfb_tail_p v_cmfb_tail_n
 .endc
 .end

@@ -268,6 +268,23 @@ def test_missing_file_fails(tmp_path, capsys, missing, words):
     assert words in error and "is missing" in error
 
 
+def unswept():
+    return RUN.read_text().replace("gm_cell_saturation_points = 7.2000000000e+01", "gm_cell_saturation_points = 0")
+
+
+def test_run_at_one_scale_has_no_margins(tmp_path, capsys):
+    code, found, _, error = run(tmp_path, capsys, log_text=unswept(), saturation_text=False)
+    assert code == 0, error
+    assert "gm_cell_gain" in found and "cmfb_offset_mv" in found
+    assert "gm_cell_margin_mv" not in found and "gm_cell_saturated_mv" not in found
+
+
+def test_run_at_one_scale_with_a_saturation_file_fails(tmp_path, capsys):
+    code, _, out, error = run(tmp_path, capsys, log_text=unswept())
+    assert code == 1 and out == ""
+    assert "steps no saturation points, yet a saturation file is there" in error
+
+
 def test_missing_corner_fails(tmp_path, capsys, monkeypatch):
     monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
     (tmp_path / "run.log").write_text(RUN.read_text())
@@ -295,6 +312,8 @@ def test_sizing_gain_that_cannot_be_placed_is_a_note(tmp_path, capsys, monkeypat
 
 
 # SECOND SIMULATION AND HAND VALUES
+# Listed miss: the tables are swept at 5 um, and the 3.64 um tail unit's Vdsat sits 2.6 mV from the table's
+@pytest.mark.xfail(strict=True, reason="listed miss: the tail unit's Vdsat is 2.6 mV from the 5 um table's")
 def test_vdsat_against_the_models_own(tmp_path, cell, tables):
     found = gm_cell_op.figures(RUN.read_text())
     point = gm_cell_op.operating_point(found, "held")

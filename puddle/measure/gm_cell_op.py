@@ -304,6 +304,13 @@ def report(text, saturation_text, corner, cell, tables, sized, lock_tail_ua):
     devices = active(gm_cell.netlist_devices(cell))
 
     # SATURATION
+    # A run at one tail scale steps no saturation points, and its log says so with a count of 0
+    if found["saturation_points"] == 0:
+        if saturation_text is not None:
+            raise GmCellOpError("the log steps no saturation points, yet a saturation file is there")
+        return lines + rest(found, cell, tables, sized, corner, devices, notes), notes
+    if saturation_text is None:
+        raise GmCellOpError(f"the log steps {found['saturation_points']:g} saturation points and the saturation file is missing")
     rows = cases(saturation(saturation_text, found["saturation_points"]), sized["tail_range"], sized["vcm"],
                  sized["swing"])
     stepped = {key: [(step, margins(devices, tables, point)) for step, point in points] for key, points in rows.items()}
@@ -319,6 +326,13 @@ def report(text, saturation_text, corner, cell, tables, sized, lock_tail_ua):
         label = f"{step:g}".replace(".", "p")
         lines.append((f"gm_cell_least_mv_at_{label}", value))
         notes.append(f"gm_cell_least_device_at_{label}: {name} at {describe(case)}")
+
+    return lines + rest(found, cell, tables, sized, corner, devices, notes), notes
+
+
+def rest(found, cell, tables, sized, corner, devices, notes):
+    """The figures of the operating point and the AC runs, as (name, value) in order."""
+    lines = []
 
     # TRANSCONDUCTANCE
     if abs(found["gm1_phase_deg"]) > GM_PHASE_MOST_DEG:
@@ -358,7 +372,7 @@ def report(text, saturation_text, corner, cell, tables, sized, lock_tail_ua):
 
     # COMMON MODE
     lines.append(("cmfb_offset_mv", found["cm_error_mv"]))
-    return lines, notes
+    return lines
 
 
 def load_tables(corner, folder=None):
@@ -383,12 +397,11 @@ def main(argv=None):
     try:
         if not arguments.corner:
             raise GmCellOpError("no corner: SIGNOFF_CORNER is not set and --corner is not given")
-        for name, each in (("run's log", log), ("saturation file", path)):
-            if not each.is_file():
-                raise GmCellOpError(f"the {name} {each} is missing")
+        if not log.is_file():
+            raise GmCellOpError(f"the run's log {log} is missing")
         sized = sizing(arguments.sizes)
         lock_tail_ua = predicted(arguments.predictions, arguments.corner, "master_tail", "uA")
-        lines, notes = report(log.read_text(), path.read_text(), arguments.corner, params.read(arguments.cell),
+        lines, notes = report(log.read_text(), path.read_text() if path.is_file() else None, arguments.corner, params.read(arguments.cell),
                               load_tables(arguments.corner, arguments.tables), sized, lock_tail_ua)
     except (ValueError, RuntimeError, UnicodeDecodeError) as error:
         print(f"gm_cell_op failed: {error}", file=sys.stderr)
