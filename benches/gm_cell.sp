@@ -20,10 +20,12 @@ Gm cell, operating point, transconductance, gain, folding-node pole and saturati
 * SUPPLY AND CURRENT REFERENCES
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Iitail vdd itail {iside*tail}
-Iisink vdd isink {iside*tail}
-Iicmfb vdd icmfb {icmfb_ratio*iside*tail}
-Iifold ifold 0 {iside*tail}
+* The references follow the voltage of scale, so that a DC sweep of Vscale steps the tail scale.
+Vscale scale 0 {tail}
+Gitail vdd itail scale 0 {iside}
+Gisink vdd isink scale 0 {iside}
+Gicmfb vdd icmfb scale 0 {icmfb_ratio*iside}
+Gifold ifold 0 scale 0 {iside}
 Vvcm vcm 0 {vcm}
 
 * CASCODE GATE SERVOS
@@ -154,15 +156,17 @@ let gm_cell_gain_phase_deg = cph(gain) * 180 / pi
 print gm_cell_gain_1khz gm_cell_gain_phase_deg
 
 * SATURATION OVER THE TAIL SCALE
-* Every point is an operating point with the outputs held at vcm plus and minus the swing. Each row of
-* gm_cell_saturation.txt is one point: its tail scale, vcm, the sign of outp's swing and every net's voltage.
+* Each case holds the outputs at vcm plus and minus the swing and sweeps the tail scale from 0.4 to 2.5 in a DC
+* sweep, which carries its solution from step to step; separate operating points at each step on the extracted
+* cell settled at times with the folding reference's cascode off. Each row of gm_cell_saturation.txt is one
+* step: its tail scale, vcm, the sign of outp's swing and every net's voltage.
 if sweep > 0
   setplot const
   let centre = vcm
-  compose scales values 0.4 0.6 0.7 0.9 1.1 1.6 1.8 2.5
+  let steps = 22
   let levels = vector(3) - 1
   let signs = 1 - 2 * vector(2)
-  let points = length(scales) * length(levels) * length(signs)
+  let points = steps * length(levels) * length(signs)
   let point_scale = vector(points) * 0
   let point_level = vector(points) * 0
   let point_sign = vector(points) * 0
@@ -170,54 +174,52 @@ if sweep > 0
     let point_$net = vector(points) * 0
   end
   let k = 0
-  let a = 0
-  while a < length(scales)
-    let b = 0
-    while b < length(levels)
-      let c = 0
-      while c < length(signs)
-        let now_scale = scales[a]
-        let now_level = centre + vcm_step * levels[b]
-        let now_out = now_level + swing * signs[c]
-        alterparam tail = $&now_scale
-        alterparam vcm = $&now_level
-        alterparam vout = $&now_out
-        alterparam hold = 1
-        reset
-        op
-        * Each net has its own line, since point_$net[k] would index the list variable net
-        let const.point_scale[k] = const.now_scale
-        let const.point_level[k] = const.now_level
-        let const.point_sign[k] = const.signs[c]
-        let const.point_outp[k] = v(outp)
-        let const.point_outn[k] = v(outn)
-        let const.point_inp[k] = v(inp)
-        let const.point_inn[k] = v(inn)
-        let const.point_vcp[k] = v(vcp)
-        let const.point_vcn[k] = v(vcn)
-        let const.point_itail[k] = v(itail)
-        let const.point_ifold[k] = v(ifold)
-        let const.point_isink[k] = v(isink)
-        let const.point_icmfb[k] = v(icmfb)
-        let const.point_vdd[k] = v(vdd)
-        let const.point_tail[k] = v(xdut.tail)
-        let const.point_fold_p[k] = v(xdut.fold_p)
-        let const.point_fold_n[k] = v(xdut.fold_n)
-        let const.point_fold_ref[k] = v(xdut.fold_ref)
-        let const.point_sink_p[k] = v(xdut.sink_p)
-        let const.point_sink_n[k] = v(xdut.sink_n)
-        let const.point_cmfb_y[k] = v(xdut.cmfb_y)
-        let const.point_cmfb_x[k] = v(xdut.cmfb_x)
-        let const.point_cmfb_tail_p[k] = v(xdut.cmfb_tail_p)
-        let const.point_cmfb_tail_n[k] = v(xdut.cmfb_tail_n)
-        setplot const
-        destroy all
-        let k = k + 1
-        let c = c + 1
+  let b = 0
+  while b < length(levels)
+    let c = 0
+    while c < length(signs)
+      let now_level = centre + vcm_step * levels[b]
+      let now_out = now_level + swing * signs[c]
+      alterparam vcm = $&now_level
+      alterparam vout = $&now_out
+      alterparam hold = 1
+      reset
+      dc Vscale 0.4 2.5 0.1
+      let step = 0
+      while step < const.steps
+        let const.point_scale[const.k] = v(scale)[step]
+        let const.point_level[const.k] = const.now_level
+        let const.point_sign[const.k] = const.signs[const.c]
+        let const.point_vdd[const.k] = v(vdd)[step]
+        * A $net[...] target would take the brackets as an index into the variable, so each net has its line
+        let const.point_outp[const.k] = v(outp)[step]
+        let const.point_outn[const.k] = v(outn)[step]
+        let const.point_inp[const.k] = v(inp)[step]
+        let const.point_inn[const.k] = v(inn)[step]
+        let const.point_vcp[const.k] = v(vcp)[step]
+        let const.point_vcn[const.k] = v(vcn)[step]
+        let const.point_itail[const.k] = v(itail)[step]
+        let const.point_ifold[const.k] = v(ifold)[step]
+        let const.point_isink[const.k] = v(isink)[step]
+        let const.point_icmfb[const.k] = v(icmfb)[step]
+        let const.point_tail[const.k] = v(xdut.tail)[step]
+        let const.point_fold_p[const.k] = v(xdut.fold_p)[step]
+        let const.point_fold_n[const.k] = v(xdut.fold_n)[step]
+        let const.point_fold_ref[const.k] = v(xdut.fold_ref)[step]
+        let const.point_sink_p[const.k] = v(xdut.sink_p)[step]
+        let const.point_sink_n[const.k] = v(xdut.sink_n)[step]
+        let const.point_cmfb_y[const.k] = v(xdut.cmfb_y)[step]
+        let const.point_cmfb_x[const.k] = v(xdut.cmfb_x)[step]
+        let const.point_cmfb_tail_p[const.k] = v(xdut.cmfb_tail_p)[step]
+        let const.point_cmfb_tail_n[const.k] = v(xdut.cmfb_tail_n)[step]
+        let const.k = const.k + 1
+        let step = step + 1
       end
-      let b = b + 1
+      setplot const
+      destroy all
+      let c = c + 1
     end
-    let a = a + 1
+    let b = b + 1
   end
   let gm_cell_saturation_points = k
   print gm_cell_saturation_points
