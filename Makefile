@@ -51,6 +51,7 @@ plots: $(VENV)/done
 	$(PYTHON) benches/plot_mos_cap.py
 	$(PYTHON) benches/plot_mim.py
 	$(PYTHON) benches/plot_cap_sigma.py
+	$(PYTHON) benches/plot_gm_cell.py
 
 # The gm/Id tables in sizing/gmid are committed, so they are rebuilt on request only
 tables: $(VENV)/done

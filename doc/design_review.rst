@@ -3,7 +3,8 @@ Design review
 
 These are the findings of the design review of the filter's architecture, in our words, one row a finding.
 Each row names the run or test that covers it and says where that stands today.
-Of the filter only the primitives (the differential pair, the current mirrors, the resistor string and the MIM unit arrays) and the sizing code are built, so a row whose test or part does not exist yet says "not built yet".
+Of the filter the primitives (the differential pair, the current mirrors, the resistor string and the MIM unit arrays), the sizing code and the Gm cell are built, so a row whose test or part does not exist yet says "not built yet".
+Gm cell figures are from signoff run signoff/puddle.toml on the commit that adds the Gm cell, on the extracted cells (doc/gm_cell.md).
 Sizing figures below are from doc/sizing.md as ``make sizing`` wrote it at the commit that adds them, and the tests named are in tests/test_sizing.py unless another file is given.
 No requirement or limit was eased to close a finding.
 
@@ -31,6 +32,7 @@ Findings
      - Spec row offset_residual on 40 fixed-seed mismatch samples.
        A sizing-code test of its predicted sigma against the Monte Carlo at tt.
      - Offset row not built yet.
+       The Gm cell is cascoded on both stacks (gm_cell), and its extracted single-cell gain is 317 to 1072 over every corner and 0.4 to 2.5 times the tail (row gm_cell_gain, met), 1.24 to 1.47 times the sizing's lower bound.
        test_offset_sigma_against_the_pair_monte_carlo holds the sizing code's sigma for the master pair against the pair bench's 40 samples at tt_27 and passes.
        The sizing predicts 16.4 to 17.3 mV uncancelled and 0.13 to 0.18 mV cancelled at 3 sigma, with a master node gain of 208 to 548, the 0.1 mV allowance for injection included.
    * - 2
@@ -133,7 +135,9 @@ Findings
      - One vcm node for every CMFB reference and the master's input.
        The sizing code picks vcm from 0.75 to 0.8 V by the headroom at ss_125 and at ss, -40 C.
      - An operating-point test that every device of the Gm cell is in saturation at every corner.
-     - Gm cell and its test not built yet.
+     - Built, unmet.
+       The gm_cell bench sweeps the tail scale from 0.4 to 2.5 with the outputs at vcm plus and minus the swing and vcm at 0.573, 0.593 and 0.613 V, and rows gm_cell_margin and gm_cell_saturated judge every device (tests/test_gm_cell_op.py).
+       On the extracted cell the least margin at the lock tail is 19.7 to 79.7 mV, under 50 mV at ff_m40, sf_27 and ss_125, and from 0.4 to 2.5 times it falls to -37.3 mV at ss_125. The folding reference's cascode limits, and the tail at ss_125. Both rows are on signoff/pending.
        The sizing places vcm at 0.593 V, in the window of 0.561 to 0.624 V that ss_125 leaves, and every device keeps at least 66 mV at every corner.
        The folded cascode needs a lower vcm than the 0.75 to 0.8 V of this fix, since its PMOS stack takes the room above the outputs.
        test_a_vcm_that_leaves_the_tail_short_is_refused and test_the_sized_cells_keep_their_margins_and_gain cover it.
@@ -170,10 +174,11 @@ Each gets a rule for the part that will carry it and a row on signoff/pending un
        At ss_125 the loads of integrator 1 are about 60 uA short, and the CMFB, with about 20 uA, can't make that up.
      - The load currents come from the same tuned mirror tree as the tails, in matching ratios, and the CMFB corrects only the rest.
        CMFB stability is checked from 0.4 to 2.5 times.
-     - Not built yet.
-       Pending row unbuilt:cell:bias:load_tracking.
+     - Built in the Gm cell, the tree not built yet.
+       gm_cell splits its folding current into a tracking part mirrored from the reference ifold and a CMFB part of 20%, and its sinks mirror isink, so every load current enters as a reference that the tree will drive (doc/gm_cell.md, tests/test_gm_cell.py holds the balance and the share).
+       The benches drive all references in proportion at 0.4, 1 and 2.5 times: the CMFB loop keeps 79 to 83 degrees of margin and 39.5 to 49.6 dB of gain (rows cmfb_pm and cmfb_gain, met), and the output common mode stays within -14.3 to +17.3 mV of vcm (row cmfb_offset, on signoff/pending for 0.4 and 2.5 times).
+       Pending row unbuilt:cell:bias:load_tracking is narrowed to the tree and the cascode biases.
        The sizing gives the currents. The folding source carries twice the input device's current, 80% from the tuned tree and 20% from CMFB, and the sinks carry the cascode branch's current from the tree (sizing/sizes.toml).
-       The Gm cell's operating-point test at 0.4, 1 and 2.5 times the tail is not built.
        The PMOS load mirror primitive (mirror_load) and the NMOS tail mirror primitive (mirror_tail) are signed off, the tree is not.
    * - 13
      - Clock feedthrough is measured with vtune frozen and on a nominal netlist.
@@ -198,7 +203,8 @@ Each gets a rule for the part that will carry it and a row on signoff/pending un
    * - 16
      - The telescopic cascode does not fit 1.2 V at ss_125.
      - A folded cascode, sized from ss_125 at the current it needs, with 50 mV of margin and a three-cell gain of at least 100.
-     - Sizing built, Gm cell not built yet.
+     - Built.
+       gm_cell and gm_cell_x3 are folded cascodes, signed off in DRC, LVS and extraction; their gain rows gm_cell_gain and gm_cell_x3_gain are met (317 to 1072 for one cell, 153 to 264 for the shared stack at the nominal tail).
        With the sized devices the telescopic cell's input device and NMOS cascode are 170 mV short at ss_125, and test_telescopic_cascode_is_short_at_the_design_corner holds that.
        The folded cells keep every margin, and the gain of integrator 1's node with three cells is 115 to 293.
 
@@ -249,8 +255,9 @@ Each gets a rule for the part that will carry it and a row on signoff/pending un
    * - 20
      - At ss_125 every device keeps 50 mV of margin only while vcm stays within 25 mV of 0.657 V.
      - The vcm string, its buffer and every CMFB loop carry an accuracy budget against that window, and the Gm cell's saturation test runs at the window's ends.
-     - Not built yet.
-       Pending rows unbuilt:cell:bias:vcm_vref and unbuilt:cell:gm_cell.
+     - Gm cell built, vcm chain not built yet.
+       The gm_cell bench runs its saturation cases at vcm 20 mV either side of 0.593 V, the allowance doc/gm_cell.md gives the vcm chain, and the CMFB loop's error is held to 10 mV by rows cmfb_offset and cmfb_start_final.
+       Rows gm_cell_margin and cmfb_offset are unmet and on signoff/pending, and unbuilt:cell:bias:vcm_vref stays.
    * - 21
      - The layout check passed a guard ring with 2 um of its length out of the implant, a ring thinned from inside to a legal 0.3 um and a unit of an eight-unit row 40 nm off its pitch.
        One MIM unit moved by 100 nm failed with 1,442 lines, none of which named the unit.
@@ -261,9 +268,9 @@ Each gets a rule for the part that will carry it and a row on signoff/pending un
    * - 22
      - The sizing code's node gain is 16 to 29% below a simulation of the same devices, since it takes the two stacks at opposite ends of the swing and leaves out the cascodes' body effect.
      - The gain stays a lower bound, and the sizing report says so.
-     - Report built, comparison not built yet.
+     - Built.
        doc/sizing.md says in its predictions that the node gain is a lower bound, and the choice holds that bound at 100 or more (115 at ss_125).
-       The Gm cell bench that would compare the gain with a simulation does not exist (unbuilt:cell:gm_cell).
+       The gm_cell bench prints the extracted gain over the sizing's single-cell gain at the same current: 1.24 to 1.47, so the bound holds (gm_cell_gain_ratio; tests/test_gm_cell_op.py).
    * - 23
      - The folding node's pole near 95 MHz lags each integrator by 5.5 to 6.7 degrees at 10 MHz, which takes Q to 3.2 to 4.0.
      - Short cascodes and folding devices at high current density, and a phase lead from a triode MOS in series with each Cintg half where the pole can't pass about 1 GHz.
@@ -274,7 +281,9 @@ Each gets a rule for the part that will carry it and a row on signoff/pending un
        The lag stays within -0.21 to +0.11 degrees for both integrators at every corner and Q at 3 sigma within 1.937 to 2.058.
        With the first stack lengths the lead left 2.3 degrees at other corners and Q fell to 1.66, so the search refuses those (sizing/attempts.md).
        test_q_with_a_pole_against_the_lecture_hand_value, test_a_lead_on_the_pole_gives_back_the_ideal_biquad, test_the_lag_against_the_arctangent and test_the_chosen_lead_holds_the_lag_at_tt hold the model, and test_fold_pole_against_an_ac_run in tests/test_sizing_checks.py puts the AC run's pole at 253 MHz against 259 MHz by hand at tt_27.
-       The integrator bench that measures the phase at f0 waits for the Gm cell (unbuilt:cell:gm_cell).
+       Unmet on the extracted cell.
+       The gm_phase bench (row gm_cell_lag) measures 1.8 to 8.7 degrees with the 34 um lead and 2.7 to 11.6 without, and the shared stack 1.5 to 2.0 degrees at the nominal tail (row gm_cell_x3_lag). On the schematic the lead held 0.08 to 0.50 degrees.
+       The folding nodes carry 42 to 50 fF of wiring beside about 29 fF of devices, so the extracted pole is 97 MHz at tt_27 against 261 MHz by hand. Both rows are on signoff/pending, and doc/gm_cell.md records a lead of 8 um that cancels the lag at the nominal tail but not at 0.4 times.
    * - 24
      - One replica cell as error amplifier has a gain of 310 at ss_125, so holding vtune needs 1.7 mV at its input, 8.5% of f0 at vref of 20 mV, and an auto-zero that resets its output dumps its charge onto the loop state.
      - The error amplifier is its own amplifier with at least 80 dB at every corner, auto-zeroed on the input side, and the sizing code carries vtune/(A vref) and the switches' charge.

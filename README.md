@@ -6,7 +6,7 @@ The filter and its tuning follow EE247 Lecture 6, Filters: continuous-time filte
 
 ## Built today
 
-The primitives exist, each signed off with its testbench: the common-centroid differential pair, the ratioed current mirror with its ptap or ntap guard ring, the rppd resistor string, the MIM unit array with a full or half-width dummy ring, and the capacitors that set no ratio (a plain MIM capacitor, a cross-coupled MIM pair and a MOS gate capacitor, none with dummies). Every primitive also passes the layout check and the kit's KLayout LVS. The sizing code turns the specification into the sizes of the Gm cell, the capacitors and the loop from the kit's own gm/Id tables. Everything else is listed on signoff/pending, and the design review findings with their status are in doc/design_review.rst.
+The primitives exist, each signed off with its testbench: the common-centroid differential pair, the ratioed current mirror with its ptap or ntap guard ring, the rppd resistor string, the MIM unit array with a full or half-width dummy ring, and the capacitors that set no ratio (a plain MIM capacitor, a cross-coupled MIM pair and a MOS gate capacitor, none with dummies). Every primitive also passes the layout check and the kit's KLayout LVS. The sizing code turns the specification into the sizes of the Gm cell, the capacitors and the loop from the kit's own gm/Id tables. The folded-cascode Gm cell with its CMFB is built from the primitives at those sizes, as gm_cell with one input pair and gm_cell_x3 with the three pairs of integrator 1 in one stack, and signed off in DRC, LVS and extraction, with its benches on the extracted cell. Everything else is listed on signoff/pending, and the design review findings with their status are in doc/design_review.rst.
 
 | part | what it is | area (um2) | drc, lvs, pex | rows |
 | --- | --- | --- | --- | --- |
@@ -24,8 +24,8 @@ The primitives exist, each signed off with its testbench: the common-centroid di
 | mim_lf | loop filter, one cap_cmim of 151.6 fF | 197 | pass | mim_value_lf |
 | mim_c3 | C3a and C3b of 303.2 fF, each two 10 um units, cross-coupled in a 2 by 2 square, no dummies | 663 | pass | mim_value_c3a, mim_value_c3b, mim_ratio_c3, cap_sigma_mim_c3 |
 | mos_cap_cm | common-mode load, sg13_lv_nmos gate of 303.2 fF at vcm, 2 fingers of 6.6 um by 2 um | 70.4 | pass | mos_cap_value |
-| gm_cell | folded-cascode Gm cell with CMFB, one input pair of 2 units a side, 11 primitives beside one routing channel | 4,573 | pass | none yet |
-| gm_cell_x3 | as gm_cell with three input pairs of 4, 4 and 2 units a side and their tails | 17,463 | pass | none yet |
+| gm_cell | folded-cascode Gm cell with CMFB, one input pair of 2 units a side, 12 primitives beside one routing channel | 4,573 | pass | gm_cell_gain, gm_cell_gm, gm_cell_margin, gm_cell_saturated, gm_cell_lag, cmfb_pm, cmfb_gain, cmfb_offset, cmfb_start, cmfb_start_final |
+| gm_cell_x3 | as gm_cell with the three input pairs of integrator 1, 4, 4 and 2 units a side, in one stack | 17,463 | pass | gm_cell_x3_gain, gm_cell_x3_lag, cmfb_x3_offset, cmfb_x3_pm, cmfb_x3_gain |
 
 A pair unit is one 0.6 um finger. The plan's 1.2 um by 1 um device is two units, so the master pair has one plan device a side, the slave pair two and cc_pair_x4 four. The mirror units and counts are first choices for the tail tree and the loads. The sizing code now chooses 2 um pair units and the tail and stack sizes (sizing/sizes.toml), and the pair and the first two mirrors are not redrawn at those sizes.
 
@@ -40,10 +40,12 @@ mirror_tails, mim_c2, mim_lf, mim_c3 and mos_cap_cm are drawn at the sizing's va
 | benches/cap_sigma.sp | AC at 1 MHz of the arrays and the MIM pair, both capacitors of a ratio from one instance in two runs, then puddle.measure.cap_sigma | the four cap_sigma rows |
 | benches/mim.sp | AC at 1 MHz of the plain and pair cells beside a bare kit cap_cmim of each drawn size, then puddle.measure.mim_value | the five mim rows |
 | benches/mos_cap.sp | capacitance of the extracted MOS capacitor against gate voltage from 0 to 1.2 V, then puddle.measure.mos_cap_cv | mos_cap_value |
+| benches/gm_cell.sp, gm_phase.sp, cmfb.sp, cmfb_start.sp | the extracted Gm cell at 0.4, 1 and 2.5 times the nominal tail: gain, gm, folding-node pole, saturation over the tail range, lag at f0 with and without the lead, CMFB loop by a probe, start-up (doc/gm_cell.md) | the gm_cell and cmfb rows |
+| benches/gm_cell_x3.sp, cmfb_x3.sp | the extracted shared stack at the nominal tail: node gain, termination, lag, common mode, CMFB loop | the gm_cell_x3 and cmfb_x3 rows |
 
 The mirror bench holds the reference drain at the outputs' Vds (0.2 V for the tail mirror, 0.25 V source to drain for the load mirror), as the low-voltage cascode of the bias block will. The tails run at the sizing's master tail current of 5.43 uA and at its tail node of 0.30 V at tt_27. A diode-connected reference would sit at its Vgs and read the devices' output conductance instead of the layout. The bench prints that conductance as the output current's change per 10 mV of its Vds.
 
-All rows are project rows in signoff/puddle.toml, with their limits there. All twenty-nine are met.
+All rows are project rows in signoff/puddle.toml, with their limits there. The twenty-nine rows of the primitives are met. Of the fifteen rows of the Gm cells nine are met, and gm_cell_lag, gm_cell_x3_lag, gm_cell_margin, gm_cell_saturated, cmfb_offset and cmfb_start_final are on signoff/pending with their figures. doc/gm_cell.md gives the Gm cell's design, limits, results and misses.
 
 | row | figure | result |
 | --- | --- | --- |
@@ -78,7 +80,7 @@ All rows are project rows in signoff/puddle.toml, with their limits there. All t
 | gm/Id of a load unit at 2.5 uA | 10.3 | 8.4 | 12.0 |
 | load output change per 10 mV of Vsd | 0.19% | 0.28% | 0.18% |
 
-Figures in these tables come from signoff run signoff/puddle.toml, signoff 1.6c, on the commit that adds the mirror and the string, for the arrays on the commit that adds them, for the half ring, the capacitors without dummies and the cap_sigma rows on the commit that adds their last rows, and for mirror_tails, mim_c2, mim_lf and mos_cap_cm at the sizing's values from signoff run signoff/puddle.toml on the commit that resizes them. The gm_cell and gm_cell_x3 rows come from signoff run signoff/puddle.toml --only drc,lvs,pex on the commit that adds their layout; they have no bench yet. The same runs give the same pair, mirror and string figures. The kit-derived sigma of a pair and of a mirror output comes from puddle/mismatch.py, and that of the string from puddle/rppd_model.py. Both read the kit's mismatch coefficients. `make plots` draws doc/mirror.png, doc/string.png, doc/cap.png, doc/cap_sigma.png, doc/mim.png and doc/mos_cap.png from the last sign-off's runs. doc/cap_array.md gives the capacitors' plate parasitics, their coupling, their area a unit, the MOS capacitor's C-V curve and their limits.
+Figures in these tables come from signoff run signoff/puddle.toml, signoff 1.6c, on the commit that adds the mirror and the string, for the arrays on the commit that adds them, for the half ring, the capacitors without dummies and the cap_sigma rows on the commit that adds their last rows, and for mirror_tails, mim_c2, mim_lf and mos_cap_cm at the sizing's values from signoff run signoff/puddle.toml on the commit that resizes them. The gm_cell and gm_cell_x3 rows come from signoff run signoff/puddle.toml on the commit that adds the Gm cell. The same runs give the same pair, mirror and string figures. The kit-derived sigma of a pair and of a mirror output comes from puddle/mismatch.py, and that of the string from puddle/rppd_model.py. Both read the kit's mismatch coefficients. `make plots` draws doc/mirror.png, doc/string.png, doc/cap.png, doc/cap_sigma.png, doc/mim.png, doc/mos_cap.png and doc/gm_cell.png from the last sign-off's runs. doc/cap_array.md gives the capacitors' plate parasitics, their coupling, their area a unit, the MOS capacitor's C-V curve and their limits.
 
 ### Sizing
 
