@@ -115,7 +115,7 @@ The shared stack at the nominal tail:
 | output common mode - vcm (mV) | 2.7 | 1.4 | 1.2 | 7.1 | -1.5 |
 | CMFB loop gain (dB), phase margin (degrees) | 34.0, 58.5 | 32.5, 61.5 | 35.4, 55.9 | 33.7, 58.1 | 34.2, 58.8 |
 
-The node gain of the shared stack is 153 to 264, and terminated by pair 3 it is 0.98 to 1.00 of gm1/gm3. doc/gm_cell.png plots the margins over the tail scale, the lag and the common mode (`make plots`).
+The node gain of the shared stack is 153 to 264, and terminated by pair 3 it is 0.98 to 1.00 of gm1/gm3. doc/gm_cell.png plots the margins over the tail scale, the lag and the common mode. benches/plot_gm_cell.py drew it from the same run (`make plots`).
 
 ## Second figures
 
