@@ -52,8 +52,11 @@ Rhn outn hn {hold ? 1m : 1e15}
 Xdut inp inn outp outn outp outn vcm itail ifold isink icmfb vcp vcn vdd vss gm_cell
 
 * The servos' gain of 100 leaves about 1 mV of error, and a higher gain let the operating point settle
-* with the folding reference's cascode off.
+* with the folding reference's cascode off. The nodesets and the longer iteration limit keep the free operating
+* point from failing on the extracted cell, where it once left vcn at its rail.
 .nodeset v(vcp)=0.44 v(vcn)=0.54
+.nodeset v(xdut.fold_ref)=0.905 v(xdut.fold_p)=0.905 v(xdut.fold_n)=0.905 v(xdut.sink_p)=0.28 v(xdut.sink_n)=0.28
+.option itl1=500
 
 .control
 set num_threads=1
@@ -184,9 +187,12 @@ if sweep > 0
       alterparam vout = $&now_out
       alterparam hold = 1
       reset
-      dc Vscale 0.4 2.5 0.1
+      * Both sweeps start near the nominal tail, whose operating point settles at every corner, and run out
+      * towards the ends of the range; one sweep from 0.4 once began from a failed point at ss_125.
+      dc Vscale 1.0 2.5 0.1
+      let count = length(v(scale))
       let step = 0
-      while step < const.steps
+      while step < count
         let const.point_scale[const.k] = v(scale)[step]
         let const.point_level[const.k] = const.now_level
         let const.point_sign[const.k] = const.signs[const.c]
@@ -215,6 +221,40 @@ if sweep > 0
         let const.k = const.k + 1
         let step = step + 1
       end
+      setplot const
+      dc Vscale 0.9 0.4 -0.1
+      let count = length(v(scale))
+      let step = 0
+      while step < count
+        let const.point_scale[const.k] = v(scale)[step]
+        let const.point_level[const.k] = const.now_level
+        let const.point_sign[const.k] = const.signs[const.c]
+        let const.point_vdd[const.k] = v(vdd)[step]
+        * A $net[...] target would take the brackets as an index into the variable, so each net has its line
+        let const.point_outp[const.k] = v(outp)[step]
+        let const.point_outn[const.k] = v(outn)[step]
+        let const.point_inp[const.k] = v(inp)[step]
+        let const.point_inn[const.k] = v(inn)[step]
+        let const.point_vcp[const.k] = v(vcp)[step]
+        let const.point_vcn[const.k] = v(vcn)[step]
+        let const.point_itail[const.k] = v(itail)[step]
+        let const.point_ifold[const.k] = v(ifold)[step]
+        let const.point_isink[const.k] = v(isink)[step]
+        let const.point_icmfb[const.k] = v(icmfb)[step]
+        let const.point_tail[const.k] = v(xdut.tail)[step]
+        let const.point_fold_p[const.k] = v(xdut.fold_p)[step]
+        let const.point_fold_n[const.k] = v(xdut.fold_n)[step]
+        let const.point_fold_ref[const.k] = v(xdut.fold_ref)[step]
+        let const.point_sink_p[const.k] = v(xdut.sink_p)[step]
+        let const.point_sink_n[const.k] = v(xdut.sink_n)[step]
+        let const.point_cmfb_y[const.k] = v(xdut.cmfb_y)[step]
+        let const.point_cmfb_x[const.k] = v(xdut.cmfb_x)[step]
+        let const.point_cmfb_tail_p[const.k] = v(xdut.cmfb_tail_p)[step]
+        let const.point_cmfb_tail_n[const.k] = v(xdut.cmfb_tail_n)[step]
+        let const.k = const.k + 1
+        let step = step + 1
+      end
+      setplot const
       setplot const
       destroy all
       let c = c + 1

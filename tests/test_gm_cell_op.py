@@ -358,3 +358,48 @@ def test_fold_pole_against_its_hand_value(printed):
         found["gm_cell_fold_pole_mhz"] / found["gm_cell_fold_pole_hand_mhz"])
     hand = found["gm_cell_pcascode_gm_us"] * 1e-6 / (2 * math.pi * found["gm_cell_fold_cap_ff"] * 1e-15) / 1e6
     assert found["gm_cell_fold_pole_hand_mhz"] == pytest.approx(hand, rel=1e-5)
+
+
+# SERVOS
+def moved(name, volts):
+    text = RUN.read_text()
+    line = next(line for line in text.splitlines() if line.startswith(f"gm_cell_{name} = "))
+    value = float(line.split("=")[1])
+    return text.replace(line, f"gm_cell_{name} = {value + volts:.10e}")
+
+
+@pytest.mark.parametrize("name, volts", [("free_v_fold_ref", 0.004), ("held_v_sink_p", -0.004)])
+def test_servo_node_within_its_tolerance_passes(printed, name, volts):
+    found, _ = printed(log=moved(name, volts))
+    assert "gm_cell_gain" in found
+
+
+@pytest.mark.parametrize("name, volts, words", [
+    ("free_v_fold_ref", 0.0052, "the free operating point has fold_ref at"),
+    ("free_v_sink_p", 0.286, "the free operating point has sink_p at"),
+    ("held_v_fold_ref", -0.0052, "the held operating point has fold_ref at"),
+    ("held_v_sink_p", 0.0052, "the held operating point has sink_p at"),
+])
+def test_servo_node_off_its_target_fails(printed, name, volts, words):
+    with pytest.raises(gm_cell_op.GmCellOpError, match=words):
+        printed(log=moved(name, volts))
+
+
+def test_deck_without_its_servo_targets_fails(tmp_path):
+    deck = tmp_path / "gm_cell.sp"
+    deck.write_text("Gm cell\n.param fold_ref_drop=0.295\n")
+    with pytest.raises(gm_cell_op.GmCellOpError, match="sets no .param sink_node"):
+        gm_cell_op.servo_targets(deck)
+    with pytest.raises(gm_cell_op.GmCellOpError, match="is missing"):
+        gm_cell_op.servo_targets(tmp_path / "none.sp")
+
+
+def test_saturation_point_off_its_servo_fails(printed):
+    lines = SATURATION.read_text().splitlines()
+    header = next(k for k, line in enumerate(lines) if "v_fold_ref" in line)
+    column = lines[header].split().index("v_fold_ref")
+    words = lines[header + 1].split()
+    words[column] = f"{float(words[column]) + 0.0052:.10e}"
+    lines[header + 1] = " ".join(words)
+    with pytest.raises(gm_cell_op.GmCellOpError, match="saturation point at tail scale .* has fold_ref at"):
+        printed(saturation="\n".join(lines) + "\n")

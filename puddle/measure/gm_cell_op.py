@@ -16,6 +16,7 @@ FIGURE = re.compile(r"(?m)^\s*(gm_cell_\w+)\s*=\s*(\S+)\s*$")
 CELL = Path("cells/gm_cell.toml")
 SIZES = Path("sizing/sizes.toml")
 PREDICTIONS = Path("sizing/predictions.csv")
+DECK = Path("benches/gm_cell.sp")
 SATURATION = "gm_cell_saturation.txt"
 KINDS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 
@@ -38,6 +39,8 @@ GM_PHASE_MOST_DEG = 90.0
 BENCH_TOLERANCE_V = 1e-4
 WEAK_BELOW_V = 0.1
 BENCH_TOLERANCE = 1e-4
+# A servo of gain 100 leaves about 1 mV; a failed operating point leaves its node far off
+SERVO_TOLERANCE_V = 0.005
 
 
 class GmCellOpError(ValueError):
@@ -70,6 +73,28 @@ def operating_point(found, which):
     point = {net: found[f"{which}_v_{net}"] for net in PORTS + INNER}
     point.update(vdd=found["vdd"], vss=0.0)
     return point
+
+
+def servo_targets(deck=DECK):
+    """The folding reference's and the sink node's voltages that the deck's servos hold, from its .param lines."""
+    if not Path(deck).is_file():
+        raise GmCellOpError(f"the deck {deck} is missing")
+    text = Path(deck).read_text()
+    found = {}
+    for name in ("fold_ref_drop", "sink_node"):
+        match = re.search(rf"(?m)^\.param\b.*\b{name}=([0-9.]+)\b", text)
+        if not match:
+            raise GmCellOpError(f"the deck {deck} sets no .param {name}")
+        found[name] = float(match[1])
+    return found
+
+
+def check_servos(point, which, targets):
+    """The servos must hold their nodes, or the operating point failed and its figures mean nothing."""
+    for net, target in (("fold_ref", point["vdd"] - targets["fold_ref_drop"]), ("sink_p", targets["sink_node"])):
+        if abs(point[net] - target) > SERVO_TOLERANCE_V:
+            raise GmCellOpError(f"the {which} operating point has {net} at {point[net]:.4f} V, not the servo's "
+                                f"{target:.4f} V, so it failed or settled elsewhere")
 
 
 # SATURATION POINTS
@@ -302,6 +327,9 @@ def report(text, saturation_text, corner, cell, tables, sized, lock_tail_ua):
         raise GmCellOpError(f"the bench drives the tail reference with {found['drive_itail_ua']:g} uA at scale {scale:g}, "
                             f"not half the sizing's master tail of {sized['master_tail_ua']:g} uA")
     devices = active(gm_cell.netlist_devices(cell))
+    targets = servo_targets()
+    for which in ("free", "held"):
+        check_servos(operating_point(found, which), which, targets)
 
     # SATURATION
     # A run at one tail scale steps no saturation points, and its log says so with a count of 0
@@ -311,8 +339,10 @@ def report(text, saturation_text, corner, cell, tables, sized, lock_tail_ua):
         return lines + rest(found, cell, tables, sized, corner, devices, notes), notes
     if saturation_text is None:
         raise GmCellOpError(f"the log steps {found['saturation_points']:g} saturation points and the saturation file is missing")
-    rows = cases(saturation(saturation_text, found["saturation_points"]), sized["tail_range"], sized["vcm"],
-                 sized["swing"])
+    swept = saturation(saturation_text, found["saturation_points"])
+    for row in swept:
+        check_servos(row["point"], f"saturation point at tail scale {row['scale']:g}, vcm {row['vcm']:.3f} V", targets)
+    rows = cases(swept, sized["tail_range"], sized["vcm"], sized["swing"])
     stepped = {key: [(step, margins(devices, tables, point)) for step, point in points] for key, points in rows.items()}
     lock = lock_tail_ua / sized["master_tail_ua"]
     value, name, case = least({key: interpolated(points, lock) for key, points in stepped.items()})
