@@ -72,11 +72,8 @@ Cload_ln outn_l 0 {cload}
 Vlead lead_g 0 0
 
 * The servos' gain of 100 leaves about 1 mV of error, and a higher gain let the operating point settle
-* with the folding reference's cascode off. The nodesets and the longer iteration limit keep the free operating
-* point from failing on the extracted cell, where it once left vcn at its rail.
+* with the folding reference's cascode off.
 .nodeset v(vcp)=0.44 v(vcn)=0.54
-.nodeset v(xdut.fold_ref)=0.905 v(xdut.fold_p)=0.905 v(xdut.fold_n)=0.905 v(xdut.sink_p)=0.28 v(xdut.sink_n)=0.28 v(xlead.fold_ref)=0.905 v(xlead.fold_p)=0.905 v(xlead.fold_n)=0.905 v(xlead.sink_p)=0.28 v(xlead.sink_n)=0.28
-.option itl1=500
 
 .control
 set num_threads=1
