@@ -131,7 +131,7 @@ The node gain of the shared stack is 153 to 264, and terminated by pair 3 it is 
 
 ## Misses
 
-- The lag misses by 1.3 to 8 degrees on the extracted cell. The folding nodes carry 42 to 50 fF of wiring beside about 29 fF of devices, so the pole falls from 260 MHz by hand to 97 MHz at tt_27. The lead of 34 um was sized by the sizing code against the pole without wiring. A sweep of the lead's width on the extracted tt_27, ss_125 and ff_m40 runs at the nominal tail took the lag to 0.13, -0.04 and 0.33 degrees at 8 um, but left 1.5 degrees at 0.4 times at tt_27. The folding node wants a compact placement of the pair, the folding sources and the PMOS cascodes, and the sizing code wants the extracted wiring in its pole and its lead.
+- The lag misses by 1.3 to 8 degrees on the extracted cell. At ss_125, 0.4 times, it read 8.7 degrees in this run and 9.4 in a later run of the same deck, so that point's operating point is not settled alike from run to run. The folding nodes carry 42 to 50 fF of wiring beside about 29 fF of devices, so the pole falls from 260 MHz by hand to 97 MHz at tt_27. The lead of 34 um was sized by the sizing code against the pole without wiring. A sweep of the lead's width on the extracted tt_27, ss_125 and ff_m40 runs at the nominal tail took the lag to 0.13, -0.04 and 0.33 degrees at 8 um, but left 1.5 degrees at 0.4 times at tt_27. The folding node wants a compact placement of the pair, the folding sources and the PMOS cascodes, and the sizing code wants the extracted wiring in its pole and its lead.
 - The margin at the lock tail misses at ff_m40, sf_27 and ss_125. The folding reference's cascode has the folding source's Vsg less the 295 mV that vcp holds, which is too little where the folding source runs at low Vsg. At ss_125 the tail has 45.9 mV.
 - The output common mode leaves 10 mV at 0.4 and 2.5 times. The sinks' diode reference sits at its Vgs while the bench holds the sink node at 280 mV. Holding the sink node at the reference's voltage instead took the error at 2.5 times to 1.8 mV at tt_27 and 4.0 mV at sf_27, and at 0.4 times at ss_125 to -6.9 mV (extracted runs, one each). Its cost in the NMOS cascode's margin was not run.
 - The sizing's gain ratio at ss_125, 0.4 times, is not found: the sizing's stack can't place its pair at that current from a source at 0 V.
