@@ -1,5 +1,4 @@
 import argparse
-import csv
 import math
 import os
 import re
@@ -229,19 +228,7 @@ def sizing(path=SIZES):
 
 
 def predicted(path, corner, figure, unit):
-    """One value of the sizing's predictions, from its single row corner,figure,value,unit."""
-    path = Path(path)
-    if not path.is_file():
-        raise GmCellOpError(f"the sizing predictions {path} are missing")
-    rows = [row for row in csv.reader(path.read_text().splitlines()) if row and not row[0].startswith("#")]
-    if not rows or rows[0] != ["corner", "figure", "value", "unit"]:
-        raise GmCellOpError(f"{path} does not begin with the header corner,figure,value,unit")
-    found = [row for row in rows[1:] if row[:2] == [corner, figure]]
-    if len(found) != 1 or len(found[0]) != 4:
-        raise GmCellOpError(f"{path} gives {len(found)} rows of {corner},{figure}, not one")
-    if found[0][3] != unit:
-        raise GmCellOpError(f"{path}: {corner},{figure} is in {found[0][3]!r}, not {unit}")
-    return _number(f"{corner},{figure}", found[0][2])
+    return post.prediction(path, corner, figure, unit, GmCellOpError)
 
 
 def cell_sizes(cell, cascode_share):

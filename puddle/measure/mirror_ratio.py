@@ -1,5 +1,4 @@
 import argparse
-import csv
 import math
 import re
 import sys
@@ -79,30 +78,9 @@ def slave_error(currents, units):
 
 def predicted_sigma_pct(path, figure, corner=DESIGN_CORNER):
     """The sizing code's predicted sigma in percent, from its one row corner,figure,value,% in the predictions file."""
-    path = Path(path)
-    if not path.is_file():
-        raise RatioError(f"the sizing predictions {path} are missing")
-    try:
-        text = path.read_text()
-    except UnicodeDecodeError:
-        raise RatioError(f"the sizing predictions {path} are not text") from None
-    rows = [row for row in csv.reader(text.splitlines()) if row and not row[0].startswith("#")]
-    if not rows or rows[0] != ["corner", "figure", "value", "unit"]:
-        raise RatioError(f"{path} does not begin with the header corner,figure,value,unit")
-    found = []
-    for row in rows[1:]:
-        if len(row) != 4:
-            raise RatioError(f"{path}: the row {','.join(row)!r} has {len(row)} fields, not 4")
-        if row[:2] == [corner, figure]:
-            found.append(row)
-    if len(found) != 1:
-        raise RatioError(f"{path} gives {len(found)} rows of {corner},{figure}, not one")
-    _, _, number, unit = found[0]
-    if unit != "%":
-        raise RatioError(f"{path}: {corner},{figure} is in {unit!r}, not %")
-    value = _number(f"{corner},{figure}", number)
+    value = post.prediction(path, corner, figure, "%", RatioError)
     if value <= 0:
-        raise RatioError(f"{path}: {corner},{figure} = {number} is not positive")
+        raise RatioError(f"{path}: {corner},{figure} = {value:g} is not positive")
     return value
 
 

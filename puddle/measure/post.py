@@ -1,4 +1,5 @@
 import argparse
+import csv
 import math
 import os
 import re
@@ -17,6 +18,32 @@ def number(name, text, error=ValueError):
     if not math.isfinite(value):
         raise error(f"{name} = {text} is not a finite number")
     return value
+
+
+def prediction(path, corner, figure, unit, error=ValueError):
+    """One value of the sizing's predictions file, from its single row corner,figure,value,unit."""
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"the sizing predictions {path} are missing")
+    try:
+        text = path.read_text()
+    except UnicodeDecodeError:
+        raise error(f"the sizing predictions {path} are not text") from None
+    rows = [row for row in csv.reader(text.splitlines()) if row and not row[0].startswith("#")]
+    if not rows or rows[0] != ["corner", "figure", "value", "unit"]:
+        raise error(f"{path} does not begin with the header corner,figure,value,unit")
+    found = []
+    for row in rows[1:]:
+        if len(row) != 4:
+            raise error(f"{path}: the row {','.join(row)!r} has {len(row)} fields, not 4")
+        if row[:2] == [corner, figure]:
+            found.append(row)
+    if len(found) != 1:
+        raise error(f"{path} gives {len(found)} rows of {corner},{figure}, not one")
+    _, _, value, found_unit = found[0]
+    if found_unit != unit:
+        raise error(f"{path}: {corner},{figure} is in {found_unit!r}, not {unit}")
+    return number(f"{corner},{figure}", value, error)
 
 
 def named(text, names, error=ValueError):
