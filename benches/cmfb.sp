@@ -59,7 +59,18 @@ Vbreak break_in 0 dc 0 ac 0
 
 * The servos' gain of 100 leaves about 1 mV of error, and a higher gain let the operating point settle
 * with the folding reference's cascode off.
+* The nodesets are the free operating point at tt_27 and the nominal tail, on every labelled net. The
+* extraction's pieces differ from run to run, and on some extractions a fresh operating point without them
+* fell to ngspice's transient fallback, which can't move the servos' 1e6 F gates.
 .nodeset v(vcp)=0.44 v(vcn)=0.54
+.nodeset v(itail)=0.28 v(ifold)=0.72 v(isink)=0.3 v(icmfb)=0.26
+.nodeset v(xdut.tail)=0.29 v(xdut.fold_p)=0.9 v(xdut.fold_n)=0.9 v(xdut.fold_ref)=0.905 v(xdut.sink_p)=0.28
+.nodeset v(xdut.sink_n)=0.28 v(xdut.cmfb_y)=0.72 v(xdut.cmfb_x)=0.76 v(xdut.cmfb_tail_p)=0.31 v(xdut.cmfb_tail_n)=0.31
+.nodeset v(outp)=0.593 v(outn)=0.593
+.nodeset v(itail_b)=0.28 v(ifold_b)=0.72 v(isink_b)=0.3 v(icmfb_b)=0.26
+.nodeset v(xbreak.tail)=0.29 v(xbreak.fold_p)=0.9 v(xbreak.fold_n)=0.9 v(xbreak.fold_ref)=0.905 v(xbreak.sink_p)=0.28
+.nodeset v(xbreak.sink_n)=0.28 v(xbreak.cmfb_y)=0.72 v(xbreak.cmfb_x)=0.76 v(xbreak.cmfb_tail_p)=0.31 v(xbreak.cmfb_tail_n)=0.31
+.nodeset v(outp_b)=0.593 v(outn_b)=0.593
 
 .control
 set num_threads=1

@@ -56,7 +56,17 @@ Cload_hn outn_h 0 {cload}
 
 * The servos' gain of 100 leaves about 1 mV of error, and a higher gain let the operating point settle
 * with the folding reference's cascode off.
-.nodeset v(vcp)=0.44 v(vcn)=0.54
+* The nodesets are the free operating point at tt_27 and the nominal tail, on every labelled net. The
+* extraction's pieces differ from run to run, and on some extractions a fresh operating point without them
+* fell to ngspice's transient fallback, which can't move the servos' 1e6 F gates.
+.nodeset v(vcp)=0.44 v(vcn)=0.54 v(vcp_servo)=0.44 v(vcn_servo)=0.54
+.nodeset v(itail)=0.28 v(ifold)=0.72 v(isink)=0.3 v(icmfb)=0.26
+.nodeset v(xdut.tail)=0.29 v(xdut.fold_p)=0.9 v(xdut.fold_n)=0.9 v(xdut.fold_ref)=0.905 v(xdut.sink_p)=0.28
+.nodeset v(xdut.sink_n)=0.28 v(xdut.cmfb_y)=0.72 v(xdut.cmfb_x)=0.76 v(xdut.cmfb_tail_p)=0.31 v(xdut.cmfb_tail_n)=0.31
+.nodeset v(itail_h)=0.28 v(ifold_h)=0.72 v(isink_h)=0.3 v(icmfb_h)=0.26
+.nodeset v(xhigh.tail)=0.29 v(xhigh.fold_p)=0.9 v(xhigh.fold_n)=0.9 v(xhigh.fold_ref)=0.905 v(xhigh.sink_p)=0.28
+.nodeset v(xhigh.sink_n)=0.28 v(xhigh.cmfb_y)=0.72 v(xhigh.cmfb_x)=0.76 v(xhigh.cmfb_tail_p)=0.31 v(xhigh.cmfb_tail_n)=0.31
+.nodeset v(outp)=0.593 v(outn)=0.593 v(outp_h)=0.593 v(outn_h)=0.593
 
 .control
 set num_threads=1

@@ -418,7 +418,9 @@ def main(argv=None):
             raise GmCellOpError(f"the run's log {log} is missing")
         sized = sizing(arguments.sizes)
         lock_tail_ua = predicted(arguments.predictions, arguments.corner, "master_tail", "uA")
-        lines, notes = report(log.read_text(), path.read_text() if path.is_file() else None, arguments.corner, params.read(arguments.cell),
+        text = log.read_text()
+        post.settled(text, GmCellOpError)
+        lines, notes = report(text, path.read_text() if path.is_file() else None, arguments.corner, params.read(arguments.cell),
                               load_tables(arguments.corner, arguments.tables), sized, lock_tail_ua)
     except (ValueError, RuntimeError, UnicodeDecodeError) as error:
         print(f"gm_cell_op failed: {error}", file=sys.stderr)

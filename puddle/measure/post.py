@@ -8,6 +8,9 @@ from pathlib import Path
 
 LINE = re.compile(r"(?m)^\s*(\w+)\s*=\s*(\S+)\s*$")
 
+# ngspice prints this when direct Newton, gmin and source stepping have all failed
+FALLBACK = "Transient op started"
+
 
 def number(name, text, error=ValueError):
     """The finite value printed under a name, or error."""
@@ -46,6 +49,14 @@ def prediction(path, corner, figure, unit, error=ValueError):
     return number(f"{corner},{figure}", value, error)
 
 
+def settled(text, error=ValueError):
+    """The log must not hold an operating point that only ngspice's transient fallback found. Its 10 us run
+    leaves slow nodes, such as servo gates behind large caps, where they began."""
+    if FALLBACK in text:
+        raise error("an operating point came only from ngspice's transient fallback, which leaves slow nodes "
+                    "unsettled")
+
+
 def named(text, names, error=ValueError):
     """{name: value} of the last finite number printed under each of names, or error naming those missing."""
     found = {}
@@ -69,7 +80,9 @@ def run(step, figures_of, argv=None, option="--cells", default=Path("cells")):
     try:
         if not log.is_file():
             raise ValueError(f"the run's log {log} is missing")
-        lines = figures_of(log.read_text(), arguments.folder)
+        text = log.read_text()
+        settled(text)
+        lines = figures_of(text, arguments.folder)
     except (ValueError, RuntimeError) as error:
         print(f"{step} failed: {error}", file=sys.stderr)
         return 1

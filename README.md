@@ -41,11 +41,11 @@ mirror_tails, mim_c2, mim_lf, mim_c3 and mos_cap_cm are drawn at the sizing's va
 | benches/mim.sp | AC at 1 MHz of the plain and pair cells beside a bare kit cap_cmim of each drawn size, then puddle.measure.mim_value | the five mim rows |
 | benches/mos_cap.sp | capacitance of the extracted MOS capacitor against gate voltage from 0 to 1.2 V, then puddle.measure.mos_cap_cv | mos_cap_value |
 | benches/gm_cell.sp, gm_phase.sp, cmfb.sp, cmfb_start.sp | the extracted Gm cell at 0.4, 1 and 2.5 times the nominal tail: gain, gm, folding-node pole, saturation over the tail range, lag at f0 with and without the lead, CMFB loop by a probe, start-up (doc/gm_cell.md) | the gm_cell and cmfb rows |
-| benches/gm_cell_x3.sp, cmfb_x3.sp | the extracted shared stack at the nominal tail: node gain, termination, lag, common mode, CMFB loop | the gm_cell_x3 and cmfb_x3 rows |
+| benches/gm_cell_x3.sp, cmfb_x3.sp | the extracted shared stack at 0.4, 1 and 2.5 times the tail: node gain, termination, lag, common mode, CMFB loop | the gm_cell_x3 and cmfb_x3 rows |
 
 The mirror bench holds the reference drain at the outputs' Vds (0.2 V for the tail mirror, 0.25 V source to drain for the load mirror), as the low-voltage cascode of the bias block will. The tails run at the sizing's master tail current of 5.43 uA and at its tail node of 0.30 V at tt_27. A diode-connected reference would sit at its Vgs and read the devices' output conductance instead of the layout. The bench prints that conductance as the output current's change per 10 mV of its Vds.
 
-All rows are project rows in signoff/puddle.toml, with their limits there. The twenty-nine rows of the primitives are met. Of the fifteen rows of the Gm cells nine are met, and gm_cell_lag, gm_cell_x3_lag, gm_cell_margin, gm_cell_saturated, cmfb_offset and cmfb_start_final are on signoff/pending with their figures. doc/gm_cell.md gives the Gm cell's design, limits, results and misses.
+All rows are project rows in signoff/puddle.toml, with their limits there. The twenty-nine rows of the primitives are met. Of the fifteen rows of the Gm cells eight are met, and gm_cell_lag, gm_cell_x3_lag, gm_cell_margin, gm_cell_saturated, cmfb_offset, cmfb_x3_offset and cmfb_start_final are on signoff/pending with their figures. doc/gm_cell.md gives the Gm cell's design, limits, results and misses.
 
 | row | figure | result |
 | --- | --- | --- |
@@ -80,7 +80,7 @@ All rows are project rows in signoff/puddle.toml, with their limits there. The t
 | gm/Id of a load unit at 2.5 uA | 10.3 | 8.4 | 12.0 |
 | load output change per 10 mV of Vsd | 0.19% | 0.28% | 0.18% |
 
-Figures in these tables come from signoff run signoff/puddle.toml, signoff 1.6c, on the commit that adds the mirror and the string, for the arrays on the commit that adds them, for the half ring, the capacitors without dummies and the cap_sigma rows on the commit that adds their last rows, and for mirror_tails, mim_c2, mim_lf and mos_cap_cm at the sizing's values from signoff run signoff/puddle.toml on the commit that resizes them. The gm_cell and gm_cell_x3 rows come from signoff run signoff/puddle.toml on the commit that adds the Gm cell. The same runs give the same pair, mirror and string figures. The kit-derived sigma of a pair and of a mirror output comes from puddle/mismatch.py, and that of the string from puddle/rppd_model.py. Both read the kit's mismatch coefficients. `make plots` draws doc/mirror.png, doc/string.png, doc/cap.png, doc/cap_sigma.png, doc/mim.png, doc/mos_cap.png and doc/gm_cell.png from the last sign-off's runs. doc/cap_array.md gives the capacitors' plate parasitics, their coupling, their area a unit, the MOS capacitor's C-V curve and their limits.
+Figures in these tables come from signoff run signoff/puddle.toml, signoff 1.6c, on the commit that adds the mirror and the string, for the arrays on the commit that adds them, for the half ring, the capacitors without dummies and the cap_sigma rows on the commit that adds their last rows, and for mirror_tails, mim_c2, mim_lf and mos_cap_cm at the sizing's values from signoff run signoff/puddle.toml on the commit that resizes them. The gm_cell rows come from signoff run signoff/puddle.toml on the commit that adds the Gm cell, and the gm_cell_x3 and cmfb_x3 rows from the commit that sets the benches' nodesets. The same runs give the same pair, mirror and string figures. The kit-derived sigma of a pair and of a mirror output comes from puddle/mismatch.py, and that of the string from puddle/rppd_model.py. Both read the kit's mismatch coefficients. `make plots` draws doc/mirror.png, doc/string.png, doc/cap.png, doc/cap_sigma.png, doc/mim.png, doc/mos_cap.png and doc/gm_cell.png from the last sign-off's runs. doc/cap_array.md gives the capacitors' plate parasitics, their coupling, their area a unit, the MOS capacitor's C-V curve and their limits.
 
 ### Sizing
 

@@ -71,7 +71,17 @@ The drawn cells are 3 to 8 times the sizing's count. The sizing counts each grou
 | cmfb_start | benches/cmfb_start.sp, puddle.measure.cmfb_start | transient from outputs at 0 V and at vdd, time to stay within 5 mV of the final value, final common mode |
 | gm_cell_x3, cmfb_x3 | benches/gm_cell_x3.sp and cmfb_x3.sp, puddle.measure.gm_x3 and cmfb_loop | the shared stack: gain from pair 1 with pair 3 at vcm, gain with pair 3 as the termination against gm1/gm3, lag at 10 MHz, output common mode, and the CMFB probe with the termination |
 
-Saturation margins take each device's Vdsat from the gm/Id table of its kind and length at the corner, at its node voltages. The margin row is read at the corner's tail in lock from sizing/predictions.csv (1.00 times at tt_27, 1.70 at ss_125, 0.65 at ff_m40). vcm is allowed 20 mV either side of 0.593 V, and the rest of the ss_125 window of 0.561 to 0.624 V is left to the CMFB loop's error. The shared stack's benches run at the nominal tail only, since one extracted run takes 3 to 7 minutes.
+Saturation margins take each device's Vdsat from the gm/Id table of its kind and length at the corner, at its node voltages. The margin row is read at the corner's tail in lock from sizing/predictions.csv (1.00 times at tt_27, 1.70 at ss_125, 0.65 at ff_m40). vcm is allowed 20 mV either side of 0.593 V, and the rest of the ss_125 window of 0.561 to 0.624 V is left to the CMFB loop's error.
+
+### Operating points on the extracted cells
+
+Signoff extracts the cells afresh on every run, and the pieces it splits a net into differ from run to run. Of eight extractions of gm_cell from separate runs, six differ from each other. Each run therefore solves a slightly different circuit, and a fresh operating point that needs gmin or source stepping on one extraction may fail on the next. When all of these fail, ngspice runs a 10 us transient and takes its end as the operating point. The servos' 1e6 F gates don't move in 10 us, so such a point is not the bench's circuit. CI failed on three runs, a saturation point at ff_m40 that settled with fold_ref at 0.943 V, a gm3 of nearly zero from gm_cell_x3 at sf_27, and a cmfb_start run at ff_m40 that had not finished in 2 minutes. CI's notes named the transient fallback in cmfb and cmfb_start. We reproduced the first failure on one extraction here, where the sweep's first point fell to the fallback. The other two we could not reproduce.
+
+- Every deck sets nodesets on every labelled net of each cell it holds, at the free operating point of tt_27 and the nominal tail.
+- Every post step fails on a log where ngspice took the transient fallback.
+- The benches' time-outs are 10 minutes, and 20 for the shared stack.
+
+We ran every deck of this commit on copies of five of those gm_cell extractions and of three gm_cell_x3 extractions, at every corner and tail scale, outside signoff and with the posts of this commit (415 runs). No run fell back, and every post passed. Before the nodesets, one of the five gm_cell extractions failed the ff_m40 saturation sweep in the same way as CI. Gmin stepping is still taken by every operating point of cmfb_x3 at ss_125 on two of the three extractions. The nodesets also cut the runs, gm_cell_x3 from about 200 s to 10 to 20 s.
 
 ## Limits
 
@@ -107,15 +117,19 @@ From signoff run signoff/puddle.toml on the commit that adds the Gm cell, extrac
 | output common mode - vcm (mV) | -7.3, 2.0, 12.5 | -14.3, 0.2, 17.1 | -5.8, 0.6, 8.5 | -2.4, 6.6, 17.3 | -11.7, -2.3, 8.2 |
 | start from 0 V (ns) | 647, 272, 122 | 672, 291, 138 | 637, 263, 114 | 633, 269, 121 | 663, 275, 123 |
 
-The shared stack at the nominal tail:
+The shared stack:
 
 | figure | tt_27 | ss_125 | ff_m40 | sf_27 | fs_27 |
 | --- | --- | --- | --- | --- | --- |
-| lag at 10 MHz with the lead, without (degrees) | 1.72, 3.02 | 2.04, 3.60 | 1.50, 2.60 | 1.76, 3.04 | 1.69, 3.00 |
-| output common mode - vcm (mV) | 2.7 | 1.4 | 1.2 | 7.1 | -1.5 |
-| CMFB loop gain (dB), phase margin (degrees) | 34.0, 58.5 | 32.5, 61.5 | 35.4, 55.9 | 33.7, 58.1 | 34.2, 58.8 |
+| DC gain | 252, 210, 156 | 176, 153, 102 | 336, 264, 195 | 248, 208, 155 | 258, 214, 158 |
+| terminated gain over gm1/gm3 | 0.994, 0.990, 0.985 | 0.992, 0.987, 0.977 | 0.996, 0.992, 0.988 | 0.993, 0.989, 0.984 | 0.996, 0.991, 0.986 |
+| lag at 10 MHz with the lead (degrees) | 3.44, 1.71, 0.58 | 4.15, 2.04, 0.69 | 2.99, 1.50, 0.46 | 3.54, 1.76, 0.60 | 3.36, 1.68, 0.56 |
+| lag without the lead (degrees) | 5.43, 3.01, 1.38 | 6.58, 3.60, 1.63 | 4.65, 2.60, 1.14 | 5.48, 3.04, 1.39 | 5.39, 2.99, 1.37 |
+| output common mode - vcm (mV) | -6.2, 2.6, 12.8 | -12.3, 1.4, 17.5 | -5.0, 1.2, 8.8 | -1.6, 7.1, 17.2 | -10.2, -1.4, 8.6 |
+| CMFB loop gain (dB) | 34.0, 33.9, 33.0 | 32.5, 32.5, 29.9 | 35.6, 35.4, 34.4 | 33.8, 33.7, 32.7 | 34.2, 34.2, 33.3 |
+| CMFB phase margin (degrees) | 62.2, 58.5, 56.1 | 64.7, 61.5, 60.6 | 60.0, 55.9, 53.2 | 61.6, 58.1, 56.0 | 62.8, 58.8, 56.3 |
 
-The node gain of the shared stack is 153 to 264, and terminated by pair 3 it is 0.98 to 1.00 of gm1/gm3. doc/gm_cell.png plots the margins over the tail scale, the lag and the common mode. benches/plot_gm_cell.py drew it from the same run (`make plots`).
+The shared stack's figures are from signoff run signoff/puddle.toml on the commit that sets the nodesets, at the same three tail scales. doc/gm_cell.png plots the single cell's margins over the tail scale, its lag and its common mode. benches/plot_gm_cell.py drew it from the run of the commit that adds the Gm cell (`make plots`).
 
 ## Second figures
 
@@ -127,11 +141,11 @@ The node gain of the shared stack is 153 to 264, and terminated by pair 3 it is 
 | CMFB loop gain and margin | the lines broken by L and C in the same deck | within 0.2 dB and 0.3 degrees near unity gain at every run |
 | start time | the CMFB current charging the load to vcm | 269 ns against 166 ns at tt_27, order of magnitude only |
 | Vdsat | the model's own at one device's terminal voltages | within 0.02 mV for the folding reference's cascode, 2.6 mV off for the 3.64 um tail unit, a listed miss |
-| gain of the terminated shared stack | gm1/gm3 from the same deck | 0.98 to 1.00 |
+| gain of the terminated shared stack | gm1/gm3 from the same deck | 0.977 to 0.996 |
 
 ## Misses
 
-- The lag misses by 1.3 to 8 degrees on the extracted cell. At ss_125, 0.4 times, it read 8.7 degrees in this run and 9.4 in a later run of the same deck, so that point's operating point is not settled alike from run to run. The folding nodes carry 42 to 50 fF of wiring beside about 29 fF of devices, so the pole falls from 260 MHz by hand to 97 MHz at tt_27. The lead of 34 um was sized by the sizing code against the pole without wiring. A sweep of the lead's width on the extracted tt_27, ss_125 and ff_m40 runs at the nominal tail took the lag to 0.13, -0.04 and 0.33 degrees at 8 um, but left 1.5 degrees at 0.4 times at tt_27. The folding node wants a compact placement of the pair, the folding sources and the PMOS cascodes, and the sizing code wants the extracted wiring in its pole and its lead.
+- The lag misses by 1.3 to 8 degrees on the extracted cell. An earlier run read 9.4 degrees at ss_125, 0.4 times, where this one reads 8.7. That run's log is gone, so we can't say whether its operating point fell to ngspice's transient fallback. With the nodesets of the next section the point reads 8.70 to 8.71 degrees on three extractions. The folding nodes carry 42 to 50 fF of wiring beside about 29 fF of devices, so the pole falls from 260 MHz by hand to 97 MHz at tt_27. The lead of 34 um was sized by the sizing code against the pole without wiring. A sweep of the lead's width on the extracted tt_27, ss_125 and ff_m40 runs at the nominal tail took the lag to 0.13, -0.04 and 0.33 degrees at 8 um, but left 1.5 degrees at 0.4 times at tt_27. The folding node wants a compact placement of the pair, the folding sources and the PMOS cascodes, and the sizing code wants the extracted wiring in its pole and its lead.
 - The margin at the lock tail misses at ff_m40, sf_27 and ss_125. The folding reference's cascode has the folding source's Vsg less the 295 mV that vcp holds, which is too little where the folding source runs at low Vsg. At ss_125 the tail has 45.9 mV.
-- The output common mode leaves 10 mV at 0.4 and 2.5 times. The sinks' diode reference sits at its Vgs while the bench holds the sink node at 280 mV. Holding the sink node at the reference's voltage instead took the error at 2.5 times to 1.8 mV at tt_27 and 4.0 mV at sf_27, and at 0.4 times at ss_125 to -6.9 mV (extracted runs, one each). Its cost in the NMOS cascode's margin was not run.
+- The output common mode leaves 10 mV at 0.4 and 2.5 times, in the single cell and in the shared stack. The sinks' diode reference sits at its Vgs while the bench holds the sink node at 280 mV. Holding the sink node at the reference's voltage instead took the error at 2.5 times to 1.8 mV at tt_27 and 4.0 mV at sf_27, and at 0.4 times at ss_125 to -6.9 mV (extracted runs, one each). Its cost in the NMOS cascode's margin was not run.
 - The sizing's gain ratio at ss_125, 0.4 times, is not found: the sizing's stack can't place its pair at that current from a source at 0 V.
