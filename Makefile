@@ -52,6 +52,7 @@ plots: $(VENV)/done
 	$(PYTHON) benches/plot_mim.py
 	$(PYTHON) benches/plot_cap_sigma.py
 	$(PYTHON) benches/plot_gm_cell.py
+	$(PYTHON) benches/plot_gmc_filter.py
 
 # The gm/Id tables in sizing/gmid are committed, so they are rebuilt on request only
 tables: $(VENV)/done

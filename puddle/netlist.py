@@ -10,12 +10,13 @@ from hdl21.primitives import MosFamily
 
 from . import params
 from .devices import Capacitor, Mos, Resistor
-from .blocks import gm_cell
+from .blocks import gm_cell, gmc_filter, gmc_integrator
 from .primitives import cap_array, cascode, cc_pair, mirror, rstring
 from .primitives import mim_pair, mim_plain, mos_cap
 
 NETLISTERS = {"cc_pair": cc_pair, "mirror": mirror, "rstring": rstring, "cap_array": cap_array,
-              "mim_plain": mim_plain, "mim_pair": mim_pair, "mos_cap": mos_cap, "cascode": cascode, "gm_cell": gm_cell}
+              "mim_plain": mim_plain, "mim_pair": mim_pair, "mos_cap": mos_cap, "cascode": cascode, "gm_cell": gm_cell,
+              "gmc_integrator": gmc_integrator, "gmc_filter": gmc_filter}
 MOS = {"nmos": h.Nmos, "pmos": h.Pmos}
 RESISTORS = ("rppd",)
 CAPACITORS = ("cap_cmim",)

@@ -3,14 +3,16 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from .. import kit
-from ..draw import Canvas, snap, via, via1, via2
-from ..primitives import cascode_layout, cc_pair_layout, mirror_layout
+from ..draw import Canvas, rule_nm, snap, via, via1, via2
+from ..primitives import cap_array_layout, cascode_layout, cc_pair_layout, mirror_layout, mos_cap_layout
 from . import gm_cell
 from .gm_cell import GmCellError
 
-LAYOUTS = {"cc_pair": cc_pair_layout, "mirror": mirror_layout, "cascode": cascode_layout}
+LAYOUTS = {"cc_pair": cc_pair_layout, "mirror": mirror_layout, "cascode": cascode_layout,
+           "cap_array": cap_array_layout, "mos_cap": mos_cap_layout}
 RING_PORT = "b"
-LABELLED = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
+LABELLED = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
+LOWERED = ("Metal5", "TopMetal1")
 
 # SPACING OF THE DRAWING, nm
 BLOCK_GAP = 2000
@@ -21,6 +23,9 @@ PAD = 400
 PAD_SPACE = 300
 OVERLAP = 400
 LABEL_HALF = 200
+STACK = 2000
+STACK_CLEARANCE = 1500
+STACK_SPACE = 1000
 
 
 @dataclass
@@ -34,13 +39,15 @@ class Drawn:
     ring_width: int
     column: int = 0
     shift: db.Trans = field(default_factory=db.Trans)
+    left_only: bool = False
 
 
-def build(table):
-    blocks = gm_cell.blocks(table)
+def build(table, composition=gm_cell):
+    """The cell of composition.blocks(table), with every port of composition.ports(table) on a block."""
+    blocks = composition.blocks(table)
     canvas = Canvas(table["name"])
     drawn = [draw_block(block) for block in blocks]
-    ports = gm_cell.ports(table)
+    ports = composition.ports(table)
     used = {net for one in drawn for net in one.block.nets.values()}
     missing = [net for net in ports if net not in used]
     if missing:
@@ -107,8 +114,8 @@ def draw_block(block):
         raise GmCellError(f"block {block.name}: generator {block.table.get('generator')!r} has no layout here")
     canvas = module.build(block.table)
     layout, top = canvas.layout, canvas.top
-    rails, ring, ring_width, found = [], None, 0, set()
-    for metal in ("Metal1", "Metal2"):
+    rails, ring, ring_width, found, high = [], None, 0, set(), []
+    for metal in ("Metal1", "Metal2") + LOWERED:
         pins = layout.find_layer(*kit.layer(f"{metal}.pin"))
         if pins is None:
             continue
@@ -125,7 +132,10 @@ def draw_block(block):
             if piece.count() != 1:
                 raise GmCellError(f"block {block.name}: port {port} is on no single {metal} shape")
             found.add(port)
-            if metal == "Metal2":
+            if metal in LOWERED:
+                if port != RING_PORT:
+                    high.append((port, metal, piece.bbox()))
+            elif metal == "Metal2":
                 rails.append((port, piece.bbox()))
             elif port == RING_PORT:
                 ring = piece.bbox()
@@ -135,8 +145,51 @@ def draw_block(block):
     unjoined = sorted(set(block.nets) - found)
     if unjoined:
         raise GmCellError(f"block {block.name}: port(s) {', '.join(unjoined)} have no label in the primitive")
+    rails += lower(canvas, high)
     rails.sort(key=lambda rail: (-rail[1].top, rail[1].left))
-    return Drawn(block, canvas, top.bbox(), rails, ring, ring_width)
+    return Drawn(block, canvas, top.bbox(), rails, ring, ring_width, left_only=bool(high))
+
+
+def lower(canvas, high):
+    """Metal2 rails for the buses of a MIM array, each at the end of its bus drawn out past the ring.
+
+    A TopMetal1 bus runs out to the right and a Metal5 bus down, so a block with such rails stands in the left
+    column, whose stubs run right. The Metal5 buses turn down at depths that grow outwards, so none crosses another."""
+    outline = canvas.top.bbox()
+    rails = []
+    downs = sorted((item for item in high if item[1] == "Metal5"), key=lambda item: -item[2].right)
+    for port, metal, bus in high:
+        if metal == "TopMetal1":
+            left = snap(outline.right + STACK_CLEARANCE)
+            pad = db.Box(left, bus.bottom, left + STACK, bus.bottom + max(STACK, bus.height()))
+            canvas.box("TopMetal1.drawing", bus.right - STACK, bus.bottom, pad.right, bus.top)
+            top_via(canvas, pad)
+        else:
+            depth = downs.index((port, metal, bus))
+            top = snap(outline.bottom - STACK_CLEARANCE - depth * (STACK + STACK_SPACE))
+            pad = db.Box(bus.left, top - STACK, bus.left + max(STACK, bus.width()), top)
+            canvas.box("Metal5.drawing", bus.left, pad.bottom, bus.right, bus.bottom + STACK)
+        stack(canvas, pad)
+        rails.append((port, pad))
+    return rails
+
+
+def top_via(canvas, box):
+    margin = max(rule_nm("TV1_c"), rule_nm("TV1_d"))
+    canvas.cut_array("TopVia1.drawing", box.left, box.bottom, box.right, box.top, rule_nm("TV1_a"), rule_nm("TV1_b"),
+                     margin, margin)
+    canvas.box("TopMetal1.drawing", box.left, box.bottom, box.right, box.top)
+
+
+def stack(canvas, box):
+    """Metal5 down to Metal2 on one box, its cuts at the array space (Vn.b1), since a pad holds more than three
+    rows of them."""
+    margin = rule_nm("Vn_c1")
+    for cut, lower, upper in (("Via4", "Metal4", "Metal5"), ("Via3", "Metal3", "Metal4"), ("Via2", "Metal2", "Metal3")):
+        canvas.cut_array(f"{cut}.drawing", box.left, box.bottom, box.right, box.top, rule_nm("Vn_a"), rule_nm("Vn_b1"),
+                         margin, margin)
+        canvas.box(f"{lower}.drawing", box.left, box.bottom, box.right, box.top)
+        canvas.box(f"{upper}.drawing", box.left, box.bottom, box.right, box.top)
 
 
 def channel_width(tracks, pads):
@@ -156,8 +209,9 @@ def split(drawn, tracks):
 
     best = None
     for limit in sorted({0} | {one.outline.width() for one in drawn}):
-        columns = ([one for one in drawn if one.outline.width() > limit], [])
-        for one in sorted((one for one in drawn if one.outline.width() <= limit), key=lambda one: -one.outline.height()):
+        columns = ([one for one in drawn if one.outline.width() > limit or one.left_only], [])
+        for one in sorted((one for one in drawn if one.outline.width() <= limit and not one.left_only),
+                          key=lambda one: -one.outline.height()):
             columns[height(columns[1]) < height(columns[0])].append(one)
         area = (width(columns[0]) + channel_width(tracks, bool(columns[1])) + width(columns[1])) * max(map(height, columns))
         if best is None or area < best[0]:
@@ -221,7 +275,7 @@ def label_box(box):
     return db.Box(middle - half, box.bottom, middle + half, box.top)
 
 
-def write(table, path):
-    canvas = build(table)
+def write(table, path, composition=gm_cell):
+    canvas = build(table, composition)
     canvas.write(path)
     return canvas
