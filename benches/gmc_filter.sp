@@ -1,4 +1,4 @@
-Gm-C filter, AC response at the tail scale that puts f0 at 10 MHz, gm of each pair with its neighbours held
+Gm-C filter, AC response at the tail scale that puts f0 at 10 MHz, gm of each pair with its neighbours held, HD3 at f0/3
 
 * tail is the tail scale the search starts from; 1 is the sizing's master tail of 5.43 uA at tt_27.
 .param tail=1 vcm=0.593
@@ -13,6 +13,7 @@ Gm-C filter, AC response at the tail scale that puts f0 at 10 MHz, gm of each pa
 .csparam first_slope={first_slope}
 .csparam gm_frequency={gm_frequency}
 .csparam hold_c={hold_c}
+.csparam vcm_level={vcm}
 
 * SUPPLY AND INPUT
 Vdd vdd 0 {vdd}
@@ -182,5 +183,29 @@ alter @Vhold_lp_n[acphase] = 180
 ac lin 1 $&gm_frequency $&gm_frequency
 let gmc_filter_gm4_us = -1e6 * real((i(Vhold_bp_p) - i(Vhold_bp_n)) / (v(outp) - v(outn)))
 print gmc_filter_gm4_us
+
+* THIRD HARMONIC AT F0/3
+* 200 mVpp differential, 50 mV a side, with the holds released. The run lasts eight periods, and the post
+* reads the last four, which start well after the poles' 64 ns have died away.
+alter Chold_bp_p = 1e-18
+alter Chold_bp_n = 1e-18
+alter Chold_lp_p = 1e-18
+alter Chold_lp_n = 1e-18
+alter @Vhold_lp_p[acmag] = 0
+alter @Vhold_lp_n[acmag] = 0
+let tone = target / 3
+let tone_period = 1 / tone
+let tone_stop = 8 * tone_period
+let tone_step = tone_period / 200
+alter @Vinp[sin] = [ $&vcm_level 0.05 $&tone ]
+alter @Vinn[sin] = [ $&vcm_level 0.05 $&tone 0 0 180 ]
+tran $&tone_step $&tone_stop 0 $&tone_step
+linearize
+let output = v(outp) - v(outn)
+let gmc_filter_tone_hz = const.target / 3
+print gmc_filter_tone_hz
+set wr_singlescale
+set wr_vecnames
+wrdata gmc_filter_tone.txt output
 .endc
 .end

@@ -282,9 +282,16 @@ def filter_log(**changes):
     return "".join(f"{name} = {value}\n" for name, value in found.items())
 
 
-def filter_report(text=None, response=None, predicted_ua=5.43):
+def tone_text(third_db=-45.0, tone=10e6 / 3, periods=8, points=1601):
+    time = np.linspace(0, periods / tone, points)
+    output = 0.1 * np.sin(2 * np.pi * tone * time) + 0.1 * 10 ** (third_db / 20) * np.sin(6 * np.pi * tone * time + 0.3)
+    rows = [" time output"] + [f" {a:.10e} {b:.10e}" for a, b in zip(time, output)]
+    return "\n".join(rows) + "\n"
+
+
+def filter_report(text=None, response=None, predicted_ua=5.43, tone=None):
     return dict(filter_post.report(text or filter_log(), response or response_text(), FILTER_NETLIST, 300.0, TARGETS,
-                                   predicted_ua))
+                                   predicted_ua, tone or tone_text()))
 
 
 def test_fit_recovers_an_ideal_biquad_and_its_deviation_is_nil():
@@ -304,7 +311,7 @@ def test_committed_run_against_its_hand_values():
     found = filter_post.figures(FILTER_RUN.read_text())
     lines = dict(filter_post.report(FILTER_RUN.read_text(), response_text(found["gmc_filter_f0_hz"], found["gmc_filter_q"],
                                                                             found["gmc_filter_gain"]),
-                                    FILTER_NETLIST, 300.0, TARGETS, 5.43))
+                                    FILTER_NETLIST, 300.0, TARGETS, 5.43, tone_text()))
     each = (2 * mim_plain.value_ff(10, 10) + 300.0 / 2) * 1e-15
     gm2, gm3, gm4 = (found[f"gmc_filter_gm{k}_us"] * 1e-6 for k in (2, 3, 4))
     assert lines["gmc_filter_hand_f0_mhz"] == pytest.approx(math.sqrt(gm2 * gm4) / (2 * each) / (2 * math.pi) / 1e6)
@@ -353,9 +360,25 @@ def test_filter_bad_figures_fail(changes, words):
         filter_report(filter_log(**changes))
 
 
+@pytest.mark.parametrize("third_db", [-45.0, -25.0])
+def test_hd3_of_a_tone_with_a_known_third(third_db):
+    assert filter_report()["gmc_filter_hd3_db"] == pytest.approx(-45.0, abs=0.2)
+    assert filter_post.hd3_db(tone_text(third_db), 10e6 / 3) == pytest.approx(third_db, abs=0.2)
+
+
+@pytest.mark.parametrize("text, words", [
+    (tone_text(points=50), "too few"),
+    (tone_text(periods=6), "before its 8 periods"),
+    (tone_text().replace(" 0.0000000000e+00", " nan?", 1), "not 2 numbers"),
+])
+def test_bad_tone_runs_fail(text, words):
+    with pytest.raises(filter_post.FilterError, match=words):
+        filter_post.hd3_db(text, 10e6 / 3)
+
+
 @pytest.mark.parametrize("text, words", [
     (" frequency response_real response_imag\n 1e5 1 0\n", "too few"),
-    (response_text().replace(" 1.0000000000e+05", " garbage", 1), "not three numbers"),
+    (response_text().replace(" 1.0000000000e+05", " garbage", 1), "not 3 numbers"),
     (response_text().replace("\n", " 1\n", 5), "columns"),
 ])
 def test_bad_responses_fail(text, words):
@@ -372,6 +395,9 @@ def test_filter_command_line(tmp_path, capsys, monkeypatch):
     assert filter_post.main(arguments) == 1
     assert "response" in capsys.readouterr().err
     (tmp_path / filter_post.RESPONSE).write_text(response_text())
+    assert filter_post.main(arguments) == 1
+    assert "tone run" in capsys.readouterr().err
+    (tmp_path / filter_post.TONE).write_text(tone_text())
     assert filter_post.main(arguments) == 0
     assert "gmc_filter_deviation_db = " in capsys.readouterr().out
     monkeypatch.delenv("SIGNOFF_CORNER", raising=False)

@@ -12,10 +12,13 @@ from . import gmc_integrator, post
 FIGURES = ["gmc_filter_tail_scale", "gmc_filter_vdd", "gmc_filter_out_cm_mv", "gmc_filter_bp_cm_mv",
            "gmc_filter_fold_ref_v", "gmc_filter_sink_v", "gmc_filter_fold_ref_2_v", "gmc_filter_sink_2_v",
            "gmc_filter_f0_hz", "gmc_filter_peak", "gmc_filter_gain", "gmc_filter_q",
-           "gmc_filter_gm1_us", "gmc_filter_gm2_us", "gmc_filter_gm3_us", "gmc_filter_gm4_us"]
+           "gmc_filter_gm1_us", "gmc_filter_gm2_us", "gmc_filter_gm3_us", "gmc_filter_gm4_us", "gmc_filter_tone_hz"]
 POSITIVE = ["gmc_filter_tail_scale", "gmc_filter_f0_hz", "gmc_filter_peak", "gmc_filter_gain", "gmc_filter_q",
-            "gmc_filter_gm1_us", "gmc_filter_gm2_us", "gmc_filter_gm3_us", "gmc_filter_gm4_us"]
+            "gmc_filter_gm1_us", "gmc_filter_gm2_us", "gmc_filter_gm3_us", "gmc_filter_gm4_us", "gmc_filter_tone_hz"]
 RESPONSE = "gmc_filter_response.txt"
+TONE = "gmc_filter_tone.txt"
+TONE_PERIODS = 8
+WINDOW_PERIODS = 4
 CELL = Path("cells/gmc_filter.toml")
 DECK = Path("benches/gmc_filter.sp")
 PREDICTIONS = Path("sizing/predictions.csv")
@@ -52,22 +55,46 @@ def check_servos(found, targets):
 
 def response(text):
     """(frequency in Hz, complex lowpass gain) from the deck's wrdata file."""
+    data = columns(text, 3, "response")
+    if len(data) < 20:
+        raise FilterError(f"the response holds {len(data)} points, too few to fit a biquad to")
+    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
+        raise FilterError("the response's frequencies do not rise, or a value is not finite")
+    return data[:, 0], data[:, 1] + 1j * data[:, 2]
+
+
+def columns(text, count, what):
+    """The rows of a wrdata file of count columns, its header line skipped."""
     rows = []
     for number, line in enumerate(text.splitlines(), 1):
         words = line.split()
         if not words or not all(word[0] in "0123456789+-." for word in words):
             if number == 1:
                 continue
-            raise FilterError(f"line {number} of the response, {line.strip()!r}, is not three numbers")
-        if len(words) != 3:
-            raise FilterError(f"line {number} of the response has {len(words)} columns, not frequency, real and imaginary")
+            raise FilterError(f"line {number} of the {what}, {line.strip()!r}, is not {count} numbers")
+        if len(words) != count:
+            raise FilterError(f"line {number} of the {what} has {len(words)} columns, not {count}")
         rows.append([float(word) for word in words])
-    if len(rows) < 20:
-        raise FilterError(f"the response holds {len(rows)} points, too few to fit a biquad to")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
-        raise FilterError("the response's frequencies do not rise, or a value is not finite")
-    return data[:, 0], data[:, 1] + 1j * data[:, 2]
+    return np.array(rows)
+
+
+def hd3_db(text, tone_hz):
+    """Third harmonic over the fundamental, dB, of the last WINDOW_PERIODS periods of the tone run."""
+    data = columns(text, 2, "tone run")
+    if len(data) < 100:
+        raise FilterError(f"the tone run holds {len(data)} points, too few for its harmonics")
+    time, output = data[:, 0], data[:, 1]
+    period = 1 / tone_hz
+    if time[-1] < TONE_PERIODS * period * 0.999:
+        raise FilterError(f"the tone run stops at {time[-1]:.4g} s, before its {TONE_PERIODS} periods")
+    start = time[-1] - WINDOW_PERIODS * period
+    grid = np.linspace(start, time[-1], 64 * WINDOW_PERIODS, endpoint=False)
+    samples = np.interp(grid, time, output)
+    spectrum = np.abs(np.fft.rfft(samples))
+    fundamental, third = spectrum[WINDOW_PERIODS], spectrum[3 * WINDOW_PERIODS]
+    if fundamental <= 0:
+        raise FilterError("the tone run has no fundamental at the output")
+    return 20 * math.log10(max(third, 1e-30) / fundamental)
 
 
 def biquad(frequency, gain, f0, q):
@@ -108,7 +135,7 @@ def hand(found, netlist_text, cm_load_ff):
     return f0, q, capacitance
 
 
-def report(text, response_text, netlist_text, cm_load_ff, targets, predicted_tail_ua):
+def report(text, response_text, netlist_text, cm_load_ff, targets, predicted_tail_ua, tone_text):
     found = figures(text)
     check_servos(found, targets)
     frequency, measured = response(response_text)
@@ -134,6 +161,7 @@ def report(text, response_text, netlist_text, cm_load_ff, targets, predicted_tai
         ("gmc_filter_cintg_2_ff", capacitance["second"] * 1e15),
         ("gmc_filter_predicted_scale", predicted),
         ("gmc_filter_scale_ratio", found["gmc_filter_tail_scale"] / predicted),
+        ("gmc_filter_hd3_db", hd3_db(tone_text, found["gmc_filter_tone_hz"])),
     ]
 
 
@@ -149,7 +177,7 @@ def main(argv=None):
     try:
         if not arguments.corner:
             raise FilterError("no corner: SIGNOFF_CORNER is not set and --corner is not given")
-        paths = {"log": log, "response": log.parent / RESPONSE, "netlist": log.parent / "cells.spice"}
+        paths = {"log": log, "response": log.parent / RESPONSE, "tone run": log.parent / TONE, "netlist": log.parent / "cells.spice"}
         for what, path in paths.items():
             if not path.is_file():
                 raise FilterError(f"the run's {what} {path} is missing")
@@ -157,7 +185,8 @@ def main(argv=None):
         post.settled(text, FilterError)
         predicted = post.prediction(arguments.predictions, arguments.corner, "master_tail", "uA", FilterError)
         lines = report(text, paths["response"].read_text(), paths["netlist"].read_text(),
-                       gmc_integrator.cm_load(arguments.cell), gmc_integrator.servo_targets(arguments.deck), predicted)
+                       gmc_integrator.cm_load(arguments.cell), gmc_integrator.servo_targets(arguments.deck), predicted,
+                       paths["tone run"].read_text())
     except (ValueError, RuntimeError, UnicodeDecodeError) as error:
         print(f"gmc_filter failed: {error}", file=sys.stderr)
         return 1
