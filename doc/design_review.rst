@@ -3,8 +3,9 @@ Design review
 
 These are the findings of the design review of the filter's architecture, in our words, one row a finding.
 Each row names the run or test that covers it and says where that stands today.
-Of the filter the primitives (the differential pair, the current mirrors, the resistor string and the MIM unit arrays), the sizing code and the Gm cell are built, so a row whose test or part does not exist yet says "not built yet".
+Of the filter the primitives (the differential pair, the current mirrors, the resistor string and the MIM unit arrays), the sizing code, the Gm cell, the integrator and the slave filter are built, so a row whose test or part does not exist yet says "not built yet".
 Gm cell figures are from signoff run signoff/puddle.toml on the commit that adds the Gm cell, on the extracted cells (doc/gm_cell.md).
+Filter figures are from signoff run signoff/puddle.toml on the commit that adds the filter's HD3, on the extracted cells (doc/gmc_filter.md).
 Sizing figures below are from doc/sizing.md as ``make sizing`` wrote it at the commit that adds them, and the tests named are in tests/test_sizing.py unless another file is given.
 No requirement or limit was eased to close a finding.
 
@@ -126,7 +127,8 @@ Findings
      - rppd source degeneration on the input Gm only, which sets only the passband gain.
        The other cells stay replicas of the master.
      - Stretch row hd3, printed at every corner with its best figure.
-     - Not built yet.
+     - Degeneration not built yet.
+       The filter without it (gmc_filter bench, stretch row gmc_filter_hd3) gives -27.0 dB at tt_27 and -23.5 dB at ff_m40 at the tail scale for 10 MHz, 1.5 to 1.6 times the sizing's lock tail, and -35.3 dB at ss_125 (doc/gmc_filter.md).
    * - 10
      - medium
      - Headroom.
@@ -284,6 +286,8 @@ Each gets a rule for the part that will carry it and a row on signoff/pending un
        Unmet on the extracted cell.
        The gm_phase bench (row gm_cell_lag) measures 1.8 to 8.7 degrees with the 34 um lead and 2.7 to 11.6 without, and the shared stack 1.5 to 2.0 degrees at the nominal tail (row gm_cell_x3_lag). On the schematic the lead held 0.08 to 0.50 degrees.
        The folding nodes carry 42 to 50 fF of wiring beside about 29 fF of devices, so the extracted pole is 97 MHz at tt_27 against 261 MHz by hand. Both rows are on signoff/pending, and doc/gm_cell.md records a lead of 8 um that cancels the lag at the nominal tail but not at 0.4 times.
+       The extracted filter (gmc_filter bench, row gmc_filter_q) holds Q at 1.876 to 1.990 at every corner, at the tail scale for 10 MHz, with the 34 um leads on both integrators. The integrator alone leads by 0.4 to 6.9 degrees with them (row gmc_integrator_lag, on signoff/pending).
+       With M3 doubled the filter's Q falls to 1.59 to 1.63, and the fault m3_doubled fails the q row at every corner.
    * - 24
      - One replica cell as error amplifier has a gain of 310 at ss_125, so holding vtune needs 1.7 mV at its input, 8.5% of f0 at vref of 20 mV, and an auto-zero that resets its output dumps its charge onto the loop state.
      - The error amplifier is its own amplifier with at least 80 dB at every corner, auto-zeroed on the input side, and the sizing code carries vtune/(A vref) and the switches' charge.

@@ -200,7 +200,8 @@ def channel_width(tracks, pads):
 def split(drawn, tracks):
     """Blocks into two columns, in drawing order within each, for the least outline.
 
-    Blocks wider than a limit stay left, and the rest go, tallest first, to the shorter column."""
+    Blocks wider than a limit and blocks with lowered MIM buses stay left, and the rest go, tallest first, to the
+    shorter column."""
     def height(column):
         return sum(one.outline.height() + BLOCK_GAP for one in column) - BLOCK_GAP if column else 0
 

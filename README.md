@@ -6,7 +6,7 @@ The filter and its tuning follow EE247 Lecture 6, Filters: continuous-time filte
 
 ## Built today
 
-The primitives exist, each signed off with its testbench: the common-centroid differential pair, the ratioed current mirror with its ptap or ntap guard ring, the rppd resistor string, the MIM unit array with a full or half-width dummy ring, and the capacitors that set no ratio (a plain MIM capacitor, a cross-coupled MIM pair and a MOS gate capacitor, none with dummies). Every primitive also passes the layout check and the kit's KLayout LVS. The sizing code turns the specification into the sizes of the Gm cell, the capacitors and the loop from the kit's own gm/Id tables. The folded-cascode Gm cell with its CMFB is built from the primitives at those sizes, as gm_cell with one input pair and gm_cell_x3 with the three pairs of integrator 1 in one stack, and signed off in DRC, LVS and extraction, with its benches on the extracted cell. Everything else is listed on signoff/pending, and the design review findings with their status are in doc/design_review.rst.
+The primitives exist, each signed off with its testbench: the common-centroid differential pair, the ratioed current mirror with its ptap or ntap guard ring, the rppd resistor string, the MIM unit array with a full or half-width dummy ring, and the capacitors that set no ratio (a plain MIM capacitor, a cross-coupled MIM pair and a MOS gate capacitor, none with dummies). Every primitive also passes the layout check and the kit's KLayout LVS. The sizing code turns the specification into the sizes of the Gm cell, the capacitors and the loop from the kit's own gm/Id tables. The folded-cascode Gm cell with its CMFB is built from the primitives at those sizes, as gm_cell with one input pair and gm_cell_x3 with the three pairs of integrator 1 in one stack, and signed off in DRC, LVS and extraction, with its benches on the extracted cell. The Gm-C integrator and the terminated second-order filter are built from the Gm cell's blocks with their MIM Cintg, MOS common-mode loads and lead devices, signed off the same way, and simulated extracted at every corner (doc/gmc_filter.md). Everything else is listed on signoff/pending, and the design review findings with their status are in doc/design_review.rst.
 
 | part | what it is | area (um2) | drc, lvs, pex | rows |
 | --- | --- | --- | --- | --- |
@@ -26,6 +26,8 @@ The primitives exist, each signed off with its testbench: the common-centroid di
 | mos_cap_cm | common-mode load, sg13_lv_nmos gate of 303.2 fF at vcm, 2 fingers of 6.6 um by 2 um | 70.4 | pass | mos_cap_value |
 | gm_cell | folded-cascode Gm cell with CMFB, one input pair of 2 units a side, 12 primitives beside one routing channel | 4,573 | pass | gm_cell_gain, gm_cell_gm, gm_cell_margin, gm_cell_saturated, gm_cell_lag, cmfb_pm, cmfb_gain, cmfb_offset, cmfb_start, cmfb_start_final |
 | gm_cell_x3 | as gm_cell with the three input pairs of integrator 1, 4, 4 and 2 units a side, in one stack | 17,463 | pass | gm_cell_x3_gain, gm_cell_x3_lag, cmfb_x3_offset, cmfb_x3_pm, cmfb_x3_gain |
+| gmc_integrator | the slave's Gm cell, one pair of 4 units a side, driving Cintg of two anti-parallel halves of 2 MIM units behind lead devices, with two MOS common-mode loads | 12,056 | pass | gmc_integrator_unity, gmc_integrator_lag |
+| gmc_filter | the terminated two-integrator loop, integrator 1 the shared stack of Gm1, Gm4 and M3 and integrator 2 the integrator above | 57,439 | pass | gmc_filter_f0, gmc_filter_q, gmc_filter_tail, gmc_filter_deviation, gmc_filter_hd3 |
 
 A pair unit is one 0.6 um finger. The plan's 1.2 um by 1 um device is two units, so the master pair has one plan device a side, the slave pair two and cc_pair_x4 four. The mirror units and counts are first choices for the tail tree and the loads. The sizing code now chooses 2 um pair units and the tail and stack sizes (sizing/sizes.toml), and the pair and the first two mirrors are not redrawn at those sizes.
 
@@ -42,10 +44,12 @@ mirror_tails, mim_c2, mim_lf, mim_c3 and mos_cap_cm are drawn at the sizing's va
 | benches/mos_cap.sp | capacitance of the extracted MOS capacitor against gate voltage from 0 to 1.2 V, then puddle.measure.mos_cap_cv | mos_cap_value |
 | benches/gm_cell.sp, gm_phase.sp, cmfb.sp, cmfb_start.sp | the extracted Gm cell at 0.4, 1 and 2.5 times the nominal tail: gain, gm, folding-node pole, saturation over the tail range, lag at f0 with and without the lead, CMFB loop by a probe, start-up (doc/gm_cell.md) | the gm_cell and cmfb rows |
 | benches/gm_cell_x3.sp, cmfb_x3.sp | the extracted shared stack at 0.4, 1 and 2.5 times the tail: node gain, termination, lag, common mode, CMFB loop | the gm_cell_x3 and cmfb_x3 rows |
+| benches/gmc_integrator.sp | the extracted integrator at 0.4, 1 and 2.5 times the tail: unity-gain frequency against gm1/(2 Cintg), phase at f0 | the gmc_integrator rows |
+| benches/gmc_filter.sp | the extracted filter at the tail scale its deck searches for 10 MHz: f0, Q and the response against the ideal biquad, the gm of each pair, HD3 at f0/3 (doc/gmc_filter.md) | the gmc_filter rows |
 
 The mirror bench holds the reference drain at the outputs' Vds (0.2 V for the tail mirror, 0.25 V source to drain for the load mirror), as the low-voltage cascode of the bias block will. The tails run at the sizing's master tail current of 5.43 uA and at its tail node of 0.30 V at tt_27. A diode-connected reference would sit at its Vgs and read the devices' output conductance instead of the layout. The bench prints that conductance as the output current's change per 10 mV of its Vds.
 
-All rows are project rows in signoff/puddle.toml, with their limits there. The twenty-nine rows of the primitives are met. Of the fifteen rows of the Gm cells eight are met, and gm_cell_lag, gm_cell_x3_lag, gm_cell_margin, gm_cell_saturated, cmfb_offset, cmfb_x3_offset and cmfb_start_final are on signoff/pending with their figures. doc/gm_cell.md gives the Gm cell's design, limits, results and misses.
+All rows are project rows in signoff/puddle.toml, with their limits there. The twenty-nine rows of the primitives are met. Of the fifteen rows of the Gm cells eight are met, and gm_cell_lag, gm_cell_x3_lag, gm_cell_margin, gm_cell_saturated, cmfb_offset, cmfb_x3_offset and cmfb_start_final are on signoff/pending with their figures. doc/gm_cell.md gives the Gm cell's design, limits, results and misses. Of the seven rows of the integrator and the filter, gmc_integrator_unity, gmc_filter_f0, gmc_filter_q and gmc_filter_deviation are met, gmc_integrator_lag and gmc_filter_tail are on signoff/pending, and the stretch row gmc_filter_hd3 is printed at -35.3 to -23.5 dB. doc/gmc_filter.md gives theirs.
 
 | row | figure | result |
 | --- | --- | --- |
@@ -80,7 +84,17 @@ All rows are project rows in signoff/puddle.toml, with their limits there. The t
 | gm/Id of a load unit at 2.5 uA | 10.3 | 8.4 | 12.0 |
 | load output change per 10 mV of Vsd | 0.19% | 0.28% | 0.18% |
 
-Figures in these tables come from signoff run signoff/puddle.toml, signoff 1.6c, on the commit that adds the mirror and the string, for the arrays on the commit that adds them, for the half ring, the capacitors without dummies and the cap_sigma rows on the commit that adds their last rows, and for mirror_tails, mim_c2, mim_lf and mos_cap_cm at the sizing's values from signoff run signoff/puddle.toml on the commit that resizes them. The gm_cell rows come from signoff run signoff/puddle.toml on the commit that adds the Gm cell, and the gm_cell_x3 and cmfb_x3 rows from the commit that sets the benches' nodesets. The same runs give the same pair, mirror and string figures. The kit-derived sigma of a pair and of a mirror output comes from puddle/mismatch.py, and that of the string from puddle/rppd_model.py. Both read the kit's mismatch coefficients. `make plots` draws doc/mirror.png, doc/string.png, doc/cap.png, doc/cap_sigma.png, doc/mim.png, doc/mos_cap.png and doc/gm_cell.png from the last sign-off's runs. doc/cap_array.md gives the capacitors' plate parasitics, their coupling, their area a unit, the MOS capacitor's C-V curve and their limits.
+Figures in these tables come from signoff run signoff/puddle.toml, signoff 1.6c, on the commit that adds the mirror and the string, for the arrays on the commit that adds them, for the half ring, the capacitors without dummies and the cap_sigma rows on the commit that adds their last rows, and for mirror_tails, mim_c2, mim_lf and mos_cap_cm at the sizing's values from signoff run signoff/puddle.toml on the commit that resizes them. The gm_cell rows come from signoff run signoff/puddle.toml on the commit that adds the Gm cell, and the gm_cell_x3 and cmfb_x3 rows from the commit that sets the benches' nodesets. The gmc_integrator and gmc_filter rows come from signoff run signoff/puddle.toml on the commit that adds the filter's HD3. The same runs give the same pair, mirror and string figures. The kit-derived sigma of a pair and of a mirror output comes from puddle/mismatch.py, and that of the string from puddle/rppd_model.py. Both read the kit's mismatch coefficients. `make plots` draws doc/mirror.png, doc/string.png, doc/cap.png, doc/cap_sigma.png, doc/mim.png, doc/mos_cap.png, doc/gm_cell.png and doc/gmc_filter.png from the last sign-off's runs. doc/cap_array.md gives the capacitors' plate parasitics, their coupling, their area a unit, the MOS capacitor's C-V curve and their limits.
+
+### Planted faults
+
+Each is a patch in tests/faults that signoff's faults check applies to a copy of the project.
+
+| fault | what it plants | caught by |
+| --- | --- | --- |
+| dummy_removed | the right end dummy of each pair's first row left out | the layout check |
+| mim_spacing_cut | one MIM unit of each array 1.5 um nearer its neighbour | DRC of cap_c3 |
+| m3_doubled | M3 of the filter at 4 units a side on its tail of 4 | gmc_filter_q, the filter's own q row, until the tuned bench exists |
 
 ### Sizing
 
@@ -148,13 +162,13 @@ Netlists are written by Hdl21 7.0.0 with ihp-hdl21 7.0.0, in a venv of their own
 
 | path | holds |
 | --- | --- |
-| puddle/ | kit access, parameters, device records, drawing, mismatch, rppd model, read-back, layout check, KLayout LVS runner and the layout and netlist commands; the generators in puddle/primitives (transistor unit, guard ring, placement of centroid patterns, pair, mirror, cascode pair, string, MIM array, plain MIM and MIM pair, MOS capacitor); the Gm cell's netlist and layout in puddle/blocks; the benches' post steps in puddle/measure; and the sizing code in puddle/sizing (the top sizer with its worker processes, specification, design, operating_point, biquad with the f0 and Q terms from the characteristic polynomial, matching, tuning with the loop's corners, search over the candidates, limits, area and parts that draw each part to count it, gmid for the gm/Id tables, stack, pair_sweep, checks with the AC and DC second simulations, loop and report) |
+| puddle/ | kit access, parameters, device records, drawing, mismatch, rppd model, read-back, layout check, KLayout LVS runner and the layout and netlist commands; the generators in puddle/primitives (transistor unit, guard ring, placement of centroid patterns, pair, mirror, cascode pair, string, MIM array, plain MIM and MIM pair, MOS capacitor); the Gm cell's, the integrator's and the filter's netlists and layouts in puddle/blocks; the benches' post steps in puddle/measure; and the sizing code in puddle/sizing (the top sizer with its worker processes, specification, design, operating_point, biquad with the f0 and Q terms from the characteristic polynomial, matching, tuning with the loop's corners, search over the candidates, limits, area and parts that draw each part to count it, gmid for the gm/Id tables, stack, pair_sweep, checks with the AC and DC second simulations, loop and report) |
 | sizing/ | inputs.toml with the plan's choices, attempts.md with the grids tried before, the gm/Id tables in gmid/ (.csv.gz) and the generated sizes.toml and predictions.csv |
 | cells/ | one parameter file and one matching-intent file a cell |
-| benches/ | ngspice testbenches that signoff runs, and the plot scripts of the mirror, string, cap, cap_sigma, mim, MOS capacitor and sizing figures |
+| benches/ | ngspice testbenches that signoff runs, and the plot scripts of the mirror, string, cap, cap_sigma, mim, MOS capacitor, Gm cell, filter and sizing figures |
 | signoff/ | puddle.toml, the locked puddle.limits.toml, and pending with the open work |
 | tests/ | pytest, with cases/, fixtures/ and faults/ (the patches of the planted faults) |
-| doc/ | design_review.rst, layout_check.md, cap_array.md, sizing.md, mirror.png, string.png, cap.png, cap_sigma.png, mim.png, mos_cap.png, sizing.png |
+| doc/ | design_review.rst, layout_check.md, cap_array.md, sizing.md, gm_cell.md, gmc_filter.md, mirror.png, string.png, cap.png, cap_sigma.png, mim.png, mos_cap.png, gm_cell.png, gmc_filter.png, sizing.png |
 | .ci/run | the CI script |
 
 build/ is generated and not committed.
