@@ -38,6 +38,19 @@ def changed(good, **changes):
     return table
 
 
+NETLIST_COMMANDS = {"hdl21": [str(ROOT / ".venv-hdl21" / "bin" / "python"), "-m", "puddle.netlist"],
+                    "jinja2": [str(ROOT / ".venv" / "bin" / "python"), "-m", "puddle.netlist_jinja"]}
+
+
+def netlister():
+    """The netlist path that make used, hdl21 or jinja2."""
+    path = ROOT / "build" / "netlister"
+    assert path.is_file(), f"{path} is missing; run make all"
+    used = path.read_text().strip()
+    assert used in NETLIST_COMMANDS, f"{path} names {used!r}, which is neither hdl21 nor jinja2"
+    return used
+
+
 def instances(path, terminals):
     """(nets..., model, w, l, m) of each instance of a written netlist."""
     text = re.sub(r"\n\+", " ", path.read_text())

@@ -3,6 +3,7 @@ import re
 import subprocess
 import sys
 from collections import Counter
+from pathlib import Path
 
 import klayout.db as db
 import pytest
@@ -167,12 +168,12 @@ def test_string_error_is_a_parameter_error():
     pytest.param(changed(unit_l_um=REMOVE), id="length-missing"),
 ])
 def test_bad_parameters_write_no_netlist(tmp_path, parameters):
-    python = ROOT / ".venv-hdl21" / "bin" / "python"
-    assert python.is_file(), f"{python} is missing; run make venv"
+    command = helpers.NETLIST_COMMANDS[helpers.netlister()]
+    assert Path(command[0]).is_file(), f"{command[0]} is missing; run make venv"
     source = tmp_path / "string.toml"
     source.write_text(toml_text(parameters))
     spice = tmp_path / "out" / "string.spice"
-    done = subprocess.run([str(python), "-m", "puddle.netlist", str(source), str(spice)], cwd=ROOT, capture_output=True, text=True)
+    done = subprocess.run([*command, str(source), str(spice)], cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 1
     assert done.stderr.startswith("error: ") and "Traceback" not in done.stderr
     assert not spice.exists()

@@ -1,0 +1,35 @@
+* cc_pair_master, written by puddle.netlist with Hdl21
+.SUBCKT cc_pair_master
++ da db ga gb s b 
+
+xdummy0l
++ b b b b 
++ sg13_lv_nmos
++ w='0.6u' l='1u' ng='1' m='1' 
+
+xa0_0
++ da ga s b 
++ sg13_lv_nmos
++ w='0.6u' l='1u' ng='1' m='1' 
+
+xb0_1
++ db gb s b 
++ sg13_lv_nmos
++ w='0.6u' l='1u' ng='1' m='1' 
+
+xb0_2
++ db gb s b 
++ sg13_lv_nmos
++ w='0.6u' l='1u' ng='1' m='1' 
+
+xa0_3
++ da ga s b 
++ sg13_lv_nmos
++ w='0.6u' l='1u' ng='1' m='1' 
+
+xdummy0r
++ b b b b 
++ sg13_lv_nmos
++ w='0.6u' l='1u' ng='1' m='1' 
+
+.ENDS

@@ -1,0 +1,40 @@
+* mirror_tail, written by puddle.netlist with Hdl21
+.SUBCKT mirror_tail
++ dr d1 d2 g s b 
+
+xdummyl
++ b b b b 
++ sg13_lv_nmos
++ w='4u' l='2u' ng='1' m='1' 
+
+xd1_0
++ d1 g s b 
++ sg13_lv_nmos
++ w='4u' l='2u' ng='1' m='1' 
+
+xd2_1
++ d2 g s b 
++ sg13_lv_nmos
++ w='4u' l='2u' ng='1' m='1' 
+
+xdr_2
++ dr g s b 
++ sg13_lv_nmos
++ w='4u' l='2u' ng='1' m='1' 
+
+xd2_3
++ d2 g s b 
++ sg13_lv_nmos
++ w='4u' l='2u' ng='1' m='1' 
+
+xd1_4
++ d1 g s b 
++ sg13_lv_nmos
++ w='4u' l='2u' ng='1' m='1' 
+
+xdummyr
++ b b b b 
++ sg13_lv_nmos
++ w='4u' l='2u' ng='1' m='1' 
+
+.ENDS

@@ -112,12 +112,24 @@ Each kind of prediction is held against a second figure: in tests/test_sizing.py
 
 ## Set-up
 
-The kit must be at $PDK_ROOT/ihp-sg13g2.
+The kit must be at $PDK_ROOT/ihp-sg13g2. The Makefile makes the venvs with the python3 on PATH, or with the interpreter PYTHON3 names. Netlists are written by Hdl21 or by Jinja2, and make prints which it used.
+
+| netlists | venv | Python |
+| --- | --- | --- |
+| Hdl21 | .venv-hdl21, from requirements-hdl21.txt | 3.11 or 3.12, since hdl21 and ihp-hdl21 7.0.0 do not install on 3.13 |
+| Jinja2 | .venv, from requirements.txt | 3.11 or later |
+
+We have run both paths on Python 3.11.7 and the Jinja2 path on Debian's Python 3.13.5.
 
 ```
 make signoff
 make test
+make venv PYTHON3=/usr/bin/python3
+make test NETLISTER=jinja2
 ```
+
+- NETLISTER=auto, the default, tries to make .venv-hdl21 and uses Jinja2 when that fails. pip's output is kept in build/hdl21-venv.log, and make does not try the same PYTHON3 again until the log is removed or requirements-hdl21.txt changes.
+- NETLISTER=hdl21 fails when the Hdl21 venv can't be made, and NETLISTER=jinja2 uses Jinja2 even where Hdl21 installs. The path used is kept in build/netlister, and every netlist is rebuilt when it changes. make also takes NETLISTER from the environment, so `NETLISTER=jinja2 .ci/run` runs CI on the Jinja2 path.
 
 - `make signoff` builds every layout and netlist from source into build/ and runs `signoff run signoff/puddle.toml`.
 - `make test` builds, then runs pytest.
@@ -130,10 +142,11 @@ Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everythi
 
 ## Tools
 
-- Python 3.11, with the venvs .venv and .venv-hdl21 made by the Makefile from requirements.txt and requirements-hdl21.txt
+- Python, with the venvs .venv and .venv-hdl21 made by the Makefile from requirements.txt and requirements-hdl21.txt, at the versions in Set-up
 - KLayout's pip module (klayout) in .venv, which draws the layouts from the kit's SG13_dev PCells
 - numpy, scipy and python-control in .venv, for the gm/Id tables and the tuning loop's z-domain model
 - Hdl21 and ihp-hdl21 in .venv-hdl21
+- Jinja2 in .venv, for the netlists where Hdl21 can't be installed
 - ngspice
 - the klayout executable, which the kit's KLayout LVS deck runs in batch mode
 - Magic and Netgen, which signoff uses for extraction and LVS
@@ -142,18 +155,24 @@ Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everythi
 
 ## Netlists
 
-Netlists are written by Hdl21 7.0.0 with ihp-hdl21 7.0.0, in a venv of their own. Both install from PyPI and work on Python 3.11 here, so we use them and have not built a Jinja2 netlister. An Nmos or Pmos needs `family=CORE` to resolve to sg13_lv_nmos or sg13_lv_pmos, and an rppd is an Hdl21 ThreeTerminalResistor with model rppd, and a cap_cmim an Hdl21 PhysicalCapacitor with model cap_cmim. For the kit's KLayout LVS deck, puddle.klvs turns the netlist into CDL, with the kit's devices as M, R and C elements. The layout and netlist generators read the same cells/NAME.toml, so a size is written once.
+Both netlisters write one flat .SUBCKT a cell from the ports and device records of puddle.schematic, which takes them from the generator's ports(table) and netlist_devices(table) on cells/NAME.toml. The layout reads the same file, so a size is written once.
+
+- puddle.netlist builds an Hdl21 module and compiles it with ihp-hdl21 7.0.0. An Nmos or Pmos needs `family=CORE` to resolve to sg13_lv_nmos or sg13_lv_pmos, an rppd is an Hdl21 ThreeTerminalResistor with model rppd, and a cap_cmim an Hdl21 PhysicalCapacitor with model cap_cmim.
+- puddle.netlist_jinja writes the same subcircuit for plain ngspice from a Jinja2 template, with the kit's devices as X instances and w, l, ng and m as Hdl21 writes them.
+- For the kit's KLayout LVS deck, puddle.klvs turns either netlist into CDL, with the kit's devices as M, R and C elements.
+
+tests/cases/hdl21 holds Hdl21's netlist of every cell, written by `make hdl21-cases` and committed, so that the Jinja2 path is held to Hdl21's where Hdl21 can't be installed. puddle.circuit reads a netlist into its name, its ports in order and its devices sorted by model, w, l, ng, m and nets, and refuses anything else in it. tests/test_netlist_paths.py compares these, not the text, for every cell: the Jinja2 netlist and the netlist make built against the case, and the case against a fresh Hdl21 netlist where .venv-hdl21 is made. Without .venv-hdl21 that last test is skipped with its reason.
 
 ## Repository layout
 
 | path | holds |
 | --- | --- |
-| puddle/ | kit access, parameters, device records, drawing, mismatch, rppd model, read-back, layout check, KLayout LVS runner and the layout and netlist commands; the generators in puddle/primitives (transistor unit, guard ring, placement of centroid patterns, pair, mirror, cascode pair, string, MIM array, plain MIM and MIM pair, MOS capacitor); the Gm cell's netlist and layout in puddle/blocks; the benches' post steps in puddle/measure; and the sizing code in puddle/sizing (the top sizer with its worker processes, specification, design, operating_point, biquad with the f0 and Q terms from the characteristic polynomial, matching, tuning with the loop's corners, search over the candidates, limits, area and parts that draw each part to count it, gmid for the gm/Id tables, stack, pair_sweep, checks with the AC and DC second simulations, loop and report) |
+| puddle/ | kit access, parameters, device records, the cell records both netlisters share, drawing, mismatch, rppd model, read-back, layout check, KLayout LVS runner, the netlist reader that compares the two netlisters, and the layout, Hdl21 and Jinja2 netlist commands; the generators in puddle/primitives (transistor unit, guard ring, placement of centroid patterns, pair, mirror, cascode pair, string, MIM array, plain MIM and MIM pair, MOS capacitor); the Gm cell's netlist and layout in puddle/blocks; the benches' post steps in puddle/measure; and the sizing code in puddle/sizing (the top sizer with its worker processes, specification, design, operating_point, biquad with the f0 and Q terms from the characteristic polynomial, matching, tuning with the loop's corners, search over the candidates, limits, area and parts that draw each part to count it, gmid for the gm/Id tables, stack, pair_sweep, checks with the AC and DC second simulations, loop and report) |
 | sizing/ | inputs.toml with the plan's choices, attempts.md with the grids tried before, the gm/Id tables in gmid/ (.csv.gz) and the generated sizes.toml and predictions.csv |
 | cells/ | one parameter file and one matching-intent file a cell |
 | benches/ | ngspice testbenches that signoff runs, and the plot scripts of the mirror, string, cap, cap_sigma, mim, MOS capacitor and sizing figures |
 | signoff/ | puddle.toml, the locked puddle.limits.toml, and pending with the open work |
-| tests/ | pytest, with cases/, fixtures/ and faults/ (the patches of the planted faults) |
+| tests/ | pytest, with cases/ (Hdl21's netlists in cases/hdl21), fixtures/ and faults/ (the patches of the planted faults) |
 | doc/ | design_review.rst, layout_check.md, cap_array.md, sizing.md, mirror.png, string.png, cap.png, cap_sigma.png, mim.png, mos_cap.png, sizing.png |
 | .ci/run | the CI script |
 
