@@ -110,7 +110,7 @@ The netlist's capacitance leaves out the Gm cells' own device capacitance, so th
 
 - The filter needs 1.54 to 1.68 times the tail that the sizing predicts for lock, and 2.85 times at ss_125, past the tuning range of 2.5 (gmc_filter_tail, on signoff/pending). Each integrator carries 963 to 982 fF by the extracted netlist, where Cintg is 606 fF, and the Gm cells' devices add about 15% more. We have not compared this with the sizing's own count of the node capacitance.
 - The lead devices over-compensate the integrator, a lead of 0.4 to 6.9 degrees at 10 MHz that is largest at 0.4 times the tail (gmc_integrator_lag, on signoff/pending). They were sized for integrator 1's stack, and their n-well sits at vdd where the Gm cell's benches tied each lead's bulk to its source. No run has told these two causes apart. The filter's Q holds within its row at every corner all the same.
-- Gm1 has no rppd source degeneration, so HD3 misses the stretch row at every corner.
-- The benches drive the reference currents from ideal sources, not through the project's own mirrors from one reference.
+- Gm1 has no rppd source degeneration, so HD3 misses the stretch row at every corner (unbuilt:cell:gmc_filter:gm1_degeneration on signoff/pending).
+- The benches drive the reference currents from ideal sources, not through the project's own mirrors from one reference (unbuilt:cell:gmc_filter:reference_mirrors).
 - The output common mode reaches 18.7 mV at ss_125, where the filter runs at 2.85 times the tail. The CMFB rows of the Gm cell carry the same error.
 - The filter's outline is 57,439 um2.
