@@ -3,14 +3,15 @@ import sys
 from pathlib import Path
 
 from . import params
-from .blocks import gm_cell_layout, gmc_filter_layout, gmc_integrator_layout
+from .blocks import gm_cell_layout, gmc_filter, gmc_integrator
 from .primitives import cap_array_layout, cascode_layout, cc_pair_layout, mirror_layout, rstring_layout
 from .primitives import mim_pair_layout, mim_plain_layout, mos_cap_layout
 
 GENERATORS = {"cc_pair": cc_pair_layout, "mirror": mirror_layout, "rstring": rstring_layout, "cap_array": cap_array_layout,
               "mim_plain": mim_plain_layout, "mim_pair": mim_pair_layout, "mos_cap": mos_cap_layout,
               "cascode": cascode_layout, "gm_cell": gm_cell_layout,
-              "gmc_integrator": gmc_integrator_layout, "gmc_filter": gmc_filter_layout}
+              "gmc_integrator": gm_cell_layout.Composed(gmc_integrator),
+              "gmc_filter": gm_cell_layout.Composed(gmc_filter)}
 
 
 def generator(table):

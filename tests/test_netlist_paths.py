@@ -7,38 +7,15 @@ import pytest
 from puddle import circuit, netlist_jinja, params, schematic
 from tests import helpers
 from tests.conftest import ROOT
+from tests.test_klvs import HDL21
 
 CELLS = sorted((ROOT / "cells").glob("*.toml"))
 HDL21_CASES = ROOT / "tests" / "cases" / "hdl21"
 HDL21_DONE = ROOT / ".venv-hdl21" / "done"
 WRITERS = {"hdl21": "written by puddle.netlist with Hdl21", "jinja2": "written by puddle.netlist_jinja with Jinja2"}
 
-TINY = """* tiny
-.SUBCKT tiny
-+ d g s b p n
-
-xm0
-+ d g s b
-+ sg13_lv_nmos
-+ w='0.6u' l='1u' ng='1' m='1'
-
-xm1
-+ b g d b
-+ sg13_lv_pmos
-+ w='4u' l='2u' ng='1' m='1'
-
-xr0
-+ p n b
-+ rppd
-+ w='1u' l='4u' m='1'
-
-xc0
-+ p n
-+ cap_cmim
-+ w='6.99u' l='6.99u' m='1'
-
-.ENDS
-"""
+# The netlist of the KLayout LVS tests, under a bare title
+TINY = "* tiny\n" + HDL21.split("\n", 1)[1]
 
 # Instances reordered and renamed, one line each, sizes in other units and unquoted, the kit's defaults left out
 TINY_REWRITTEN = """.subckt TINY d g s b p n

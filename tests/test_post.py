@@ -51,3 +51,32 @@ def test_gm_cell_op_fails_on_the_committed_run_with_the_fallback(tmp_path, capsy
     code, _, _, error = gm_cell_run(tmp_path, capsys, log_text=with_fallback("gm_cell_run_tt_27.txt"))
     assert code == 1
     assert "transient fallback" in error
+
+
+# POSITIVE FIGURES AND DECK PARAMETERS
+@pytest.mark.parametrize("values, bad", [({"a": 1.0, "b": 0.0}, "b"), ({"a": -1e-12, "b": 2.0}, "a")])
+def test_the_first_figure_not_positive_fails(values, bad):
+    with pytest.raises(gm_x3.StackError, match=f"^{bad} = .* is not positive"):
+        post.positive(values, ["a", "b"], gm_x3.StackError)
+
+
+def test_positive_figures_pass():
+    assert post.positive({"a": 1e-15, "b": 3.0}, ["a", "b"]) == {"a": 1e-15, "b": 3.0}
+
+
+def test_deck_params_read_and_refuse(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.param tail=1 fold_ref_drop=0.295\n* sink_v=0.9 in a comment is not a parameter\n")
+    assert post.deck_params(deck, ["fold_ref_drop"]) == {"fold_ref_drop": 0.295}
+    with pytest.raises(ValueError, match="sets no .param sink_v"):
+        post.deck_params(deck, ["fold_ref_drop", "sink_v"])
+    with pytest.raises(ValueError, match="is missing"):
+        post.deck_params(tmp_path / "none.sp", ["tail"])
+
+
+def test_the_integrator_and_filter_decks_give_their_servo_targets():
+    from puddle.measure import gmc_filter, gmc_integrator
+    assert gmc_integrator.servo_targets(ROOT / "benches" / "gmc_integrator.sp") == (0.295, 0.280)
+    assert gmc_integrator.servo_targets(ROOT / "benches" / "gmc_filter.sp", gmc_filter.FilterError) == (0.295, 0.280)
+    with pytest.raises(gmc_filter.FilterError, match="is missing"):
+        gmc_integrator.servo_targets(ROOT / "benches" / "none.sp", gmc_filter.FilterError)

@@ -1,6 +1,7 @@
 from dataclasses import dataclass
 
 from .. import params
+from ..devices import Capacitor, Mos, Resistor
 from ..primitives import cascode, cc_pair, mirror
 
 NEEDS = {"tail": ("reference",), "fold": ("reference", "units"), "cmfb_load": ("reference", "units"),
@@ -8,6 +9,7 @@ NEEDS = {"tail": ("reference",), "fold": ("reference", "units"), "cmfb_load": ("
          "cmfb_tail": ("reference", "units"), "cmfb_x": ("reference", "units"), "sense": ("units",)}
 SUPPLIES = ("vdd", "vss")
 BIASES = ("vcm", "itail", "ifold", "isink", "icmfb", "vcp", "vcn")
+TERMINALS = {Mos: ("drain", "gate", "source", "bulk"), Resistor: ("plus", "minus", "bulk"), Capacitor: ("top", "bottom")}
 
 
 class GmCellError(ValueError):
@@ -132,11 +134,12 @@ def ports(table):
     return tuple(inputs) + ("outp", "outn", "sense_p", "sense_n") + BIASES + SUPPLIES
 
 
-def netlist_devices(table):
-    """Every device of every primitive, dummies included, named by its primitive and on the cell's nets."""
+def netlist_devices(table, composition=None):
+    """Every device of every primitive of composition(table), by default the Gm cell's blocks, dummies included,
+    named by its primitive and on the cell's nets."""
     found = []
-    for block in blocks(table):
+    for block in (composition or blocks)(table):
         for device in block.generator.netlist_devices(block.table):
-            terminals = {field: block.nets[getattr(device, field)] for field in ("drain", "gate", "source", "bulk")}
+            terminals = {field: block.nets[getattr(device, field)] for field in TERMINALS[type(device)]}
             found.append(device._replace(name=f"{block.name}_{device.name}", **terminals))
     return found

@@ -276,6 +276,16 @@ def label_box(box):
     return db.Box(middle - half, box.bottom, middle + half, box.top)
 
 
+class Composed:
+    """The layout command's generator for a cell of another composition's blocks."""
+
+    def __init__(self, composition):
+        self.composition = composition
+
+    def build(self, table):
+        return build(table, self.composition)
+
+
 def write(table, path, composition=gm_cell):
     canvas = build(table, composition)
     canvas.write(path)

@@ -1,5 +1,5 @@
+from . import gm_cell, gmc_integrator
 from .gm_cell import Block, GmCellError
-from . import gmc_integrator
 
 KEYS = ("generator", "name", "first", "second", "cintg", "cm_load", "lead")
 PORTS = ("inp", "inn", "outp", "outn", "bp_p", "bp_n", "vcm",
@@ -47,4 +47,4 @@ def ports(table):
 
 
 def netlist_devices(table):
-    return gmc_integrator.netlist_devices(table, blocks)
+    return gm_cell.netlist_devices(table, blocks)

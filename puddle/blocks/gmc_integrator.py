@@ -77,12 +77,5 @@ def ports(table):
     return PORTS
 
 
-def netlist_devices(table, composition=None):
-    found = []
-    for block in (composition or blocks)(table):
-        for device in block.generator.netlist_devices(block.table):
-            fields = [field for field in ("drain", "gate", "source", "bulk", "plus", "minus", "top", "bottom")
-                      if hasattr(device, field)]
-            terminals = {field: block.nets[getattr(device, field)] for field in fields}
-            found.append(device._replace(name=f"{block.name}_{device.name}", **terminals))
-    return found
+def netlist_devices(table):
+    return gm_cell.netlist_devices(table, blocks)

@@ -38,8 +38,6 @@ GM_PHASE_MOST_DEG = 90.0
 BENCH_TOLERANCE_V = 1e-4
 WEAK_BELOW_V = 0.1
 BENCH_TOLERANCE = 1e-4
-# A servo of gain 100 leaves about 1 mV; a failed operating point leaves its node far off
-SERVO_TOLERANCE_V = 0.005
 
 
 class GmCellOpError(ValueError):
@@ -76,22 +74,13 @@ def operating_point(found, which):
 
 def servo_targets(deck=DECK):
     """The folding reference's and the sink node's voltages that the deck's servos hold, from its .param lines."""
-    if not Path(deck).is_file():
-        raise GmCellOpError(f"the deck {deck} is missing")
-    text = Path(deck).read_text()
-    found = {}
-    for name in ("fold_ref_drop", "sink_node"):
-        match = re.search(rf"(?m)^\.param\b.*\b{name}=([0-9.]+)\b", text)
-        if not match:
-            raise GmCellOpError(f"the deck {deck} sets no .param {name}")
-        found[name] = float(match[1])
-    return found
+    return post.deck_params(deck, ("fold_ref_drop", "sink_node"), GmCellOpError)
 
 
 def check_servos(point, which, targets):
     """The servos must hold their nodes, or the operating point failed and its figures mean nothing."""
     for net, target in (("fold_ref", point["vdd"] - targets["fold_ref_drop"]), ("sink_p", targets["sink_node"])):
-        if abs(point[net] - target) > SERVO_TOLERANCE_V:
+        if abs(point[net] - target) > post.SERVO_TOLERANCE_V:
             raise GmCellOpError(f"the {which} operating point has {net} at {point[net]:.4f} V, not the servo's "
                                 f"{target:.4f} V, so it failed or settled elsewhere")
 

@@ -29,10 +29,7 @@ class PhaseError(ValueError):
 def figures(text):
     """{name: value} of every figure and operating-point voltage the bench prints; the last value counts."""
     found = post.named(text, FIGURES + OPERATING_POINT, PhaseError)
-    for name in POSITIVE:
-        if found[name] <= 0:
-            raise PhaseError(f"{name} = {found[name]:g} is not positive")
-    return found
+    return post.positive(found, POSITIVE, PhaseError)
 
 
 def lag_deg(phase_deg):

@@ -20,10 +20,7 @@ class StackError(ValueError):
 def figures(text):
     """{name: value} of every figure the bench prints; the last value counts."""
     found = post.named(text, FIGURES, StackError)
-    for name in POSITIVE:
-        if found[name] <= 0:
-            raise StackError(f"{name} = {found[name]:g} is not positive")
-    return found
+    return post.positive(found, POSITIVE, StackError)
 
 
 def farthest(errors):

@@ -25,6 +25,7 @@ PREDICTIONS = Path("sizing/predictions.csv")
 SUBCKT = "gmc_filter"
 INTEGRATORS = {"first": {"p": ("bp_p", "i1_plate_p"), "n": ("bp_n", "i1_plate_n")},
                "second": {"p": ("outp", "i2_plate_p"), "n": ("outn", "i2_plate_n")}}
+STACKS = [("gmc_filter_fold_ref_v", "gmc_filter_sink_v"), ("gmc_filter_fold_ref_2_v", "gmc_filter_sink_2_v")]
 MASTER_TAIL_UA = 5.43
 SPAN = 3
 
@@ -37,20 +38,7 @@ class FilterError(ValueError):
 
 
 def figures(text):
-    found = post.named(text, FIGURES, FilterError)
-    for name in POSITIVE:
-        if found[name] <= 0:
-            raise FilterError(f"{name} = {found[name]:g} is not positive")
-    return found
-
-
-def check_servos(found, targets):
-    drop, sink = targets
-    for fold, sink_name in (("gmc_filter_fold_ref_v", "gmc_filter_sink_v"), ("gmc_filter_fold_ref_2_v", "gmc_filter_sink_2_v")):
-        for name, target in ((fold, found["gmc_filter_vdd"] - drop), (sink_name, sink)):
-            if abs(found[name] - target) > gmc_integrator.SERVO_TOLERANCE:
-                raise FilterError(f"{name} = {found[name]:.4f} V, not the servo's {target:.4f} V, so the operating point "
-                                  "failed or settled elsewhere")
+    return post.positive(post.named(text, FIGURES, FilterError), POSITIVE, FilterError)
 
 
 def response(text):
@@ -137,7 +125,7 @@ def hand(found, netlist_text, cm_load_ff):
 
 def report(text, response_text, netlist_text, cm_load_ff, targets, predicted_tail_ua, tone_text):
     found = figures(text)
-    check_servos(found, targets)
+    gmc_integrator.check_servos(found, targets, STACKS, "gmc_filter_vdd", FilterError)
     frequency, measured = response(response_text)
     gain, f0, q = found["gmc_filter_gain"], found["gmc_filter_f0_hz"], found["gmc_filter_q"]
     fit_gain, fit_f0, fit_q = fit(frequency[frequency <= SPAN * f0], measured[frequency <= SPAN * f0], (gain, f0, q))
@@ -185,7 +173,8 @@ def main(argv=None):
         post.settled(text, FilterError)
         predicted = post.prediction(arguments.predictions, arguments.corner, "master_tail", "uA", FilterError)
         lines = report(text, paths["response"].read_text(), paths["netlist"].read_text(),
-                       gmc_integrator.cm_load(arguments.cell), gmc_integrator.servo_targets(arguments.deck), predicted,
+                       gmc_integrator.cm_load(arguments.cell), gmc_integrator.servo_targets(arguments.deck, FilterError),
+                       predicted,
                        paths["tone run"].read_text())
     except (ValueError, RuntimeError, UnicodeDecodeError) as error:
         print(f"gmc_filter failed: {error}", file=sys.stderr)

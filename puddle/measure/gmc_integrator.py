@@ -1,3 +1,4 @@
+import argparse
 import math
 import os
 import re
@@ -7,6 +8,7 @@ from pathlib import Path
 from .. import params
 from ..primitives import mim_plain
 from . import post
+from .gm_phase import lag_deg
 
 FIGURES = ["gmc_integrator_tail_scale", "gmc_integrator_vdd", "gmc_integrator_out_cm_mv", "gmc_integrator_fold_ref_v",
            "gmc_integrator_sink_v", "gmc_integrator_lead_sg_v", "gmc_integrator_f0_hz", "gmc_integrator_phase_deg",
@@ -19,9 +21,6 @@ DECK = Path("benches/gmc_integrator.sp")
 SUBCKT = "gmc_integrator"
 SIDES = {"p": ("outp", "plate_p"), "n": ("outn", "plate_n")}
 
-# A servo of gain 100 leaves about 1 mV; a failed operating point leaves its node far off
-SERVO_TOLERANCE = 0.005
-
 MIM = re.compile(r"^X\S*\s+(\S+)\s+(\S+)\s+cap_cmim\b(.*)$", re.I)
 SIZE = re.compile(r"\b([wl])\s*=\s*([0-9.eE+-]+)u\b")
 WIRE = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)([fp]?)\s*$", re.I)
@@ -33,34 +32,27 @@ class IntegratorError(ValueError):
 
 
 def figures(text):
-    found = post.named(text, FIGURES, IntegratorError)
-    for name in POSITIVE:
-        if found[name] <= 0:
-            raise IntegratorError(f"{name} = {found[name]:g} is not positive")
+    found = post.positive(post.named(text, FIGURES, IntegratorError), POSITIVE, IntegratorError)
     if not -180 < found["gmc_integrator_phase_deg"] < 0:
         raise IntegratorError(f"the phase at f0 of {found['gmc_integrator_phase_deg']:g} degrees is not a lagging "
                               "integrator's, so an output's sense is swapped")
     return found
 
 
-def servo_targets(deck=DECK):
+def servo_targets(deck=DECK, error=IntegratorError):
     """The folding reference's drop below vdd and the sink node's voltage that the deck's servos hold."""
-    try:
-        text = Path(deck).read_text()
-    except OSError as error:
-        raise IntegratorError(f"the deck {deck} can't be read: {error}") from None
-    found = dict(re.findall(r"\b(fold_ref_drop|sink_v)=([0-9.]+)", text))
-    if set(found) != {"fold_ref_drop", "sink_v"}:
-        raise IntegratorError(f"{deck} sets no fold_ref_drop or sink_v")
-    return float(found["fold_ref_drop"]), float(found["sink_v"])
+    found = post.deck_params(deck, ("fold_ref_drop", "sink_v"), error)
+    return found["fold_ref_drop"], found["sink_v"]
 
 
-def check_servos(found, targets):
+def check_servos(found, targets, stacks, vdd, error=IntegratorError):
+    """Each stack's (folding reference, sink node) figures must sit at the servos' targets."""
     drop, sink = targets
-    for name, target in (("gmc_integrator_fold_ref_v", found["gmc_integrator_vdd"] - drop), ("gmc_integrator_sink_v", sink)):
-        if abs(found[name] - target) > SERVO_TOLERANCE:
-            raise IntegratorError(f"{name} = {found[name]:.4f} V, not the servo's {target:.4f} V, so the operating point "
-                                  "failed or settled elsewhere")
+    for fold, sink_node in stacks:
+        for name, target in ((fold, found[vdd] - drop), (sink_node, sink)):
+            if abs(found[name] - target) > post.SERVO_TOLERANCE_V:
+                raise error(f"{name} = {found[name]:.4f} V, not the servo's {target:.4f} V, so the operating point "
+                            "failed or settled elsewhere")
 
 
 def side(net, sides=SIDES):
@@ -117,12 +109,12 @@ def netlist_capacitance(text, cm_load_ff, unit_of=mim_plain.value_ff, sides=SIDE
 
 def report(text, netlist_text, cm_load_ff, targets):
     found = figures(text)
-    check_servos(found, targets)
+    check_servos(found, targets, [("gmc_integrator_fold_ref_v", "gmc_integrator_sink_v")], "gmc_integrator_vdd")
     capacitance = netlist_capacitance(netlist_text, cm_load_ff)
     total_f = capacitance["total"] * 1e-15
     hand_hz = found["gmc_integrator_gm1_us"] * 1e-6 / (2 * total_f) / (2 * math.pi)
     return [
-        ("gmc_integrator_lag_deg", -90 - found["gmc_integrator_phase_deg"]),
+        ("gmc_integrator_lag_deg", lag_deg(found["gmc_integrator_phase_deg"])),
         ("gmc_integrator_netlist_cap_ff", capacitance["total"]),
         ("gmc_integrator_netlist_mim_ff", capacitance["mim"]),
         ("gmc_integrator_netlist_units", capacitance["units"]),
@@ -141,7 +133,6 @@ def cm_load(cell=CELL):
 
 
 def main(argv=None):
-    import argparse
     parser = argparse.ArgumentParser(prog="python -m puddle.measure.gmc_integrator")
     parser.add_argument("log", type=Path, nargs="?")
     parser.add_argument("--netlist", type=Path)

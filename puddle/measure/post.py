@@ -10,6 +10,8 @@ LINE = re.compile(r"(?m)^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 # ngspice prints this when direct Newton, gmin and source stepping have all failed
 FALLBACK = "Transient op started"
+# A servo of gain 100 leaves about 1 mV; a failed operating point leaves its node far off
+SERVO_TOLERANCE_V = 0.005
 
 
 def number(name, text, error=ValueError):
@@ -21,6 +23,29 @@ def number(name, text, error=ValueError):
     if not math.isfinite(value):
         raise error(f"{name} = {text} is not a finite number")
     return value
+
+
+def positive(found, names, error=ValueError):
+    """found, or error naming the first of names whose value is not positive."""
+    for name in names:
+        if found[name] <= 0:
+            raise error(f"{name} = {found[name]:g} is not positive")
+    return found
+
+
+def deck_params(deck, names, error=ValueError):
+    """{name: value} of each of names from the deck's .param lines."""
+    deck = Path(deck)
+    if not deck.is_file():
+        raise error(f"the deck {deck} is missing")
+    text = deck.read_text()
+    found = {}
+    for name in names:
+        match = re.search(rf"(?m)^\.param\b.*\b{name}=([0-9.]+)\b", text)
+        if not match:
+            raise error(f"the deck {deck} sets no .param {name}")
+        found[name] = float(match[1])
+    return found
 
 
 def prediction(path, corner, figure, unit, error=ValueError):
