@@ -56,7 +56,7 @@ Lbreak_p outp_b sense_bp {break_l}
 Lbreak_n outn_b sense_bn {break_l}
 Cinject_p sense_bp break_in {inject_c}
 Cinject_n sense_bn break_in {inject_c}
-Vbreak break_in 0 dc 0 ac 0
+Vbreak break_in 0 dc 0 ac 1
 
 * The servos' gain of 100 leaves about 1 mV of error, and a higher gain let the operating point settle
 * with the folding reference's cascode off.
@@ -83,8 +83,10 @@ let cmfb_x3_out_cm_v = (v(outp) + v(outn)) / 2
 let cmfb_x3_break_out_cm_v = (v(outp_b) + v(outn_b)) / 2
 print cmfb_x3_out_cm_v cmfb_x3_break_out_cm_v
 
-* VOLTAGE INJECTION
+* VOLTAGE INJECTION AND LINES BROKEN
+* The two cells share only ideal sources and the servos' gates, which their 1e6 F caps hold, so one run reads both.
 ac dec 50 100 1g
+let broken = -(v(outp_b) + v(outn_b)) / (v(sense_bp) + v(sense_bn))
 let tv = -(v(outp) + v(outn)) / (v(probe_p) + v(probe_n))
 
 * CURRENT INJECTION
@@ -95,19 +97,12 @@ alter @Iinject_n[acmag] = 1
 ac dec 50 100 1g
 let ti = (i(Vinject_p) + i(Vinject_n)) / (i(Vmeter_p) + i(Vmeter_n))
 
-* LINES BROKEN
-alter @Iinject_p[acmag] = 0
-alter @Iinject_n[acmag] = 0
-alter @Vbreak[acmag] = 1
-ac dec 50 100 1g
-let broken = -(v(outp_b) + v(outn_b)) / (v(sense_bp) + v(sense_bn))
-
 * LOOP GAIN FROM BOTH INJECTIONS
 let loop = (ac1.tv * ac2.ti - 1) / (ac1.tv + ac2.ti + 2)
 let loop_db = db(loop)
 let loop_deg = 180 / pi * cph(loop)
-let broken_db = db(broken)
-let broken_deg = 180 / pi * cph(broken)
+let broken_db = db(ac1.broken)
+let broken_deg = 180 / pi * cph(ac1.broken)
 meas ac cmfb_x3_gain_db find loop_db at=1k
 meas ac cmfb_x3_low_phase_deg find loop_deg at=1k
 meas ac cmfb_x3_ugf_hz when loop_db=0
