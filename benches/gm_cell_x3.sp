@@ -126,17 +126,16 @@ let lead_gate = (v(outp_l) + v(outn_l)) / 2 - lead_sg
 alter Vlead dc = $&lead_gate
 op
 
-* GAINS
-ac lin 1 $&gain_frequency $&gain_frequency
-let gm_cell_x3_gain = mag((v(outp) - v(outn)) / (v(inp) - v(inn)))
-let gm_cell_x3_terminated_gain = mag((v(outp_t) - v(outn_t)) / (v(inp) - v(inn)))
-let gm_cell_x3_terminated_phase_deg = 180 / pi * ph((v(outp_t) - v(outn_t)) / (v(inp) - v(inn)))
+* GAINS AND LAG AT F0
+* A linear sweep of three points lands on both frequencies exactly, so one run reads the gains and the lag.
+* Two points give one in ngspice 45.
+ac lin 3 $&gain_frequency $&f0
+let gm_cell_x3_gain = mag((v(outp)[0] - v(outn)[0]) / (v(inp)[0] - v(inn)[0]))
+let gm_cell_x3_terminated_gain = mag((v(outp_t)[0] - v(outn_t)[0]) / (v(inp)[0] - v(inn)[0]))
+let gm_cell_x3_terminated_phase_deg = 180 / pi * ph((v(outp_t)[0] - v(outn_t)[0]) / (v(inp)[0] - v(inn)[0]))
 print gm_cell_x3_gain gm_cell_x3_terminated_gain gm_cell_x3_terminated_phase_deg
-
-* LAG AT F0
-ac lin 1 $&f0 $&f0
-let gm_cell_x3_phase_bare_deg = 180 / pi * ph((v(outp) - v(outn)) / (v(inp) - v(inn)))
-let gm_cell_x3_phase_lead_deg = 180 / pi * ph((v(outp_l) - v(outn_l)) / (v(inp) - v(inn)))
+let gm_cell_x3_phase_bare_deg = 180 / pi * ph((v(outp)[2] - v(outn)[2]) / (v(inp)[2] - v(inn)[2]))
+let gm_cell_x3_phase_lead_deg = 180 / pi * ph((v(outp_l)[2] - v(outn_l)[2]) / (v(inp)[2] - v(inn)[2]))
 let gm_cell_x3_f0_hz = f0
 print gm_cell_x3_f0_hz gm_cell_x3_phase_bare_deg gm_cell_x3_phase_lead_deg
 
