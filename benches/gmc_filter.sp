@@ -4,7 +4,7 @@ Gm-C filter, AC response at the tail scale that puts f0 at 10 MHz, gm of each pa
 .param tail=1 vcm=0.593
 .param side={2.715u*tail} cmfb={1.086u*tail}
 .param fold_ref_drop=0.295 sink_v=0.280
-.param target=10meg searches=5 first_slope=0.7
+.param target=10meg searches=4 first_slope=0.7
 .param gm_frequency=100k hold_c=10n
 .csparam tail={tail}
 .csparam vdd={vdd}
@@ -80,7 +80,9 @@ set numdgt=10
 
 * SEARCH FOR THE TAIL SCALE OF 10 MHZ
 * Each step scales the tail by (target/f0)^(1/slope), the slope of log f0 against log tail taken from the last
-* two steps that moved. f0 is where the lowpass phase has fallen 90 degrees from its value at 100 kHz.
+* two steps that moved. f0 is where the lowpass phase has fallen 90 degrees from its value at 100 kHz. With
+* 20 points a decade the search reads f0 within 0.01% of the response below. The scale the last step gives is
+* not measured in the loop, since the response below is its measurement.
 setplot const
 let scale_now = tail
 let scale_last = 0
@@ -97,7 +99,7 @@ while step < searches
   let lead_gate = (v(outp) + v(outn) + v(bp_p) + v(bp_n)) / 4 - lead_sg
   alter Vlead dc = $&lead_gate
   op
-  ac dec 100 100k 40meg
+  ac dec 20 100k 40meg
   let lowpass = (v(outp) - v(outn)) / (v(inp) - v(inn))
   let phase = cph(lowpass)
   let fallen = phase[0] - phase
@@ -119,9 +121,9 @@ while step < searches
   destroy all
 end
 
-* RESPONSE AT THE LAST SCALE FOUND
+* RESPONSE AT THE SCALE FOUND
 setplot const
-let scale_final = scale_last
+let scale_final = scale_now
 alterparam tail = $&const.scale_final
 reset
 op
@@ -140,7 +142,8 @@ let lead_gate = (v(outp) + v(outn) + v(bp_p) + v(bp_n)) / 4 - lead_sg
 alter Vlead dc = $&lead_gate
 op
 
-ac dec 200 100k 100meg
+* The deviation rises towards 3 f0, and 40 points a decade keep the point at 29.85 MHz that 200 a decade had.
+ac dec 40 100k 100meg
 let lowpass = (v(outp) - v(outn)) / (v(inp) - v(inn))
 let magnitude = mag(lowpass)
 let phase = cph(lowpass)
@@ -185,8 +188,9 @@ let gmc_filter_gm4_us = -1e6 * real((i(Vhold_bp_p) - i(Vhold_bp_n)) / (v(outp) -
 print gmc_filter_gm4_us
 
 * THIRD HARMONIC AT F0/3
-* 200 mVpp differential, 50 mV a side, with the holds released. The run lasts eight periods, and the post
-* reads the last four, which start well after the poles' 64 ns have died away.
+* 200 mVpp differential, 50 mV a side, with the holds released. The run lasts three periods, and the post
+* reads the last, which starts 600 ns in, nine times the poles' 64 ns. Keep 200 steps a period, since 100 moved
+* the third harmonic by 0.08 dB.
 alter Chold_bp_p = 1e-18
 alter Chold_bp_n = 1e-18
 alter Chold_lp_p = 1e-18
@@ -195,7 +199,7 @@ alter @Vhold_lp_p[acmag] = 0
 alter @Vhold_lp_n[acmag] = 0
 let tone = target / 3
 let tone_period = 1 / tone
-let tone_stop = 8 * tone_period
+let tone_stop = 3 * tone_period
 let tone_step = tone_period / 200
 alter @Vinp[sin] = [ $&vcm_level 0.05 $&tone ]
 alter @Vinn[sin] = [ $&vcm_level 0.05 $&tone 0 0 180 ]

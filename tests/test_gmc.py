@@ -282,7 +282,7 @@ def filter_log(**changes):
     return "".join(f"{name} = {value}\n" for name, value in found.items())
 
 
-def tone_text(third_db=-45.0, tone=10e6 / 3, periods=8, points=1601):
+def tone_text(third_db=-45.0, tone=10e6 / 3, periods=3, points=601):
     time = np.linspace(0, periods / tone, points)
     output = 0.1 * np.sin(2 * np.pi * tone * time) + 0.1 * 10 ** (third_db / 20) * np.sin(6 * np.pi * tone * time + 0.3)
     rows = [" time output"] + [f" {a:.10e} {b:.10e}" for a, b in zip(time, output)]
@@ -368,7 +368,7 @@ def test_hd3_of_a_tone_with_a_known_third(third_db):
 
 @pytest.mark.parametrize("text, words", [
     (tone_text(points=50), "too few"),
-    (tone_text(periods=6), "before its 8 periods"),
+    (tone_text(periods=2.9), "before its 3 periods"),
     (tone_text().replace(" 0.0000000000e+00", " nan?", 1), "not 2 numbers"),
 ])
 def test_bad_tone_runs_fail(text, words):

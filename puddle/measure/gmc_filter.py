@@ -17,8 +17,8 @@ POSITIVE = ["gmc_filter_tail_scale", "gmc_filter_f0_hz", "gmc_filter_peak", "gmc
             "gmc_filter_gm1_us", "gmc_filter_gm2_us", "gmc_filter_gm3_us", "gmc_filter_gm4_us", "gmc_filter_tone_hz"]
 RESPONSE = "gmc_filter_response.txt"
 TONE = "gmc_filter_tone.txt"
-TONE_PERIODS = 8
-WINDOW_PERIODS = 4
+TONE_PERIODS = 3
+WINDOW_PERIODS = 1
 CELL = Path("cells/gmc_filter.toml")
 DECK = Path("benches/gmc_filter.sp")
 PREDICTIONS = Path("sizing/predictions.csv")
