@@ -4,9 +4,10 @@ CMFB start-up of the Gm cell with its integrator, outputs starting from 0 V and 
 .param side={2.715u*tail} cmfb={1.086u*tail}
 .param cintg_half=303.2f cload=303.2f
 .param fold_ref_drop=0.295 sink_v=0.280
-.param stop=5u step=1n band=5m
+.param stop=5u step=1n max_step=5n band=5m
 .csparam stop={stop}
 .csparam step={step}
+.csparam max_step={max_step}
 .csparam band={band}
 
 * SUPPLY, INPUTS AND REFERENCES
@@ -83,7 +84,9 @@ alter Vcn_held dc = $&held_n
 alter Vservo dc = 0
 
 * START-UP
-tran $&step $&stop 0 $&step
+* ngspice picks each step up to max_step. Against a fixed 1 ns step, 5 ns moved the settling times by 0.3 ns at
+* most and the final common mode by less than 0.1 uV, in a fifth of the run time.
+tran $&step $&stop 0 $&max_step
 let last = length(time) - 1
 let cmfb_start_stop_ns = time[last] * 1e9
 let cmfb_start_begin_low_v = (v(outp)[0] + v(outn)[0]) / 2
