@@ -84,7 +84,7 @@ alter Vcn_held dc = $&held_n
 alter Vservo dc = 0
 
 * START-UP
-* ngspice picks each step up to max_step. Against a fixed 1 ns step, 5 ns moved the settling times by 0.3 ns at
+* ngspice picks each step up to max_step. Against a fixed 1 ns step, 5 ns moved the settling times by 0.5 ns at
 * most and the final common mode by less than 0.1 uV, in a fifth of the run time.
 tran $&step $&stop 0 $&max_step
 let last = length(time) - 1
