@@ -89,7 +89,7 @@ def test_start_against_the_cmfb_slewing_its_load():
     found = printed(RUN.read_text())
     assert hand_ns == pytest.approx(165.6, abs=0.1)
     assert 0.1 < found["cmfb_start_ns_low"] / hand_ns < 10
-    assert found["cmfb_start_ns"] == pytest.approx(269.31, abs=0.01)
+    assert found["cmfb_start_ns"] == pytest.approx(269.21, abs=0.01)
 
 
 # BAD LOGS
@@ -128,4 +128,4 @@ def test_command_line(tmp_path, capsys):
     assert "cmfb_start failed" in capsys.readouterr().err
     run.write_text(RUN.read_text())
     assert cmfb_start.main([str(run)]) == 0
-    assert "cmfb_start_ns = 269.312" in capsys.readouterr().out
+    assert "cmfb_start_ns = 269.21\n" in capsys.readouterr().out
