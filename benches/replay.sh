@@ -7,6 +7,7 @@ cd "$(dirname "$0")/.."
 spec=$1 out=$2
 shift 2
 init=$(dirname "$spec")/spice
+corners=$(python3 -c "import tomllib; print(' '.join(c['name'] for c in tomllib.load(open('signoff/puddle.limits.toml', 'rb'))['corner']))")
 [ -f "$init/.spiceinit" ] || { echo "replay: $init/.spiceinit is missing" >&2; exit 1; }
 
 # EACH RUN ON ITS OWN EXTRACTION
@@ -21,6 +22,11 @@ for bench in "$@"; do
         [ -f "$run/run.sp" ] || continue
         found=1
         name=$(basename "$run")
+        corner=""
+        for each in $corners; do
+            case "$name" in "$each" | "$each"_*) corner=$each ;; esac
+        done
+        [ -n "$corner" ] || { echo "replay: $run names no corner of the limits" >&2; exit 1; }
         folder=$out/$bench/$name
         rm -rf "$folder"
         mkdir -p "$folder"
@@ -31,7 +37,7 @@ for bench in "$@"; do
         (cd "$folder" && SPICE_USERINIT_DIR=$(realpath "$init") PDK=ihp-sg13g2 ngspice -b run.sp > run.log 2>&1) \
             || { echo "replay: ngspice failed in $folder" >&2; exit 1; }
         if [ -n "$post" ]; then
-            SIGNOFF_DIR=$folder bash -e -o pipefail -c "$post" > "$folder/post.log" 2>&1 \
+            SIGNOFF_DIR=$folder SIGNOFF_CORNER=$corner bash -e -o pipefail -c "$post" > "$folder/post.log" 2>&1 \
                 || { echo "replay: the post failed in $folder" >&2; exit 1; }
         fi
     done

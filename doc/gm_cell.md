@@ -79,7 +79,7 @@ Signoff extracts the cells afresh on every run, and the pieces it splits a net i
 
 - Every deck sets nodesets on every labelled net of each cell it holds, at the free operating point of tt_27 and the nominal tail.
 - Every post step fails on a log where ngspice took the transient fallback.
-- The benches' time-outs are 10 minutes, and 20 for the shared stack.
+- Each bench's time-out is set from its slowest run on 2 cores (doc/ci_timing.md). A run that falls back fails its post whatever its time.
 
 We ran every deck of this commit on copies of five of those gm_cell extractions and of three gm_cell_x3 extractions, at every corner and tail scale, outside signoff and with the posts of this commit (415 runs). No run fell back, and every post passed. Before the nodesets, one of the five gm_cell extractions failed the ff_m40 saturation sweep in the same way as CI. Gmin stepping is still taken by every operating point of cmfb_x3 at ss_125 on two of the three extractions. The nodesets also cut the runs, gm_cell_x3 from about 200 s to 10 to 20 s.
 

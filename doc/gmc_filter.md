@@ -50,7 +50,7 @@ The channel takes most of the filter's outline, which is 1.4 times the whole blo
 | bench | deck, post | what it runs |
 | --- | --- | --- |
 | gmc_integrator | benches/gmc_integrator.sp, puddle.measure.gmc_integrator | at 0.4, 1 and 2.5 times the tail, the AC gain's unity-gain frequency and the phase at 10 MHz; the differential capacitance at 10 MHz from a current driven into the outputs; gm1 with the outputs held through 10 nF |
-| gmc_filter | benches/gmc_filter.sp, puddle.measure.gmc_filter | a search of five steps for the tail scale that puts f0 at 10 MHz; at that scale the lowpass response from 100 kHz to 100 MHz, the gm of each pair with its neighbours held, and a transient of 200 mVpp differential at f0/3 for HD3 |
+| gmc_filter | benches/gmc_filter.sp, puddle.measure.gmc_filter | a search of four steps for the tail scale that puts f0 at 10 MHz; at the scale the last step gives, the lowpass response from 100 kHz to 100 MHz, the gm of each pair with its neighbours held, and a transient of three periods of 200 mVpp differential at f0/3 for HD3, read over its last period |
 
 The deck reads f0 where the lowpass phase has fallen 90 degrees from its value at 100 kHz, and Q as the gain there over the gain at 100 kHz. The post fits the ideal lowpass biquad to the response up to 3 f0 and gives the largest difference in gain from the ideal biquad of the deck's f0, Q and passband gain. The lead gate sits the PMOS cascode's source-gate voltage below the outputs, as in the Gm cell's benches. The servos, the nodesets and the reference sources are those of the Gm cell's benches.
 
