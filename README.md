@@ -150,7 +150,7 @@ make test NETLISTER=jinja2
 - `make klvs` runs the kit's KLayout LVS deck in deep mode on every cell, and `make layout-check` checks guard rings (closed, under their implant, at the width of the intent), dummies, unit pitch and centroids against cells/NAME.intent (doc/layout_check.md). CI runs both and fails when either fails.
 - `make plots` draws the bench plots in doc/ from the runs of the last sign-off.
 - `make tables` rebuilds the gm/Id tables. They are written with a zero gzip time stamp, no file name and a fixed compression level, so two runs give the same bytes, and `zcat` shows one as text. `make sizing` rewrites doc/sizing.md, sizing/sizes.toml and sizing/predictions.csv and draws doc/sizing.png. All are committed, and the tests fail when a fresh sizing run differs from the three text files. The search runs one worker process a core, each with its own run folder under build/sizing.
-- CI runs `.ci/run`, which makes the venvs, builds, runs the tests and sign-off, and prints signoff/pending and its own run time.
+- CI runs `.ci/run`, which makes the venvs, builds, runs the tests and sign-off, and prints signoff/pending, the time of each stage, the netlist path and its own run time. doc/ci_timing.md gives the stage and bench times on 2 and 8 cores.
 
 Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails is on signoff/pending, which lists the open work.
 
@@ -184,10 +184,10 @@ tests/cases/hdl21 holds Hdl21's netlist of every cell, written by `make hdl21-ca
 | puddle/ | kit access, parameters, device records, the cell records both netlisters share, drawing, mismatch, rppd model, read-back, layout check, KLayout LVS runner, the netlist reader that compares the two netlisters, and the layout, Hdl21 and Jinja2 netlist commands; the generators in puddle/primitives (transistor unit, guard ring, placement of centroid patterns, pair, mirror, cascode pair, string, MIM array, plain MIM and MIM pair, MOS capacitor); the Gm cell's, the integrator's and the filter's netlists and layouts in puddle/blocks; the benches' post steps in puddle/measure; and the sizing code in puddle/sizing (the top sizer with its worker processes, specification, design, operating_point, biquad with the f0 and Q terms from the characteristic polynomial, matching, tuning with the loop's corners, search over the candidates, limits, area and parts that draw each part to count it, gmid for the gm/Id tables, stack, pair_sweep, checks with the AC and DC second simulations, loop and report) |
 | sizing/ | inputs.toml with the plan's choices, attempts.md with the grids tried before, the gm/Id tables in gmid/ (.csv.gz) and the generated sizes.toml and predictions.csv |
 | cells/ | one parameter file and one matching-intent file a cell |
-| benches/ | ngspice testbenches that signoff runs, and the plot scripts of the mirror, string, cap, cap_sigma, mim, MOS capacitor, Gm cell, filter and sizing figures |
+| benches/ | ngspice testbenches that signoff runs, the plot scripts of the mirror, string, cap, cap_sigma, mim, MOS capacitor, Gm cell, filter and sizing figures, replay.sh, which reruns the decks on the runs of an earlier sign-off, and rework_figures.py, which compares the two |
 | signoff/ | puddle.toml, the locked puddle.limits.toml, and pending with the open work |
 | tests/ | pytest, with cases/ (Hdl21's netlists in cases/hdl21), fixtures/ and faults/ (the patches of the planted faults) |
-| doc/ | design_review.rst, layout_check.md, cap_array.md, sizing.md, gm_cell.md, gmc_filter.md, mirror.png, string.png, cap.png, cap_sigma.png, mim.png, mos_cap.png, gm_cell.png, gmc_filter.png, sizing.png |
+| doc/ | design_review.rst, layout_check.md, cap_array.md, sizing.md, gm_cell.md, gmc_filter.md, ci_timing.md, mirror.png, string.png, cap.png, cap_sigma.png, mim.png, mos_cap.png, gm_cell.png, gmc_filter.png, sizing.png |
 | .ci/run | the CI script |
 
 build/ is generated and not committed.
