@@ -93,6 +93,15 @@ def lead_resistance(table, cascode, width_um):
 # LOCK AT ONE CORNER
 def lock(sizer, corner, design, compress=True):
     """The master's side current in lock, with its stack, parasitics, gain and compression at this corner."""
+    key = (corner, compress, design.unit_width_um, design.integrating_units, design.c1_units, design.c1_fraction,
+           design.n, design.vcm, design.vref if compress else None, tuple(design.sizes.items()))
+    if key not in sizer.locks:
+        sizer.locks[key] = _lock(sizer, corner, design, compress)
+    current, gm, master, cell, pairs, caps, master_gain, squeeze = sizer.locks[key]
+    return current, gm, master, cell, {name: dict(pair) for name, pair in pairs.items()}, dict(caps), master_gain, squeeze
+
+
+def _lock(sizer, corner, design, compress):
     nmos, pmos = sizer.tables[corner][NMOS], sizer.tables[corner][PMOS]
     rules, units = sizer.rules, sizer.units
     unit = sizer.unit_cap(corner)

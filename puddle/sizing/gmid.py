@@ -38,6 +38,8 @@ SWEEP_FILE = "sweep.txt"
 NGSPICE = "ngspice"
 GRID_TOLERANCE = 1e-6
 MATCH_TOLERANCE = 1e-9
+# The search asks a table for the same points many times over, so each table keeps this many solved points
+SOLVED_MOST = 200_000
 
 
 class TableError(ValueError):
@@ -284,6 +286,7 @@ class Table:
     def __init__(self, device, corner, rows, path):
         self.device, self.corner, self.path = device, corner, path
         self._grids = {}
+        self._solved = {}
         data = np.array(rows)
         for length in sorted(set(data[:, 0])):
             part = data[data[:, 0] == length]
@@ -333,6 +336,16 @@ class Table:
         found["id_per_um"] = math.exp(found["id_per_um"])
         return found
 
+    def _remembered(self, key, solve):
+        """A copy of the point solved for key, solved now where it has not been. The key holds the sign of each
+        voltage, since 0.0 and -0.0 are one key but may give points that differ in the sign of a zero."""
+        found = self._solved.get(key)
+        if found is None:
+            if len(self._solved) >= SOLVED_MOST:
+                self._solved.clear()
+            found = self._solved[key] = solve()
+        return dict(found)
+
     def point(self, l_um, vgs, vds, vsb=0.0):
         axes, _ = self._grid(l_um)
         vsb, vds, vgs = self._inside(axes, vsb, vds, vgs)
@@ -377,8 +390,9 @@ class Table:
     def at_density(self, l_um, id_per_um, vds, vsb=0.0):
         if not (math.isfinite(id_per_um) and id_per_um > 0):
             raise TableError(f"a density of {id_per_um} A/um is not a positive number")
-        return self._solve(l_um, 0, math.log(id_per_um), vds, vsb, f"{id_per_um:.5g} A/um", highest=False,
-                           shown=math.exp)
+        key = ("density", l_um, id_per_um, vds, vsb, math.copysign(1, vds), math.copysign(1, vsb))
+        return self._remembered(key, lambda: self._solve(l_um, 0, math.log(id_per_um), vds, vsb,
+                                                         f"{id_per_um:.5g} A/um", highest=False, shown=math.exp))
 
     def at_gm_id(self, l_um, gm_id, vds, vsb=0.0):
         # The PMOS gm/Id rises over the first steps of deep weak inversion, so where two vgs give the same gm/Id
@@ -386,7 +400,9 @@ class Table:
         if not math.isfinite(gm_id):
             raise TableError(f"a gm/Id of {gm_id} is not a number")
         column = QUANTITIES.index("gm_id")
-        return self._solve(l_um, column, gm_id, vds, vsb, f"a gm/Id of {gm_id:g} /V", highest=True)
+        key = ("gm_id", l_um, gm_id, vds, vsb, math.copysign(1, vds), math.copysign(1, vsb))
+        return self._remembered(key, lambda: self._solve(l_um, column, gm_id, vds, vsb, f"a gm/Id of {gm_id:g} /V",
+                                                         highest=True))
 
 
 def read_gzip(path):

@@ -19,7 +19,8 @@ RUNS = ROOT / "build" / "sizing"
 
 
 class Sizer:
-    """The targets, the plan's inputs, the kit's tables and mismatch terms, and the pair sweeps run so far."""
+    """The targets, the plan's inputs, the kit's tables and mismatch terms, and the pair sweeps and locks found so
+    far."""
 
     def __init__(self, tables=None, inputs_path=INPUTS, limits_path=LIMITS, runs=RUNS):
         self.tables_path, self.inputs_path, self.limits_path = tables, inputs_path, limits_path
@@ -34,6 +35,7 @@ class Sizer:
                              PMOS: mismatch.kit_parameters("sg13g2_lv_pmos")}
         self.runs = Path(runs)
         self.sweeps = {}
+        self.locks = {}
         master = self.rules["master_units"]
         slave = self.rules["slave_over_master"] * master
         split = slave / self.target["q"]

@@ -4,6 +4,9 @@ from dataclasses import dataclass
 
 # Cascode sources stay within the gm/Id tables' body bias; any room beyond goes to the cascode
 BODY_MOST = 0.6
+# The search builds the same stacks many times over, so this many built stacks are kept
+BUILT_MOST = 50_000
+BUILT = {}
 
 
 class StackError(ValueError):
@@ -87,6 +90,15 @@ def folded(nmos, pmos, sizes, input_current, vcm, swing, vdd, aux=False, others=
     further pairs folding into the same node, as in a shared stack, and cascode_current sets the branch's current
     where it is not the share of the input device's. The folding sources, cascodes and sinks grow in width with
     their currents, so they keep the density of sizes."""
+    key = (nmos, pmos, tuple(sizes.items()), input_current, vcm, swing, vdd, aux, tuple(others), cascode_current)
+    if key not in BUILT:
+        if len(BUILT) >= BUILT_MOST:
+            BUILT.clear()
+        BUILT[key] = _folded(nmos, pmos, sizes, input_current, vcm, swing, vdd, aux, others, cascode_current)
+    return BUILT[key]
+
+
+def _folded(nmos, pmos, sizes, input_current, vcm, swing, vdd, aux, others, cascode_current):
     share = sizes["cascode_share"]
     if cascode_current is None:
         cascode_current = share * input_current
