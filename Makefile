@@ -15,7 +15,7 @@ HDL_LOG := build/hdl21-venv.log
 NETLIST_hdl21 = $(HDL_PYTHON) -m puddle.netlist
 NETLIST_jinja2 = $(PYTHON) -m puddle.netlist_jinja
 
-.PHONY: all venv test klvs layout-check signoff plots tables sizing hdl21-cases clean FORCE
+.PHONY: all venv test test-quick klvs layout-check signoff plots tables sizing hdl21-cases clean FORCE
 
 all: $(GDS) $(NETLISTS)
 
@@ -78,6 +78,10 @@ hdl21-cases: $(HDL_VENV)/done
 test: all
 	$(PYTHON) -m pytest -q tests
 
+# Every test but those that run ngspice
+test-quick: all
+	$(PYTHON) -m pytest -q -m "not ngspice" tests
+
 klvs: all
 	$(PYTHON) -m puddle.klvs $(CELLS)
 
@@ -102,9 +106,11 @@ plots: $(VENV)/done
 tables: $(VENV)/done
 	$(PYTHON) -m puddle.sizing.gmid
 
-# doc/sizing.md and sizing/sizes.toml are committed; the tests fail when they differ from a fresh run
+# doc/sizing.md, sizing/sizes.toml and sizing/predictions.csv are committed with the log of every pair sweep in
+# tests/cases/sizing. The tests rerun the sizing on those logs and fail when a file differs or a log is missing.
 sizing: $(VENV)/done
-	$(PYTHON) -m puddle.sizing
+	rm -rf tests/cases/sizing
+	$(PYTHON) -m puddle.sizing --record tests/cases/sizing
 	$(PYTHON) benches/plot_sizing.py
 
 clean:

@@ -15,9 +15,10 @@ from puddle.primitives import mim_plain
 from puddle.sizing import (area, biquad, gmid, limits, loop, matching, operating_point, pair_sweep, parts, report,
                            search, stack, tuning)
 from puddle.sizing.design import design_from_sizes
+from puddle.sizing import sizer as sizer_module
 from puddle.sizing.sizer import Sizer
 from puddle.sizing.specification import SizingError, inputs, read, targets
-from tests.conftest import ROOT
+from tests.conftest import ROOT, SIZING_LOGS
 
 CASES = ROOT / "tests" / "cases"
 NMOS = "sg13_lv_nmos"
@@ -358,9 +359,46 @@ def test_the_sized_cells_keep_their_margins_and_gain(sizer, design):
         assert each.node_gain >= sizer.rules["gain_least"]
 
 
+def check_sizing(logs):
+    return subprocess.run([sys.executable, "-m", "puddle.sizing", "--check", "--logs", str(logs)], cwd=ROOT,
+                          capture_output=True, text=True)
+
+
 def test_the_committed_sizing_is_current():
-    result = subprocess.run([sys.executable, "-m", "puddle.sizing", "--check"], cwd=ROOT, capture_output=True, text=True)
+    result = check_sizing(SIZING_LOGS)
     assert result.returncode == 0, result.stderr
+
+
+def test_a_sweep_without_its_log_fails(tmp_path):
+    (tmp_path / "logs").mkdir()
+    result = check_sizing(tmp_path / "logs")
+    assert result.returncode == 1
+    assert "sizing failed: no committed log" in result.stderr
+    assert "Traceback" not in result.stderr
+
+
+def test_logs_and_record_together_are_refused(tmp_path, capsys):
+    with pytest.raises(SystemExit) as stopped:
+        sizer_module.main(["--check", "--logs", str(tmp_path), "--record", str(tmp_path)])
+    assert stopped.value.code == 2
+    assert "can't be given together" in capsys.readouterr().err
+
+
+def test_a_lock_is_given_as_a_copy(sizer, design):
+    first = biquad.lock(sizer, "tt_27", design)
+    first[5]["cintg"] = 0.0
+    first[4]["master"]["gm"] = 0.0
+    again = biquad.lock(sizer, "tt_27", design)
+    assert again[5]["cintg"] > 0 and again[4]["master"]["gm"] > 0
+
+
+def test_each_sizing_log_names_its_generator():
+    logs = sorted(SIZING_LOGS.glob("*.txt"))
+    assert len(logs) > 100
+    for path in logs:
+        with path.open() as log:
+            assert re.match(r"written by python -m puddle\.sizing --record \(make sizing\) with ngspice-\d+",
+                            log.readline()), path.name
 
 
 
@@ -544,6 +582,7 @@ def test_the_committed_mos_cap_is_the_sized_load():
     assert f".param vcm={sizes['bias']['vcm_v']:g} " in bench
 
 
+@pytest.mark.ngspice
 def test_the_lead_resistance_against_an_operating_point(sizer, design, typical, tmp_path):
     # The lead device drawn as units of the table's 5 um, its source at the output and 50 mV across it
     cascode = typical.node1[0].device("pcascode")

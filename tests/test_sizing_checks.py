@@ -14,6 +14,7 @@ def fast(sizer, design):
 
 
 # AGAINST NGSPICE
+@pytest.mark.ngspice
 def test_fold_pole_against_an_ac_run(sizer, typical):
     found = checks.fold_pole(sizer.corners["tt_27"], typical.stack)
     print(f"\nfolding node pole at tt_27: {found.pole_hz / 1e6:.1f} MHz from the AC run, {found.hand_hz / 1e6:.1f} MHz "
@@ -23,6 +24,7 @@ def test_fold_pole_against_an_ac_run(sizer, typical):
     assert checks.agrees(found.pole_hz, found.hand_hz)
 
 
+@pytest.mark.ngspice
 def test_compression_against_a_sweep_on_a_kit_tail(sizer, design, fast):
     found = checks.compression(sizer.corners["ff_m40"], checks.master_pair(), fast.current, design.vcm, design.vref,
                                fast.stack.fold_node)
@@ -209,10 +211,44 @@ def test_a_missing_ngspice_fails(tmp_path, monkeypatch):
         checks.run(tmp_path / "run", "missing tool\n.end\n", ("pole.txt",))
 
 
+@pytest.mark.ngspice
 def test_a_run_that_writes_nothing_fails(tmp_path):
     deck = "writes nothing\nR1 a 0 1\nV1 a 0 1\n.control\nop\n.endc\n.end\n"
     with pytest.raises(checks.CheckError, match="wrote no pole.txt"):
         checks.run(tmp_path / "run", deck, ("pole.txt",))
+
+
+# LOGS
+DECK = "logged deck\nR1 a 0 1\n.end\n"
+
+
+def test_a_written_log_reads_back(tmp_path):
+    checks.write_log(tmp_path, "written by this test", DECK, {"sweep.txt": "-1 2 \n0 0 \n", "bias.txt": "a b\n"})
+    path = tmp_path / f"{checks.digest(DECK)}.txt"
+    assert path.read_text().splitlines()[0] == "written by this test"
+    assert checks.run(tmp_path / "run", DECK, ("sweep.txt",), tmp_path) == {"sweep.txt": "-1 2 \n0 0 \n"}
+    assert not (tmp_path / "run").exists()
+
+
+def test_a_deck_without_its_log_fails(tmp_path):
+    checks.write_log(tmp_path, "written by this test", DECK, {"sweep.txt": "0 0\n"})
+    with pytest.raises(checks.CheckError, match="no committed log"):
+        checks.run(tmp_path / "run", DECK.replace("R1 a 0 1", "R1 a 0 2"), ("sweep.txt",), tmp_path)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("R1 a 0 1", "R1 a 0 2"), "another deck"),
+    (lambda text: text.replace("== sweep.txt", "== bias.txt"), "holds no sweep.txt"),
+    (lambda text: text + "== sweep.txt\n0 0\n", "twice"),
+    (lambda text: "written by this test\nstray line\n" + text.split("\n", 1)[1], "before its first section"),
+    (lambda text: "", "another deck"),
+])
+def test_a_log_that_does_not_hold_the_deck_and_its_outputs_fails(tmp_path, change, message):
+    checks.write_log(tmp_path, "written by this test", DECK, {"sweep.txt": "0 0\n"})
+    path = tmp_path / f"{checks.digest(DECK)}.txt"
+    path.write_text(change(path.read_text()))
+    with pytest.raises(checks.CheckError, match=message):
+        checks.run(tmp_path / "run", DECK, ("sweep.txt",), tmp_path)
 
 
 def test_a_garbled_sizes_file_fails(tmp_path):

@@ -1,4 +1,5 @@
 import cmath
+import hashlib
 import math
 import shutil
 import subprocess
@@ -77,9 +78,57 @@ def servo(name, gate, start, error, gain, vdd):
             f"C{name} {gate} 0 {HOLD_F:g}"]
 
 
+# LOGS
+# Given a folder of logs, run reads each deck's outputs from the log named by the deck's digest there instead of
+# running ngspice. With RECORD set to (folder, first line), run writes that log after each ngspice run.
+RECORD = None
+SECTION = "== "
+
+
+def digest(deck):
+    return hashlib.sha256(deck.encode()).hexdigest()[:20]
+
+
+def write_log(folder, first_line, deck, texts):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = [first_line, f"{SECTION}check.sp", deck.rstrip("\n")]
+    for name, text in texts.items():
+        lines += [f"{SECTION}{name}", text.rstrip("\n")]
+    (folder / f"{digest(deck)}.txt").write_text("\n".join(lines) + "\n")
+
+
+def read_log(folder, deck, outputs):
+    """{name: text} of the named outputs from the committed log of deck, which must hold the deck itself."""
+    path = Path(folder) / f"{digest(deck)}.txt"
+    if not path.is_file():
+        raise CheckError(f"no committed log {path} for the deck {deck.splitlines()[0]!r}; "
+                         f"rerun the command its folder's logs name in their first line")
+    sections, name = {}, None
+    for line in path.read_text().splitlines()[1:]:
+        if line.startswith(SECTION):
+            name = line[len(SECTION):]
+            if name in sections:
+                raise CheckError(f"the log {path} holds {name} twice")
+            sections[name] = []
+        elif name is None:
+            raise CheckError(f"the log {path} has a line before its first section: {line!r}")
+        else:
+            sections[name].append(line)
+    texts = {name: "\n".join(lines) + "\n" for name, lines in sections.items()}
+    if texts.get("check.sp") != deck:
+        raise CheckError(f"the log {path} was written from another deck")
+    missing = [name for name in outputs if name not in texts]
+    if missing:
+        raise CheckError(f"the log {path} holds no {', '.join(missing)}")
+    return {name: texts[name] for name in outputs}
+
+
 # RUNNER
-def run(folder, deck, outputs):
-    """{name: text} of the named output files of one ngspice run of deck in folder."""
+def run(folder, deck, outputs, logs=None):
+    """{name: text} of the named output files of one ngspice run of deck in folder, or of its log in logs."""
+    if logs is not None:
+        return read_log(logs, deck, outputs)
     folder = Path(folder)
     if shutil.which(NGSPICE) is None:
         raise CheckError(f"{NGSPICE} is not on the path")
@@ -102,6 +151,8 @@ def run(folder, deck, outputs):
         if not path.is_file():
             raise CheckError(f"ngspice wrote no {name} in {folder}, see check.log")
         texts[name] = path.read_text()
+    if RECORD is not None:
+        write_log(*RECORD, deck, texts)
     return texts
 
 

@@ -70,7 +70,7 @@ def compression(sizer, corner, design, current, vref):
         folder = sizer.runs / corner / f"pair_{len(sizer.sweeps)}"
         sizer.sweeps[key] = pair_sweep.run(folder, sizer.corners[corner], design.unit_width_um,
                                            sizer.rules["pair_length_um"], sizer.units["master"],
-                                           2 * math.exp(0.02 * bucket), level, 0.95)
+                                           2 * math.exp(0.02 * bucket), level, 0.95, sizer.logs)
     return pair_sweep.compression(sizer.sweeps[key], vref)
 
 

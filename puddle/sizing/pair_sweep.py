@@ -38,10 +38,11 @@ def deck(corner, width_um, length_um, units, current, vcm, vdrain):
     return "\n".join(lines) + "\n"
 
 
-def run(folder, corner, width_um, length_um, units, current, vcm, vdrain):
-    """[(vid, drain current difference)] of the pair, from ngspice in folder."""
+def run(folder, corner, width_um, length_um, units, current, vcm, vdrain, logs=None):
+    """[(vid, drain current difference)] of the pair, from ngspice in folder or from its log in logs."""
     try:
-        texts = checks.run(folder, deck(corner, width_um, length_um, units, current, vcm, vdrain), ("sweep.txt",))
+        texts = checks.run(folder, deck(corner, width_um, length_um, units, current, vcm, vdrain), ("sweep.txt",),
+                           logs)
     except checks.CheckError as error:
         raise SweepError(str(error)) from None
     return parse(texts["sweep.txt"])

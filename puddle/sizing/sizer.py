@@ -8,8 +8,8 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 from .. import mismatch
-from . import biquad, gmid, limits, loop, matching, operating_point, parts, report, search, stack, tuning
-from .design import SIZES, Design
+from . import biquad, checks, gmid, limits, loop, matching, operating_point, parts, report, search, stack, tuning
+from .design import SIZES, Design, design_from_sizes
 from .operating_point import NMOS, PMOS
 from .specification import INPUTS, LIMITS, ROOT, SizingError, inputs, targets, unit_cap
 
@@ -20,10 +20,11 @@ RUNS = ROOT / "build" / "sizing"
 
 class Sizer:
     """The targets, the plan's inputs, the kit's tables and mismatch terms, and the pair sweeps and locks found so
-    far."""
+    far. With logs, the pair sweeps are read from the logs in that folder instead of ngspice."""
 
-    def __init__(self, tables=None, inputs_path=INPUTS, limits_path=LIMITS, runs=RUNS):
+    def __init__(self, tables=None, inputs_path=INPUTS, limits_path=LIMITS, runs=RUNS, logs=None):
         self.tables_path, self.inputs_path, self.limits_path = tables, inputs_path, limits_path
+        self.logs = logs
         self.target = targets(limits_path)
         self.rules = inputs(inputs_path)
         self.corners = {corner["name"]: corner for corner in self.target["corners"]}
@@ -160,7 +161,7 @@ def search_all(sizer, workers=None):
     workers = workers or min(count, os.cpu_count() or 1)
     if workers <= 1:
         return search.candidates(sizer, close)
-    arguments = (sizer.tables_path, sizer.inputs_path, sizer.limits_path, sizer.runs)
+    arguments = (sizer.tables_path, sizer.inputs_path, sizer.limits_path, sizer.runs, sizer.logs)
     WORKER["runs"] = sizer.runs
     context = multiprocessing.get_context("fork")
     with ProcessPoolExecutor(workers, mp_context=context, initializer=start_worker, initargs=(arguments,)) as pool:
@@ -211,9 +212,16 @@ def main(argv=None):
     parser.add_argument("--sizes", type=Path, default=SIZES)
     parser.add_argument("--predictions", type=Path, default=PREDICTIONS)
     parser.add_argument("--check", action="store_true", help="compare with the written files instead of writing them")
+    parser.add_argument("--logs", type=Path, help="read each pair sweep from its log in this folder instead of ngspice")
+    parser.add_argument("--record", type=Path, help="write the log of each pair sweep into this folder")
     arguments = parser.parse_args(argv)
+    if arguments.logs and arguments.record:
+        parser.error("--logs and --record can't be given together")
     try:
-        sizer = Sizer()
+        if arguments.record:
+            checks.RECORD = (arguments.record, f"written by python -m puddle.sizing --record (make sizing) with "
+                                               f"{gmid.ngspice_version()}")
+        sizer = Sizer(logs=arguments.logs)
         result = size(sizer)
         written = {arguments.doc: report.markdown(sizer, result), arguments.sizes: report.sizes(sizer, result),
                    arguments.predictions: report.predictions(sizer, result)}
@@ -231,6 +239,14 @@ def main(argv=None):
             print(f"wrote {path}")
     if stale:
         print(f"sizing: {', '.join(stale)} differ from a fresh run; run make sizing and commit", file=sys.stderr)
+        return 1
+
+    # THE WRITTEN SIZES
+    # The tests evaluate the design as the sizes file records it, so its pair sweeps are run, or read, here too
+    try:
+        Sizer(runs=RUNS / "written", logs=arguments.logs).predict(design_from_sizes(arguments.sizes))
+    except (ValueError, RuntimeError) as error:
+        print(f"sizing failed on the written sizes: {error}", file=sys.stderr)
         return 1
     for miss in result.misses:
         print(f"miss: {miss}")

@@ -146,10 +146,11 @@ make test NETLISTER=jinja2
 - NETLISTER=hdl21 fails when the Hdl21 venv can't be made, and NETLISTER=jinja2 uses Jinja2 even where Hdl21 installs. The path used is kept in build/netlister, and every netlist is rebuilt when it changes. make also takes NETLISTER from the environment, so `NETLISTER=jinja2 .ci/run` runs CI on the Jinja2 path.
 
 - `make signoff` builds every layout and netlist from source into build/ and runs `signoff run signoff/puddle.toml`.
-- `make test` builds, then runs pytest.
+- `make test` builds, then runs every test, those that run ngspice too.
+- `make test-quick` builds, then runs every test but those marked ngspice.
 - `make klvs` runs the kit's KLayout LVS deck in deep mode on every cell, and `make layout-check` checks guard rings (closed, under their implant, at the width of the intent), dummies, unit pitch and centroids against cells/NAME.intent (doc/layout_check.md). CI runs both and fails when either fails.
 - `make plots` draws the bench plots in doc/ from the runs of the last sign-off.
-- `make tables` rebuilds the gm/Id tables. They are written with a zero gzip time stamp, no file name and a fixed compression level, so two runs give the same bytes, and `zcat` shows one as text. `make sizing` rewrites doc/sizing.md, sizing/sizes.toml and sizing/predictions.csv and draws doc/sizing.png. All are committed, and the tests fail when a fresh sizing run differs from the three text files. The search runs one worker process a core, each with its own run folder under build/sizing.
+- `make tables` rebuilds the gm/Id tables. They are written with a zero gzip time stamp, no file name and a fixed compression level, so two runs give the same bytes, and `zcat` shows one as text. `make sizing` rewrites doc/sizing.md, sizing/sizes.toml and sizing/predictions.csv, draws doc/sizing.png and writes the log of every pair sweep it runs into tests/cases/sizing. All are committed. The tests rerun the sizing on those logs instead of ngspice, and fail when a sweep has no log or the run differs from the three text files. The search runs one worker process a core, each with its own run folder under build/sizing.
 - CI runs `.ci/run`, which makes the venvs, builds, runs the tests and sign-off, and prints signoff/pending and its own run time.
 
 Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails is on signoff/pending, which lists the open work.
@@ -186,7 +187,7 @@ tests/cases/hdl21 holds Hdl21's netlist of every cell, written by `make hdl21-ca
 | cells/ | one parameter file and one matching-intent file a cell |
 | benches/ | ngspice testbenches that signoff runs, and the plot scripts of the mirror, string, cap, cap_sigma, mim, MOS capacitor, Gm cell, filter and sizing figures |
 | signoff/ | puddle.toml, the locked puddle.limits.toml, and pending with the open work |
-| tests/ | pytest, with cases/ (Hdl21's netlists in cases/hdl21), fixtures/ and faults/ (the patches of the planted faults) |
+| tests/ | pytest, with cases/ (Hdl21's netlists in cases/hdl21, the sizing's pair sweeps in cases/sizing), fixtures/ and faults/ (the patches of the planted faults) |
 | doc/ | design_review.rst, layout_check.md, cap_array.md, sizing.md, gm_cell.md, gmc_filter.md, mirror.png, string.png, cap.png, cap_sigma.png, mim.png, mos_cap.png, gm_cell.png, gmc_filter.png, sizing.png |
 | .ci/run | the CI script |
 
