@@ -15,7 +15,7 @@ HDL_LOG := build/hdl21-venv.log
 NETLIST_hdl21 = $(HDL_PYTHON) -m puddle.netlist
 NETLIST_jinja2 = $(PYTHON) -m puddle.netlist_jinja
 
-.PHONY: all venv test test-quick klvs layout-check signoff plots tables sizing hdl21-cases clean FORCE
+.PHONY: all venv test test-quick cap-sigma-case klvs layout-check signoff plots tables sizing hdl21-cases clean FORCE
 
 all: $(GDS) $(NETLISTS)
 
@@ -112,6 +112,11 @@ sizing: $(VENV)/done
 	rm -rf tests/cases/sizing
 	$(PYTHON) -m puddle.sizing --record tests/cases/sizing
 	$(PYTHON) benches/plot_sizing.py
+
+# tests/cases/cap_sigma_equal_units_tt_27.txt is the cap_sigma bench's output at equal units, committed so that
+# the test of its post step needs no ngspice
+cap-sigma-case: all
+	$(PYTHON) tests/write_cap_sigma_case.py
 
 clean:
 	rm -rf build

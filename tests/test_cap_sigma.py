@@ -1,8 +1,6 @@
 import math
-import os
 import re
 import statistics
-import subprocess
 
 import pytest
 
@@ -14,8 +12,6 @@ from tests.conftest import ROOT
 
 CELLS = ROOT / "cells"
 CASES = ROOT / "tests" / "cases"
-BENCH = ROOT / "benches" / "cap_sigma.sp"
-NETLISTS = [ROOT / "build" / "netlist" / f"{cell}.spice" for cell in ("cap_c1_cintg", "cap_c1_cintg_half", "cap_c3", "mim_c3")]
 LOG = """
 cap_sigma_ff_c1_cintg_c1 = 3300.0
 cap_sigma_ff_c3_c3a = 304.0
@@ -210,28 +206,16 @@ def test_wiring_share_lowers_the_expected_ratio():
 
 # BENCH ON THE SCHEMATIC NETLISTS
 def simulate(folder, library_section, seed, extra=""):
-    """The bench on the schematic netlists with the kit's cap_cmim alone, so wiring is left out."""
-    for netlist in NETLISTS:
-        assert netlist.is_file(), f"{netlist} is not built; run make all"
-    folder.mkdir(exist_ok=True)
-    title, body = BENCH.read_text().split("\n", 1)
-    includes = "".join(f".include {netlist}\n" for netlist in NETLISTS)
-    deck = folder / f"run_{seed}.sp"
-    deck.write_text(f"{title}\n.lib {kit.ngspice_models() / 'cornerCAP.lib'} {library_section}\n"
-                    f".option seed={seed}\n.temp 27\n{includes}{body.replace('.endc', extra + '.endc')}")
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, env=environment, capture_output=True, text=True, timeout=120)
-    assert done.returncode == 0, done.stdout + done.stderr
-    assert not re.search(r"(?mi)^\s*error", done.stdout + done.stderr), done.stdout + done.stderr
-    return done.stdout
+    return helpers.cap_sigma_bench(folder, library_section, seed, extra)
 
 
-def test_equal_units_give_no_error(tmp_path):
-    found = dict(cap_sigma.report(simulate(tmp_path, "cap_typ", 1), CELLS))
+def test_equal_units_give_no_error():
+    found = dict(cap_sigma.report((CASES / "cap_sigma_equal_units_tt_27.txt").read_text(), CELLS))
     assert abs(found["cap_sigma_error_pct_c1_cintg"]) < 1e-6
     assert abs(found["cap_sigma_error_pct_c3"]) < 1e-6
 
 
+@pytest.mark.ngspice
 def test_every_unit_draws_its_own_term(tmp_path):
     units = {}
     for cell, instance in [("cap_c1_cintg", "xc1_cintg"), ("cap_c3", "xc3")]:
@@ -249,6 +233,7 @@ def test_every_unit_draws_its_own_term(tmp_path):
         assert capacitance[f"{suffix}_{capacitor}"] == pytest.approx(unit * sum(drawn), rel=1e-6)
 
 
+@pytest.mark.ngspice
 def test_sampled_sigma_against_the_kit(tmp_path):
     ratios = {"c1_cintg": [], "c3": []}
     for seed in range(1, SAMPLES + 1):

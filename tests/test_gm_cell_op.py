@@ -314,6 +314,7 @@ def test_sizing_gain_that_cannot_be_placed_is_a_note(tmp_path, capsys, monkeypat
 # SECOND SIMULATION AND HAND VALUES
 # Listed miss: the tables are swept at 5 um, and the 3.64 um tail unit's Vdsat sits 2.6 mV from the table's
 @pytest.mark.xfail(strict=True, reason="listed miss: the tail unit's Vdsat is 2.6 mV from the 5 um table's")
+@pytest.mark.ngspice
 def test_vdsat_against_the_models_own(tmp_path, cell, tables):
     found = gm_cell_op.figures(RUN.read_text())
     point = gm_cell_op.operating_point(found, "held")

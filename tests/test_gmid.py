@@ -50,6 +50,7 @@ def synthetic(tmp_path, gm_id, corner="tt_27", density=(1e-7, 1e-6, 1e-5, 1e-4))
 
 
 # REGENERATION
+@pytest.mark.ngspice
 def test_regenerated_table_matches_committed(tmp_path):
     run = subprocess.run([sys.executable, "-m", "puddle.sizing.gmid", "--corner", "tt_27", "--length", "1", "--out", str(tmp_path)],
                          cwd=ROOT, capture_output=True, text=True)
@@ -77,6 +78,7 @@ def test_first_line_names_the_generator_and_ngspice():
             assert "do not edit by hand" in first
 
 
+@pytest.mark.ngspice
 def test_two_runs_write_the_same_bytes(tmp_path):
     for run in ("first", "second"):
         assert gmid.main(["--corner", "tt_27", "--length", "8", "--out", str(tmp_path / run)]) == 0
@@ -138,6 +140,7 @@ def operating_point(folder, device, vgs, vds, vsb, length=1.0):
     return currents[1], (currents[2] - currents[0]) / 2e-3
 
 
+@pytest.mark.ngspice
 @pytest.mark.parametrize("device", gmid.DEVICES)
 @pytest.mark.parametrize("vgs, vds, vsb", [(0.6, 0.6, 0.0), (0.4125, 0.35, 0.0)])
 def test_table_agrees_with_an_operating_point(tmp_path, device, vgs, vds, vsb):
@@ -147,6 +150,7 @@ def test_table_agrees_with_an_operating_point(tmp_path, device, vgs, vds, vsb):
     assert found["gm_id"] == pytest.approx(gm / drain, rel=0.02)
 
 
+@pytest.mark.ngspice
 @pytest.mark.parametrize("device, length, vgs, vds, vsb", [(NMOS, 8.0, 0.55, 0.4, 0.2), (PMOS, 4.0, 0.65, 0.3, 0.0)])
 def test_long_table_agrees_with_an_operating_point(tmp_path, device, length, vgs, vds, vsb):
     drain, gm = operating_point(tmp_path, device, vgs, vds, vsb, length)
@@ -414,6 +418,28 @@ def test_density_just_past_the_sweep_fails(nmos):
     assert nmos.at_density(1.0, top, 0.3)["vgs"] == pytest.approx(1.2)
     with pytest.raises(gmid.TableError, match="reaches"):
         nmos.at_density(1.0, top * 1.0001, 0.3)
+
+
+# SOLVED POINTS
+def test_a_solved_point_is_given_as_a_copy(nmos):
+    first = nmos.at_density(1.0, 1e-6, 0.3, 0.2)
+    first["vgs"] = 9.0
+    again = nmos.at_density(1.0, 1e-6, 0.3, 0.2)
+    assert again["vgs"] != 9.0
+    assert again == nmos._solve(1.0, 0, math.log(1e-6), 0.3, 0.2, "", highest=False)
+
+
+def test_a_signed_zero_is_its_own_point(nmos):
+    plus, minus = nmos.at_gm_id(1.0, 12.0, 0.3, 0.0), nmos.at_gm_id(1.0, 12.0, 0.3, -0.0)
+    assert math.copysign(1, plus["vsb"]) == 1 and math.copysign(1, minus["vsb"]) == -1
+
+
+def test_the_kept_points_are_limited_by_count(nmos, monkeypatch):
+    monkeypatch.setattr(gmid, "SOLVED_MOST", 3)
+    nmos._solved.clear()
+    for k in range(1, 8):
+        nmos.at_density(1.0, k * 1e-7, 0.3)
+        assert len(nmos._solved) <= 3
 
 
 # SWEEP OUTPUT

@@ -197,6 +197,7 @@ def simulate(folder, library, seed):
     return done.stdout
 
 
+@pytest.mark.ngspice
 def test_string_resistance_against_hand_value(tmp_path):
     log = simulate(tmp_path, "res_typ", 1)
     measured = float(re.search(r"(?m)^string_r_ohm\s*=\s*(\S+)", log)[1])
@@ -205,6 +206,7 @@ def test_string_resistance_against_hand_value(tmp_path):
     assert measured == pytest.approx(hand, rel=0.002)
 
 
+@pytest.mark.ngspice
 def test_sampled_sigma_against_hand_value(tmp_path):
     cell = params.read(CELL)
     middle, vref = [], []
