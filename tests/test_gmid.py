@@ -438,7 +438,7 @@ def test_the_kept_points_are_limited_by_count(nmos, monkeypatch):
     monkeypatch.setattr(gmid, "SOLVED_MOST", 3)
     nmos._solved.clear()
     for k in range(1, 8):
-        nmos.at_density(1.0, k * 1e-7, 0.3)
+        nmos.at_density(1.0, k * 1e-6, 0.3)
         assert len(nmos._solved) <= 3
 
 
