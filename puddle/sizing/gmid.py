@@ -254,7 +254,7 @@ def build(names, lengths, out, work=BUILD):
         write_table(path, rows, device, name, process, temperature, version)
         return path, len(rows), cpu
 
-    with ThreadPoolExecutor(max_workers=min(len(jobs), os.cpu_count() or 1)) as pool:
+    with ThreadPoolExecutor(max_workers=min(len(jobs), len(os.sched_getaffinity(0)))) as pool:
         yield from pool.map(job, jobs)
 
 

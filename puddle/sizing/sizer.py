@@ -158,7 +158,7 @@ def run_point(index):
 def search_all(sizer, workers=None):
     """Every candidate of the grid, evaluated in worker processes; the order of the grid is kept."""
     count = len(search.grid(sizer))
-    workers = workers or min(count, os.cpu_count() or 1)
+    workers = workers or min(count, len(os.sched_getaffinity(0)))
     if workers <= 1:
         return search.candidates(sizer, close)
     arguments = (sizer.tables_path, sizer.inputs_path, sizer.limits_path, sizer.runs, sizer.logs)
