@@ -128,3 +128,66 @@ def test_runs_of_a_row_follow_its_parameters_and_samples():
     assert rework_figures.runs_of(runs, ["tt_27"], {}, 40) == runs[4:]
     with pytest.raises(rework_figures.CompareError):
         rework_figures.runs_of(runs, ["ff_m40"], {}, 0)
+
+
+# A FRESH SIGN-OFF AGAINST 073173B
+# Both runs extracted the cells afresh, so these figures carry the extraction's spread from run to run too.
+BEFORE = ROOT / "tests" / "cases" / "signoff_values_073173b.csv"
+AFTER = ROOT / "tests" / "cases" / "signoff_values_a60e2a3.csv"
+
+
+def values(text):
+    """{(row, where): value} of a copy of signoff's spec/values.csv, its first line the note of where it came from."""
+    lines = text.splitlines()
+    if not lines or not lines[0].startswith("# spec/values.csv of signoff run"):
+        raise TableError("the copy does not say where it came from in its first line")
+    found = {}
+    for row in csv.DictReader(io.StringIO("\n".join(lines[1:]))):
+        try:
+            value = float(row["value"])
+        except (KeyError, TypeError, ValueError):
+            raise TableError(f"{row.get('row')} at {row.get('where')}: {row.get('value')!r} is not a number") from None
+        if not math.isfinite(value) or (row["row"], row["where"]) in found:
+            raise TableError(f"{row['row']} at {row['where']}: {row['value']!r} is not finite or comes twice")
+        found[row["row"], row["where"]] = value
+    if not found:
+        raise TableError("the copy holds no figures")
+    return found
+
+
+def value_misses(before, after, specs):
+    """Every figure of the earlier run that the later one lacks or moved past its row's resolution."""
+    found = [f"{row} at {where}: missing" for row, where in before if (row, where) not in after]
+    for (row, where), value in before.items():
+        if (row, where) in after and row in specs and abs(after[row, where] - value) > resolution(specs[row], value):
+            found.append(f"{row} at {where}: {value:g} became {after[row, where]:g}")
+    return found
+
+
+def test_every_figure_of_073173b_is_in_the_fresh_sign_off_within_its_resolution():
+    before, after = values(BEFORE.read_text()), values(AFTER.read_text())
+    assert set(before) == set(after)
+    assert value_misses(before, after, SPECS) == []
+
+
+def copy(*rows):
+    lines = ["# spec/values.csv of signoff run: test", "row,where,value,unit,netlist"]
+    return "\n".join(lines + [f"gmc_filter_q,{where},{value},,layout" for where, value in rows]) + "\n"
+
+
+@pytest.mark.parametrize("later, missed", [(2.00399, False), (2.00401, True), (1.99599, True)])
+def test_a_fresh_figure_just_past_the_resolution_is_a_miss(later, missed):
+    before, after = values(copy(("tt_27", 2.0))), values(copy(("tt_27", later)))
+    assert bool(value_misses(before, after, ONE_ROW)) is missed
+
+
+def test_a_figure_missing_from_the_fresh_run_is_a_miss():
+    before, after = values(copy(("tt_27", 2.0), ("ss_125", 2.0))), values(copy(("tt_27", 2.0)))
+    assert value_misses(before, after, ONE_ROW) == ["gmc_filter_q at ss_125: missing"]
+
+
+@pytest.mark.parametrize("text", ["", copy(("tt_27", "x")), copy(("tt_27", "inf")), copy(("tt_27", 2.0), ("tt_27", 2.0)),
+                                  copy(("tt_27", 2.0)).replace("# spec/values.csv of signoff run", "# made")])
+def test_a_garbled_copy_fails(text):
+    with pytest.raises(TableError):
+        values(text)
