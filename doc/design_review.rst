@@ -318,6 +318,28 @@ Each gets a rule for the part that will carry it and a row on signoff/pending un
        Cintg 4 at N 2 with tails of L 4 um meets every check at 28,311 um2; tails of L 8 um take 31,879 um2 or more, and Cintg 8 takes 34,977 um2 or more (doc/sizing.md, Candidates).
        The tests of findings 17 and 18 hold the counts.
 
+Cases from the review of the drawn filter
+-----------------------------------------
+
+The review of the drawn Gm cell, integrator and filter raised six more cases (28 to 33).
+Cases 28 to 32 go with the cascode bias loops and the region placer, which are not built yet, and their rows stand on signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 32 35 30
+
+   * - No.
+     - Case
+     - Rule for the part
+     - Status
+   * - 33
+     - CI misses its 60 minutes on 2 cores: the issue that asked for this work quoted 3,927 s at 073173b, and our own 2-core run of that commit took 2,796 s, of which pytest took 925 s and signoff's spec and faults checks 1,145 and 556 s.
+     - The tests simulate only where they hold a simulation against a hand value at one point and read committed logs elsewhere, within 10 minutes on 2 cores.
+       The benches run only the analyses and points their figures read, and signoff's whole run stays within 30 minutes on 2 cores.
+     - Built.
+       On 2 cores CI took 1,544 s at a60e2a3, pytest 465 s and signoff 889 s, with the same verdict and pending rows (doc/ci_timing.md).
+       tests/test_rework_figures.py holds every row's figures at 073173b to the reworked benches, on the same extractions and in a fresh sign-off.
+
 Checks that extraction can't make
 ---------------------------------
 
