@@ -333,7 +333,7 @@ Cases 28 to 32 go with the cascode bias loops and the region placer, which are n
      - Rule for the part
      - Status
    * - 33
-     - CI misses its 60 minutes on 2 cores: the issue that asked for this work quoted 3,927 s at 073173b, and our own 2-core run of that commit took 2,796 s, of which pytest took 925 s and signoff's spec and faults checks 1,145 and 556 s.
+     - CI misses its 60 minutes on 2 cores: an earlier record gives 3,927 s at 073173b, and our own 2-core run of that commit took 2,796 s, of which pytest took 925 s and signoff's spec and faults checks 1,145 and 556 s.
      - The tests simulate only where they hold a simulation against a hand value at one point and read committed logs elsewhere, within 10 minutes on 2 cores.
        The benches run only the analyses and points their figures read, and signoff's whole run stays within 30 minutes on 2 cores.
      - Built.

@@ -6,25 +6,25 @@ CI must end within 60 minutes on a 2-core machine, with room for the master, the
 
 .ci/run prints each stage's time at its end, from a clean clone with an empty HOME. The 2-core runs were pinned with `taskset -c 0,1` on an 8-core machine.
 
-| stage | 073173b, 2 cores | a60e2a3, 2 cores | f82b934 and later, 8 cores |
+| stage | 073173b, 2 cores | a60e2a3, 2 cores | d3ba476, 8 cores |
 | --- | --- | --- | --- |
-| venv | not timed | 55 s | see below |
-| build | not timed | 35 s | |
-| tests | 925 s (pytest's own time) | 465 s | |
-| klvs | not timed | 96 s | |
-| layout-check | not timed | 4 s | |
-| signoff | not timed | 889 s | |
-| CI in all | 2,796 s | 1,544 s | |
+| venv | not timed | 55 s | 48 s |
+| build | not timed | 35 s | 30 s |
+| tests | 925 s (pytest's own time) | 465 s | 245 s |
+| klvs | not timed | 96 s | 92 s |
+| layout-check | not timed | 4 s | 3 s |
+| signoff | not timed | 889 s | 332 s |
+| CI in all | 2,796 s | 1,544 s | 750 s |
 
-Signoff's checks at 073173b and a60e2a3 on 2 cores, from its own report:
+Signoff's checks, from its own report:
 
-| check | 073173b | a60e2a3 |
-| --- | --- | --- |
-| drc, lvs, pex, side by side | 19, 25, 36 s | 28, 28, 37 s |
-| spec | 1,145 s | 617 s |
-| faults | 556 s | 271 s |
+| check | 073173b, 2 cores | a60e2a3, 2 cores | d3ba476, 8 cores |
+| --- | --- | --- | --- |
+| drc, lvs, pex, side by side | 19, 25, 36 s | 28, 28, 37 s | 20, 5, 14 s |
+| spec | 1,145 s | 617 s | 162 s |
+| faults | 556 s | 271 s | 169 s |
 
-Both runs end SIGNOFF OPEN with 42 of 57 spec items and the same signoff/pending, and faults 3 of 3. The 073173b figures are from our 2-core run of that commit. The issue that asked for this work quoted 3,927 s for the same commit on 2 cores, a run we did not repeat.
+All three runs end SIGNOFF OPEN with 42 of 57 spec items and the same signoff/pending, and faults 3 of 3. The 073173b figures are from our 2-core run of that commit. An earlier record of the same commit on 2 cores gives 3,927 s, from a run we did not repeat.
 
 ## Tests
 
