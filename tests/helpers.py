@@ -358,24 +358,31 @@ def plot(script, runs, out):
                           cwd=ROOT, capture_output=True, text=True)
 
 
-# CAP SIGMA BENCH ON THE SCHEMATIC NETLISTS
+# BENCHES ON THE SCHEMATIC NETLISTS
 CAP_SIGMA_NETLISTS = [ROOT / "build" / "netlist" / f"{cell}.spice"
                       for cell in ("cap_c1_cintg", "cap_c1_cintg_half", "cap_c3", "mim_c3")]
 
 
-def cap_sigma_bench(folder, library_section, seed, extra=""):
-    """ngspice's output of the cap_sigma bench on the schematic netlists with the kit's cap_cmim alone, so wiring
-    is left out."""
-    for netlist in CAP_SIGMA_NETLISTS:
+def schematic_bench(folder, bench, library, section, seed, netlists, extra="", spiceinit=""):
+    """ngspice's output of a bench on schematic netlists with one of the kit's libraries, so wiring is left out;
+    extra goes in ahead of .endc."""
+    for netlist in netlists:
         assert netlist.is_file(), f"{netlist} is not built; run make all"
     folder.mkdir(exist_ok=True)
-    title, body = (ROOT / "benches" / "cap_sigma.sp").read_text().split("\n", 1)
-    includes = "".join(f".include {netlist}\n" for netlist in CAP_SIGMA_NETLISTS)
+    if spiceinit:
+        (folder / ".spiceinit").write_text(spiceinit)
+    title, body = (ROOT / "benches" / bench).read_text().split("\n", 1)
+    includes = "".join(f".include {netlist}\n" for netlist in netlists)
     deck = folder / f"run_{seed}.sp"
-    deck.write_text(f"{title}\n.lib {kit.ngspice_models() / 'cornerCAP.lib'} {library_section}\n"
+    deck.write_text(f"{title}\n.lib {kit.ngspice_models() / library} {section}\n"
                     f".option seed={seed}\n.temp 27\n{includes}{body.replace('.endc', extra + '.endc')}")
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
     done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, env=environment, capture_output=True, text=True, timeout=120)
     assert done.returncode == 0, done.stdout + done.stderr
     assert not re.search(r"(?mi)^\s*error", done.stdout + done.stderr), done.stdout + done.stderr
     return done.stdout
+
+
+def cap_sigma_bench(folder, section, seed, extra=""):
+    """The cap_sigma bench with the kit's cap_cmim alone."""
+    return schematic_bench(folder, "cap_sigma.sp", "cornerCAP.lib", section, seed, CAP_SIGMA_NETLISTS, extra)

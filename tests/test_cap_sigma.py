@@ -205,10 +205,6 @@ def test_wiring_share_lowers_the_expected_ratio():
 
 
 # BENCH ON THE SCHEMATIC NETLISTS
-def simulate(folder, library_section, seed, extra=""):
-    return helpers.cap_sigma_bench(folder, library_section, seed, extra)
-
-
 def test_equal_units_give_no_error():
     found = dict(cap_sigma.report((CASES / "cap_sigma_equal_units_tt_27.txt").read_text(), CELLS))
     assert abs(found["cap_sigma_error_pct_c1_cintg"]) < 1e-6
@@ -223,7 +219,7 @@ def test_every_unit_draws_its_own_term(tmp_path):
             if device.top != cap_array.DUMMY:
                 units.setdefault((cap_ratio.suffix(cell), device.top[:-1]), []).append(f"@c.{instance}.x{device.name}.c1[scale]")
     lines = "".join(f"print {name}\n" for names in units.values() for name in names)
-    log = simulate(tmp_path, "cap_typ_mismatch", 1, lines)
+    log = helpers.cap_sigma_bench(tmp_path, "cap_typ_mismatch", 1, lines)
     scale = {name: float(value) for name, value in re.findall(r"(?m)^(@\S+)\s*=\s*(\S+)\s*$", log)}
     capacitance = cap_sigma.figures(log)
     unit = cap_ratio.kit_unit_ff(10.0)
@@ -237,7 +233,7 @@ def test_every_unit_draws_its_own_term(tmp_path):
 def test_sampled_sigma_against_the_kit(tmp_path):
     ratios = {"c1_cintg": [], "c3": []}
     for seed in range(1, SAMPLES + 1):
-        found = dict(cap_sigma.report(simulate(tmp_path, "cap_typ_mismatch", seed), CELLS))
+        found = dict(cap_sigma.report(helpers.cap_sigma_bench(tmp_path, "cap_typ_mismatch", seed), CELLS))
         for name in ratios:
             ratios[name].append(found[f"cap_sigma_ratio_{name}"])
 

@@ -14,7 +14,6 @@ from tests import helpers
 from tests.conftest import ROOT
 
 CELL = ROOT / "cells" / "rstring16.toml"
-BENCH = ROOT / "benches" / "string.sp"
 NETLIST = ROOT / "build" / "netlist" / "rstring16.spice"
 KIT = {"rsh": 260.0, "instance_dw_um": 0.006, "model_dw_um": 0.006, "contact_ohm_um": 35.0,
        "smm_rsh": 1.5, "smm_w": 0.01, "smm_l": 0.01}
@@ -182,19 +181,9 @@ def test_library_without_a_term_fails(tmp_path):
 
 # BENCH AGAINST HAND VALUES
 def simulate(folder, library, seed):
-    """The string bench on the schematic netlist with the kit's rppd model alone, so wiring is left out."""
-    assert NETLIST.is_file(), f"{NETLIST} is not built; run make all"
-    folder.mkdir(exist_ok=True)
-    (folder / ".spiceinit").write_text(f"osdi {kit.ngspice_models().parent / 'osdi' / 'r3_cmc.osdi'}\n")
-    title, body = BENCH.read_text().split("\n", 1)
-    deck = folder / f"run_{seed}.sp"
-    deck.write_text(f"{title}\n.lib {kit.ngspice_models() / 'cornerRES.lib'} {library}\n"
-                    f".option seed={seed}\n.temp 27\n.include {NETLIST}\n{body}")
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, env=environment, capture_output=True, text=True, timeout=120)
-    assert done.returncode == 0, done.stdout + done.stderr
-    assert not re.search(r"(?mi)^\s*error", done.stdout + done.stderr), done.stdout + done.stderr
-    return done.stdout
+    """The string bench on the schematic netlist with the kit's rppd model alone."""
+    osdi = f"osdi {kit.ngspice_models().parent / 'osdi' / 'r3_cmc.osdi'}\n"
+    return helpers.schematic_bench(folder, "string.sp", "cornerRES.lib", library, seed, [NETLIST], spiceinit=osdi)
 
 
 @pytest.mark.ngspice
