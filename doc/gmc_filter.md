@@ -32,11 +32,9 @@ Every Gm is non-inverting from its inp to its outp, so the lowpass gain at DC is
 | lead_g | gate of the lead devices, held v(fold_ref) - v(vcp) below the mean of outp and outn | gate of all four halves' lead devices, held v(i1_fold_ref) - v(vcp) below the mean of outp, outn, bp_p and bp_n |
 | vdd, vss | supplies | supplies |
 
-lead_g sits the folding reference cascode's source-gate voltage below the outputs' common mode, not the signal cascodes' on fold_p and fold_n. Q depends on this voltage, so the bias block must hold it as the table gives.
+The bias block will drive the reference currents, vcp, vcn and lead_g. Both stacks run their folding references and sinks at one current density, so one vcp and one vcn serve them. lead_g's drop is the folding reference cascode's source-gate voltage, not the signal cascodes' on fold_p and fold_n. Q depends on it, so the bias block must hold lead_g as the table gives.
 
 The figures hold with the outputs unloaded. A load on outp and outn adds to integrator 2's capacitance, and one on bp_p and bp_n to integrator 1's. Either moves f0 and Q where the master can't see it, so a following stage must be buffered.
-
-The bias block will drive the reference currents, vcp, vcn and lead_g. Both stacks run their folding references and sinks at one current density, so one vcp and one vcn serve them.
 
 ## Layout
 
@@ -56,7 +54,7 @@ The channel takes most of the filter's outline, which is 1.4 times the whole blo
 | gmc_integrator | benches/gmc_integrator.sp, puddle.measure.gmc_integrator | at 0.4, 1 and 2.5 times the tail, the AC gain's unity-gain frequency and the phase at 10 MHz; the differential capacitance at 10 MHz from a current driven into the outputs; gm1 with the outputs held through 10 nF |
 | gmc_filter | benches/gmc_filter.sp, puddle.measure.gmc_filter | a search of four steps for the tail scale that puts f0 at 10 MHz; at the scale the last step gives, the lowpass response from 100 kHz to 100 MHz, the gm of each pair with its neighbours held, and a transient of three periods of 200 mVpp differential at f0/3 for HD3, read over its last period |
 
-The deck reads f0 where the lowpass phase has fallen 90 degrees from its value at 100 kHz, and Q as the gain there over the gain at 100 kHz. The post fits the ideal lowpass biquad to the response up to 3 f0 and gives the largest difference in gain from the ideal biquad of the deck's f0, Q and passband gain. At each tail scale the benches set lead_g from an operating point as the Ports table gives it and hold it through the runs that follow. The outputs carry no load outside the gm runs, which hold them through 10 nF. The servos, the nodesets and the reference sources are those of the Gm cell's benches.
+The deck reads f0 where the lowpass phase has fallen 90 degrees from its value at 100 kHz, and Q as the gain there over the gain at 100 kHz. The post fits the ideal lowpass biquad to the response up to 3 f0 and gives the largest difference in gain from the ideal biquad of the deck's f0, Q and passband gain. At each tail scale the benches set lead_g from an operating point as the Ports table gives it and hold it through the runs that follow. The servos, the nodesets and the reference sources are those of the Gm cell's benches.
 
 ## Limits
 
