@@ -1,12 +1,14 @@
 import tomllib
 from collections import Counter
+from types import SimpleNamespace
 
 import klayout.db as db
 import pytest
 
 from puddle import kit, layout, layout_check, params
 from puddle.devices import Capacitor
-from puddle.primitives import guard_ring, mim_pair, mim_plain
+from puddle.draw import rule_nm
+from puddle.primitives import cap_array_layout, guard_ring, mim_pair, mim_plain
 from tests import helpers
 from tests.conftest import ROOT
 from tests.helpers import REMOVE
@@ -251,3 +253,71 @@ def test_ring_width_in_the_intent_is_the_drawn_one(cell):
     outer = taps.bbox()
     hole = (db.Region(outer) - taps).bbox()
     assert {hole.left - outer.left, outer.right - hole.right, hole.bottom - outer.bottom, outer.top - hole.top} == {360}
+
+
+# WIDE PLATES
+# signoff's DRC passes MIM bottom plates closer than Mn.f, so these tests hold the plates' Metal5 space instead
+MIM_CELLS = ["cap_c1_cintg", "cap_c1_cintg_half", "cap_c3", "gmc_filter", "gmc_integrator", "mim_c2", "mim_c3", "mim_lf"]
+
+
+def wide_space_faults(metal, width_nm, space_nm, run_nm):
+    """Edge pairs closer than space_nm between a polygon wider than width_nm and any other, along a run over run_nm."""
+    merged = metal.merged()
+    faults = []
+    for polygon in merged.each():
+        one = db.Region(polygon)
+        if one.sized(-(width_nm // 2)).sized(width_nm // 2).is_empty():
+            continue
+        faults += list(one.separation_check(merged - one, space_nm, False, db.Metrics.Projection, None,
+                                            run_nm + 1, None).each())
+    return faults
+
+
+def mn_f_faults(metal):
+    return wide_space_faults(metal, rule_nm("Mn_f_w"), rule_nm("Mn_f"), rule_nm("Mn_f_cr"))
+
+
+def boxes(*corners):
+    return db.Region([db.Box(*corner) for corner in corners])
+
+
+@pytest.mark.parametrize("side, space, faults", [(10005, 595, 1), (10005, 600, 0), (10000, 500, 0)])
+def test_wide_plates_side_by_side(side, space, faults):
+    plates = boxes((0, 0, side, side), (side + space, 0, 2 * side + space, side))
+    assert len(mn_f_faults(plates)) == 2 * faults
+
+
+@pytest.mark.parametrize("run, faults", [(10000, 0), (10005, 1)])
+def test_run_beside_a_wide_plate_in_both_orders(run, faults):
+    plate, strip = (0, 0, 20000, 20000), (20500, 0, 21500, run)
+    assert len(mn_f_faults(boxes(plate, strip))) == faults
+    turned = db.Trans(db.Trans.M90)
+    assert len(mn_f_faults(boxes(plate, strip).transformed(turned))) == faults
+
+
+@pytest.mark.parametrize("width, height, space", [
+    (10000, 10000, "Mn_e"), (10005, 10005, "Mn_f"), (10005, 20000, "Mn_f"), (20000, 10005, "Mn_f"),
+    (390, 2000, "Mn_b"), (395, 2000, "Mn_e"), (395, 1000, "Mn_b"), (395, 1005, "Mn_e"), (1005, 395, "Mn_e"),
+])
+def test_plate_space_by_width_and_run(width, height, space):
+    unit = SimpleNamespace(bottom=db.Box(0, 0, width, height))
+    assert cap_array_layout.plate_space(unit) == rule_nm(space)
+
+
+@pytest.mark.parametrize("cell", MIM_CELLS)
+def test_wide_plates_are_spaced(cell):
+    found, top = read_gds(cell)
+    metal = region(found, top, "Metal5.drawing")
+    wide = metal.sized(-(rule_nm("Mn_f_w") // 2)).sized(rule_nm("Mn_f_w") // 2)
+    assert not wide.is_empty(), f"{cell} has no Metal5 plate wider than Mn_f_w"
+    assert [str(pair.bbox().center()) for pair in mn_f_faults(metal)] == []
+
+
+def test_pair_plates_are_the_wide_rule_apart():
+    found, top = read_gds("mim_c3")
+    plates = [polygon.bbox() for polygon in region(found, top, "Metal5.drawing").each()]
+    assert len(plates) == 4
+    assert {min(plate.width(), plate.height()) for plate in plates} == {11200}
+    lefts, rights = sorted({plate.left for plate in plates}), sorted({plate.right for plate in plates})
+    bottoms, tops = sorted({plate.bottom for plate in plates}), sorted({plate.top for plate in plates})
+    assert (lefts[1] - rights[0], bottoms[1] - tops[0]) == (rule_nm("Mn_f"), rule_nm("Mn_f"))

@@ -1,7 +1,7 @@
 import klayout.db as db
 
 from .. import kit
-from ..draw import Canvas, nm, rule_nm, snap, via, via1, via2
+from ..draw import Canvas, rule_nm, snap, via, via1, via2
 from . import guard_ring
 from .cap_array import DUMMY, LINE, LINE_SPACE, ArrayError, check, pattern, ring, site_sizes
 
@@ -36,12 +36,25 @@ class Unit:
                                f"for {side} by {height} nm")
 
 
+def plate_space(unit):
+    """The Metal5 space between two of the unit's bottom plates side by side, by the kit's rules for wide lines.
+
+    A plate wider than Mn_f_w over a run longer than Mn_f_cr needs Mn_f, one wider than Mn_e_w over a run longer
+    than Mn_e_cr needs Mn_e, and any other Mn_b. The run is the longer side, so the space holds in both directions."""
+    wide = min(unit.bottom.width(), unit.bottom.height())
+    run = max(unit.bottom.width(), unit.bottom.height())
+    for rule in ("Mn_f", "Mn_e"):
+        if wide > rule_nm(f"{rule}_w") and run > rule_nm(f"{rule}_cr"):
+            return rule_nm(rule)
+    return rule_nm("Mn_b")
+
+
 def gap(unit):
     """The widest of the MIM, Metal5 and TopMetal1 spaces between neighbouring units."""
     overhang_top = max(unit.mim.left - unit.top.left, unit.top.right - unit.mim.right, 0)
     overhang_bottom = unit.mim.left - unit.bottom.left
     return max(rule_nm("Mim_b"),
-               2 * overhang_bottom + nm(0.21),
+               2 * overhang_bottom + plate_space(unit),
                2 * overhang_top + rule_nm("TM1_b"),
                overhang_top + rule_nm("Mim_e"))
 

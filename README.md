@@ -22,7 +22,7 @@ The primitives exist, each signed off with its testbench: the common-centroid di
 | cap_c1_cintg_half | as cap_c1_cintg, with a ring of half-width dummy units | 9,793 | pass | cap_ratio_c1_cintg_half, cap_sigma_c1_cintg_half |
 | mim_c2 | C2, one cap_cmim of 606.4 fF, ptap ring, no dummies | 580 | pass | mim_value_c2 |
 | mim_lf | loop filter, one cap_cmim of 151.6 fF | 197 | pass | mim_value_lf |
-| mim_c3 | C3a and C3b of 303.2 fF, each two 10 um units, cross-coupled in a 2 by 2 square, no dummies | 663 | pass | mim_value_c3a, mim_value_c3b, mim_ratio_c3, cap_sigma_mim_c3 |
+| mim_c3 | C3a and C3b of 303.2 fF, each two 10 um units, cross-coupled in a 2 by 2 square, no dummies | 667 | pass | mim_value_c3a, mim_value_c3b, mim_ratio_c3, cap_sigma_mim_c3 |
 | mos_cap_cm | common-mode load, sg13_lv_nmos gate of 303.2 fF at vcm, 2 fingers of 6.6 um by 2 um | 70.4 | pass | mos_cap_value |
 | gm_cell | folded-cascode Gm cell with CMFB, one input pair of 2 units a side, 12 primitives beside one routing channel | 4,573 | pass | gm_cell_gain, gm_cell_gm, gm_cell_margin, gm_cell_saturated, gm_cell_lag, cmfb_pm, cmfb_gain, cmfb_offset, cmfb_start, cmfb_start_final |
 | gm_cell_x3 | as gm_cell with the three input pairs of integrator 1, 4, 4 and 2 units a side, in one stack | 17,463 | pass | gm_cell_x3_gain, gm_cell_x3_lag, cmfb_x3_offset, cmfb_x3_pm, cmfb_x3_gain |
@@ -71,7 +71,7 @@ All rows are project rows in signoff/puddle.toml, with their limits there. The t
 | cap_ratio_c3 | C3a/C3b against 1, same | +0.011 to +0.013% |
 | cap_ratio_c1_cintg_half | C1/Cintg of the half-ring array against 22/7, same | +0.062 to +0.076% |
 | cap_sigma_c1_cintg, _c1_cintg_half | sigma of the C1/Cintg error over the kit-derived sigma of 0.0434%, 40 samples at tt_27 | 0.97, 1.09 |
-| cap_sigma_c3, _mim_c3 | same for C3a/C3b of the array and of the pair, over 0.100% | 0.96, 0.93 |
+| cap_sigma_c3, _mim_c3 | same for C3a/C3b of the array and of the pair, over 0.100% | 0.96, 0.92 |
 | mim_value_c2, _lf | extracted capacitance over a bare kit cap_cmim of the drawn size, nominal, five locked corners | 1.0025 to 1.0030, 1.0049 to 1.0060 |
 | mim_value_c3a, _c3b | same, over two bare units | 1.0055 to 1.0067 |
 | mim_ratio_c3 | C3a/C3b of mim_c3 against 1, same | 0 to the last printed digit |
@@ -84,7 +84,7 @@ All rows are project rows in signoff/puddle.toml, with their limits there. The t
 | gm/Id of a load unit at 2.5 uA | 10.3 | 8.4 | 12.0 |
 | load output change per 10 mV of Vsd | 0.19% | 0.28% | 0.18% |
 
-Figures in these tables come from signoff run signoff/puddle.toml, signoff 1.6c, on the commit that adds the mirror and the string, for the arrays on the commit that adds them, for the half ring, the capacitors without dummies and the cap_sigma rows on the commit that adds their last rows, and for mirror_tails, mim_c2, mim_lf and mos_cap_cm at the sizing's values from signoff run signoff/puddle.toml on the commit that resizes them. The gm_cell rows come from signoff run signoff/puddle.toml on the commit that adds the Gm cell, and the gm_cell_x3 and cmfb_x3 rows from the commit that sets the benches' nodesets. The gmc_integrator and gmc_filter rows come from signoff run signoff/puddle.toml on the commit that adds the filter's HD3. The same runs give the same pair, mirror and string figures. The kit-derived sigma of a pair and of a mirror output comes from puddle/mismatch.py, and that of the string from puddle/rppd_model.py. Both read the kit's mismatch coefficients. `make plots` draws doc/mirror.png, doc/string.png, doc/cap.png, doc/cap_sigma.png, doc/mim.png, doc/mos_cap.png, doc/gm_cell.png and doc/gmc_filter.png from the last sign-off's runs. doc/cap_array.md gives the capacitors' plate parasitics, their coupling, their area a unit, the MOS capacitor's C-V curve and their limits.
+Figures in these tables come from signoff run signoff/puddle.toml, signoff 1.6c, on the commit that adds the mirror and the string, for the arrays on the commit that adds them, for the half ring, the capacitors without dummies and the cap_sigma rows on the commit that adds their last rows, for mirror_tails, mim_c2, mim_lf and mos_cap_cm at the sizing's values from signoff run signoff/puddle.toml on the commit that resizes them, and for mim_c3 from the run on the commit that sets its plates 0.6 um apart. The gm_cell rows come from signoff run signoff/puddle.toml on the commit that adds the Gm cell, and the gm_cell_x3 and cmfb_x3 rows from the commit that sets the benches' nodesets. The gmc_integrator and gmc_filter rows come from signoff run signoff/puddle.toml on the commit that adds the filter's HD3. The same runs give the same pair, mirror and string figures. The kit-derived sigma of a pair and of a mirror output comes from puddle/mismatch.py, and that of the string from puddle/rppd_model.py. Both read the kit's mismatch coefficients. `make plots` draws doc/mirror.png, doc/string.png, doc/cap.png, doc/cap_sigma.png, doc/mim.png, doc/mos_cap.png, doc/gm_cell.png and doc/gmc_filter.png from the last sign-off's runs. doc/cap_array.md gives the capacitors' plate parasitics, their coupling, their area a unit, the MOS capacitor's C-V curve and their limits.
 
 ### Planted faults
 
@@ -154,6 +154,8 @@ make test NETLISTER=jinja2
 - CI runs `.ci/run`, which makes the venvs, builds, runs the tests and sign-off, and prints signoff/pending, the time of each stage, the netlist path and its own run time. doc/ci_timing.md gives the stage and bench times on 2 and 8 cores.
 
 Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails is on signoff/pending, which lists the open work.
+
+signoff's DRC passes MIM bottom plates closer than the kit's Metal5 space beside a line wider than 10 um (Mn.f), so tests/test_mim.py holds that space in every cell with MIM units.
 
 ## Tools
 

@@ -12,7 +12,7 @@ capacitors = [{name = "c1", units = 22}, {name = "cintg", units = 7}]
 
 - Every capacitor is point symmetric about the array's centre, so all centroids fall on it. At most one count may be odd, and that capacitor takes the centre site.
 - The inner grid is the smallest that holds the units, no more than twice as wide as tall. Pairs of sites mirrored through the centre are handed out nearest first and in proportion to the counts, so each capacitor spreads over the array. Spare inner sites at the corners hold dummies.
-- Sites sit on a 12 um pitch. The pitch is set by the TopMetal2 lines at 2 um width and space, not by the 1.72 um that MIM, Metal5 and TopMetal1 need.
+- Sites sit on a 12 um pitch. The pitch is set by the TopMetal2 lines at 2 um width and space, not by the 1.8 um that MIM, Metal5 and TopMetal1 need.
 - Every unit inside the ring has a TopMetal2 line of each top-plate net over it and a Metal4 line of each bottom-plate net under it. A unit reaches its own two lines through TopVia2 and Via4, so every unit of a capacitor sees the same wiring. The dummies' line runs between the capacitors' lines, and every other column and row is mirrored, so that no two capacitors' lines are neighbours.
 - The ring's own rows and columns carry only the dummies' line. A capacitor's line along the array's edge coupled to its other plate's wiring beyond the edge and moved C3a against C3b by 0.17% before we took it away.
 - Top-plate lines end on TopMetal1 buses above the array, bottom-plate lines on Metal5 buses to its left. The dummies' two buses are joined by TopVia1 and reach the guard ring through a via stack.
@@ -76,7 +76,7 @@ capacitance_ff = 909.6
 ```
 
 - mim_plain draws one square unit in a ptap guard ring 1 um clear of its metal. The top plate is labelled on its TopMetal1 and the bottom plate on the bare Metal5 rim left of the MIM.
-- mim_pair draws two equal capacitors, each two units of half its value, in a 2 by 2 square with A on one diagonal and B on the other, in a ptap guard ring. Units stand as close as MIM, Metal5 and TopMetal1 allow, 1.72 um for 10 um units.
+- mim_pair draws two equal capacitors, each two units of half its value, in a 2 by 2 square with A on one diagonal and B on the other, in a ptap guard ring. Units stand as close as MIM, Metal5 and TopMetal1 allow, 1.8 um for 10 um units. There the bottom plates, 11.2 um wide, are 0.6 um apart, the kit's Metal5 space beside a line wider than 10 um (Mn.f).
 - The pair's wiring is one corner turned four times. Over and under the bottom-left unit, which is A's, runs B's corner: a TopMetal2 track and a Metal4 track up the left edge to B's unit above, and a second pair along the bottom, one track further in, to B's unit on the right. A's own tracks from its other units end on this unit through TopVia2 and Via4 beyond B's, so A's plates carry A across B's corner. The cell is this corner turned by 0, 90, 180 and 270 degrees about its middle, each turn swapping A and B, so each capacitor sees the other's wiring exactly as the other sees its own.
 - The tracks are 2 um wide at 2 um space. A pad's TopMetal1 is filled out to the MIM's edge where the kit's plate stops short of it.
 
@@ -93,7 +93,7 @@ A value is refused before anything is written when it is negative or not finite,
 | --- | --- | --- | --- |
 | mim_c2 | C2, 606.4 fF, 4 units of the sizing | 20.055 um square, 606.51 fF at tt | 580 |
 | mim_lf | loop filter, 151.6 fF, 1 unit | 10 um square, 151.60 fF | 197 |
-| mim_c3 | C3a and C3b, 303.2 fF each, 2 units each | four 10 um units | 663 |
+| mim_c3 | C3a and C3b, 303.2 fF each, 2 units each | four 10 um units | 667 |
 
 benches/mim.sp measures each capacitor as benches/cap.sp does, and places next to it a bare kit cap_cmim of its drawn size, or two for a pair, so that ngspice gives the model's value at the same corner. puddle.measure.mim_value prints the extracted value over that reference, whose excess over 1 is the wiring's share. Rows hold it between 0.98 and 1.02, and C3a/C3b to 0.2%. A test holds the simulated bare units to the hand value from the kit's terms within 0.1%.
 
@@ -101,14 +101,14 @@ benches/mim.sp measures each capacitor as benches/cap.sp does, and places next t
 | --- | --- | --- | --- |
 | mim_value_c2, extracted C2 over the bare unit | 1.0027 | 1.0030 | 1.0025 |
 | mim_value_lf | 1.0054 | 1.0060 | 1.0049 |
-| mim_value_c3a, mim_value_c3b | 1.0060 | 1.0067 | 1.0055 |
+| mim_value_c3a, mim_value_c3b | 1.0061 | 1.0067 | 1.0055 |
 | mim_ratio_error_pct_c3, C3a/C3b against 1 | 0 | 0 | 0 |
 | top and bottom plate of C2 to every other net | 0.48%, 0.99% | 0.53%, 1.10% | 0.44%, 0.90% |
 | top and bottom plate of the loop filter | 0.96%, 1.56% | 1.06%, 1.73% | 0.87%, 1.42% |
-| top and bottom plate of C3a, and of C3b | 4.20%, 7.91% | 4.66%, 8.77% | 3.82%, 7.20% |
-| C3a's top plate into C3b's plates, over C3b | 3.25% | 3.61% | 2.96% |
+| top and bottom plate of C3a, and of C3b | 4.17%, 7.74% | 4.62%, 8.58% | 3.79%, 7.04% |
+| C3a's top plate into C3b's plates, over C3b | 3.21% | 3.57% | 2.93% |
 
-sf_27 and fs_27 give the tt_27 figures. They come from signoff run signoff/puddle.toml (signoff 1.6c) on the commit that resizes C2 and the loop filter to the sizing's values, and doc/mim.png draws the value rows at every corner from the same runs. The C3 figures are those of `signoff sim signoff/puddle.toml mim` on the commit that adds the cells, which the later run repeats. The turned wiring makes the extracted C3a and C3b equal to the last digit that ngspice prints.
+sf_27 and fs_27 give the tt_27 figures. They come from signoff run signoff/puddle.toml (signoff 1.6c) on the commit that sets the pair's plates 0.6 um apart, which repeats the C2 and loop filter figures of the commit that resizes them to the sizing's values. doc/mim.png draws the value rows at every corner from that run. The turned wiring makes the extracted C3a and C3b equal to the last digit that ngspice prints.
 
 ## Area
 
@@ -120,11 +120,11 @@ Area is the cell's own, ring and guard ring included, over the capacitance it ho
 | array, full dummy ring | cap_c1_cintg | 2.70 | 410 |
 | array, half dummy ring | cap_c1_cintg_half | 2.23 | 338 |
 | array, 2 by 2 in a full ring | cap_c3 | 6.28 | 952 |
-| pair without dummies | mim_c3 | 1.09 | 166 |
+| pair without dummies | mim_c3 | 1.10 | 167 |
 | one capacitor | mim_c2 | 0.96 | 145 |
 | one capacitor | mim_lf | 1.30 | 197 |
 
-The cell areas are signoff's CELL.area_um2 from `signoff run signoff/puddle.toml --only drc,lvs,pex` on the commit that adds the cells, and for mim_c2 and mim_lf from signoff run signoff/puddle.toml on the commit that resizes them. A small capacitor pays more for its ring.
+The cell areas are signoff's CELL.area_um2 from `signoff run signoff/puddle.toml --only drc,lvs,pex` on the commit that adds the cells, for mim_c2 and mim_lf from signoff run signoff/puddle.toml on the commit that resizes them, and for mim_c3 from the run on the commit that sets its plates 0.6 um apart. A small capacitor pays more for its ring.
 
 ## Mismatch
 
@@ -135,9 +135,9 @@ The kit's mismatch section scales every cap_cmim unit by a draw of its own, with
 | cap_sigma_ratio_c1_cintg, C1/Cintg | 0.0434% | 0.0420% | 0.969 |
 | cap_sigma_ratio_c1_cintg_half, C1/Cintg with the half ring | 0.0434% | 0.0475% | 1.095 |
 | cap_sigma_ratio_c3, C3a/C3b of the array | 0.100% | 0.0965% | 0.965 |
-| cap_sigma_ratio_mim_c3, C3a/C3b of the pair without dummies | 0.100% | 0.0934% | 0.934 |
+| cap_sigma_ratio_mim_c3, C3a/C3b of the pair without dummies | 0.100% | 0.0918% | 0.918 |
 
-These come from signoff run signoff/puddle.toml on the commit that adds the half-ring and pair rows. doc/cap_sigma.png draws each ratio's 40 errors from the same run against the kit's sigma. A sample's draws follow the order of the deck's instances, so adding the two cells moved the C3a/C3b figure of cap_c3 from 1.003 to 0.965 on the same seeds. The wiring's share of each capacitor carries no draw, which lowers the expected row by 0.7% for C1/Cintg and 0.6% for C3a/C3b. Forty samples estimate a sigma to about 11%.
+These come from signoff run signoff/puddle.toml on the commit that sets the pair's plates 0.6 um apart, which repeats the three array rows of the commit that adds the half-ring and pair rows. doc/cap_sigma.png draws each ratio's 40 errors from the same run against the kit's sigma. A sample's draws follow the order of the deck's instances, so adding the two cells moved the C3a/C3b figure of cap_c3 from 1.003 to 0.965 on the same seeds. The wiring's share of each capacitor carries no draw, which lowers the expected row by 0.7% for C1/Cintg and 0.6% for C3a/C3b. Forty samples estimate a sigma to about 11%.
 
 - Every unit draws apart in ngspice 45. In sample 1 of the run above, C1's 22 units lie between 0.9986 and 1.0014 of nominal, and the shift of C1 is the sum of its units' shifts. A test holds this on the schematic netlists.
 - The sigma is taken about the mean, so the systematic error of the nominal run, +0.068% for C1/Cintg, does not enter.
@@ -149,7 +149,7 @@ These come from signoff run signoff/puddle.toml on the commit that adds the half
 - The plates' parasitics are not equal. The bottom plate carries about twice the top plate's, and a small capacitor carries a larger share, since every line runs the full array.
 - The arrays take 1.6 to 2.2 times the area per unit that the plan assumed, mostly in the dummy ring and the buses.
 - Only 10 um array units have been through DRC. At 6 and 14 um the kit's plate stops more than 50 nm inside the MIM, and the TopVia2 of a line at the unit's edge fails TV2.c, in the full ring and the half one alike. We found this in scratch probes of 6 um and 14 um arrays.
-- The pair's tracks run over and under the other capacitor's plates, so C3a and C3b couple by 3.3%, against 2.9% in cap_c3.
+- The pair's tracks run over and under the other capacitor's plates, so C3a and C3b couple by 3.2%, against 2.9% in cap_c3.
 - The guard ring spreads its contacts from its own corners, so its contacts are the one layer of mim_c3 that a quarter turn does not map onto itself. They carry b only.
 
 ## MOS capacitor
