@@ -257,7 +257,11 @@ def test_ring_width_in_the_intent_is_the_drawn_one(cell):
 
 # WIDE PLATES
 # signoff's DRC passes MIM bottom plates closer than Mn.f, so these tests hold the plates' Metal5 space instead
-MIM_CELLS = ["cap_c1_cintg", "cap_c1_cintg_half", "cap_c3", "gmc_filter", "gmc_integrator", "mim_c2", "mim_c3", "mim_lf"]
+EVERY_CELL = sorted(path.stem for path in (ROOT / "cells").glob("*.toml"))
+
+
+def wider(shapes, width_nm):
+    return shapes.sized(-(width_nm // 2)).sized(width_nm // 2)
 
 
 def wide_space_faults(metal, width_nm, space_nm, run_nm):
@@ -266,7 +270,7 @@ def wide_space_faults(metal, width_nm, space_nm, run_nm):
     faults = []
     for polygon in merged.each():
         one = db.Region(polygon)
-        if one.sized(-(width_nm // 2)).sized(width_nm // 2).is_empty():
+        if wider(one, width_nm).is_empty():
             continue
         faults += list(one.separation_check(merged - one, space_nm, False, db.Metrics.Projection, None,
                                             run_nm + 1, None).each())
@@ -304,12 +308,12 @@ def test_plate_space_by_width_and_run(width, height, space):
     assert cap_array_layout.plate_space(unit) == rule_nm(space)
 
 
-@pytest.mark.parametrize("cell", MIM_CELLS)
-def test_wide_plates_are_spaced(cell):
+@pytest.mark.parametrize("cell", EVERY_CELL)
+def test_wide_metal5_is_spaced(cell):
     found, top = read_gds(cell)
     metal = region(found, top, "Metal5.drawing")
-    wide = metal.sized(-(rule_nm("Mn_f_w") // 2)).sized(rule_nm("Mn_f_w") // 2)
-    assert not wide.is_empty(), f"{cell} has no Metal5 plate wider than Mn_f_w"
+    if not region(found, top, "MIM.drawing").is_empty():
+        assert not wider(metal, rule_nm("Mn_f_w")).is_empty(), f"{cell} draws MIM but no Metal5 plate wider than Mn_f_w"
     assert [str(pair.bbox().center()) for pair in mn_f_faults(metal)] == []
 
 

@@ -155,7 +155,7 @@ make test NETLISTER=jinja2
 
 Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails is on signoff/pending, which lists the open work.
 
-signoff's DRC passes MIM bottom plates closer than the kit's Metal5 space beside a line wider than 10 um (Mn.f), so tests/test_mim.py holds that space in every cell with MIM units.
+signoff's DRC passes MIM bottom plates closer than the kit's Metal5 space beside a line wider than 10 um (Mn.f), so tests/test_mim.py holds that space on Metal5 in every cell.
 
 ## Tools
 
